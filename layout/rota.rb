@@ -1,0 +1,241 @@
+require "json"
+load File.join(File.dirname(__FILE__), "devices.rb")
+
+# INPUTS
+
+ROOT = File.expand_path("..", File.dirname(__FILE__))
+raise "usage: klayout -b -r layout/rota.rb -rd cell=NAME -rd out=FILE.gds" unless $cell && $out
+text = IO.popen(["python3", "-m", "rota.template", $cell], chdir: ROOT, &:read)
+raise "rota.template failed for #{$cell}" unless $?.success?
+SPEC = JSON.parse(text)
+KIT = SPEC["kit"]
+TEMPLATE = SPEC["template"]
+CELL = SPEC["cell"]
+DEVICES = SPEC["devices"]
+
+WIDTH = TEMPLATE["footprint"]["pitch"]
+HEIGHT = KIT["height"]
+KEEPOUT = TEMPLATE["footprint"]["keepout"]
+FINGER_W = TEMPLATE["finger"]["w"]
+FINGER_L = TEMPLATE["finger"]["l"]
+FINGER_GAP = 0.91
+FINGER_PITCH = FINGER_L + FINGER_GAP
+STRAP = 0.5
+DRAIN_LINE = 0.8
+RING = 0.6
+RING_INNER_GAP = 0.8
+RING_GAP = 1.5
+TRACK = 0.24
+TRACK_PITCH = 0.5
+SMALL_GAP = 0.5
+
+layout = RBA::Layout.new
+layout.dbu = 0.001
+top = layout.create_cell($cell)
+CV = Rota::Canvas.new(layout, top)
+
+# Metal shapes per net on Metal2, so later cuts can keep clear of other nets
+$metal2 = Hash.new { |hash, key| hash[key] = RBA::Region.new }
+
+def m2(net, x0, y0, x1, y1)
+  box = CV.box("Metal2", x0, y0, x1, y1)
+  $metal2[net].insert(box)
+end
+
+def via1(net, x, y)
+  raise "no room for a Via1 of #{net} at #{x}, #{y}" unless Rota.stack(CV, 0, 1, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+  $metal2[net].insert(RBA::Box.new(CV.um(x - 0.145), CV.um(y - 0.145), CV.um(x + 0.145), CV.um(y + 0.145)))
+end
+
+def spread(count, chosen)
+  return [] if chosen <= 0
+  (0...chosen).map { |k| ((k + 0.5) * count / chosen.to_f - 0.5).round }
+end
+
+# OUTPUT FINGER ROWS
+
+# One row of output fingers; heads :up puts the gate buses above the Activ.
+# Returns the strip centres, the bus boxes and the drain strip indices.
+def finger_row(type, x0, ya, count, driven, heads)
+  row = Rota.mos_row(CV, type, FINGER_W, FINGER_L, count, FINGER_GAP, x0, ya, metal_width: STRAP)
+  sign = heads == :up ? 1 : -1
+  edge = heads == :up ? ya + FINGER_W : ya
+  far = heads == :up ? ya - Rota::ENDCAP : ya + FINGER_W + Rota::ENDCAP
+  tier1 = edge + sign * (0.30 + Rota::CONT / 2.0)
+  tier2 = edge + sign * (0.86 + Rota::CONT / 2.0)
+  row.gates.each_with_index do |gx, i|
+    level = driven.include?(i) ? tier2 : tier1
+    Rota.gate(CV, gx, FINGER_L, far, level + sign * (Rota::CONT / 2.0 + Rota::CONT_POLY))
+    Rota.poly_contact(CV, gx, level, FINGER_L)
+  end
+  left = x0 - 1.0
+  right = x0 + count * FINGER_PITCH + FINGER_GAP + 1.0
+  {
+    row: row, tier1: tier1, tier2: tier2, left: left, right: right,
+    bus1: [left, tier1 - 0.13, right, tier1 + 0.13],
+    bus2: [left + 0.5, tier2 - 0.13, right - 0.5, tier2 + 0.13]
+  }
+end
+
+# Straps the strips: drains get a Metal2 line from y_from to y_to, sources a
+# short strap with cuts up to Metal3 where their rail lies above.
+def strip_straps(row, drain_from, drain_to, source_net)
+  lines = []
+  row.strips.each_with_index do |sx, i|
+    y0, y1 = row.activ[1] + 0.07, row.activ[3] - 0.07
+    Rota.stack(CV, 0, 1, sx - STRAP / 2.0, y0, sx + STRAP / 2.0, y1)
+    if i.odd?
+      m2("pad", sx - DRAIN_LINE / 2.0, drain_from, sx + DRAIN_LINE / 2.0, drain_to)
+      lines << sx
+    else
+      m2(source_net, sx - STRAP / 2.0, y0, sx + STRAP / 2.0, y1)
+      Rota.stack_region(CV, 1, 2, box_region(sx - STRAP / 2.0, y0, sx + STRAP / 2.0, y1) & $rails[[source_net, "Metal3"]])
+    end
+  end
+  lines
+end
+
+def box_region(x0, y0, x1, y1)
+  RBA::Region.new(RBA::Box.new(CV.um(x0), CV.um(y0), CV.um(x1), CV.um(y1)))
+end
+
+# CELL OUTLINE, RAILS AND PINS
+
+CV.box("prBoundary", 0, 0, WIDTH, HEIGHT)
+$rails = Hash.new { |hash, key| hash[key] = RBA::Region.new }
+KIT["rails"].each do |rail|
+  CV.pin(rail["layer"], 0, rail["y0"], WIDTH, rail["y1"], rail["net"])
+  $rails[[rail["net"], rail["layer"]]] += box_region(0, rail["y0"], WIDTH, rail["y1"])
+end
+KIT["pad"].each do |pin|
+  CV.pin(pin["layer"], pin["x0"], pin["y0"], pin["x1"], pin["y1"], "pad")
+end
+pad = KIT["pad"].find { |pin| pin["layer"] == "Metal2" }
+Rota.stack(CV, 1, 6, pad["x0"], pad["y0"], pad["x1"], pad["y1"])
+$metal2["pad"].insert(box_region(pad["x0"], pad["y0"], pad["x1"], pad["y1"]).bbox)
+KIT["c2p"].each do |pin|
+  CV.pin(pin["layer"], pin["x0"], pin["y0"], pin["x1"], pin["y1"], "c2p")
+end
+C2P = KIT["c2p"].find { |pin| pin["layer"] == "Metal2" }
+c2p_top = KIT["c2p"].find { |pin| pin["layer"] == "Metal3" }
+Rota.stack(CV, 1, 2, [C2P["x0"], c2p_top["x0"]].max, c2p_top["y0"], [C2P["x1"], c2p_top["x1"]].min, c2p_top["y1"])
+
+# rails of one net on stacked layers meet through patches of cuts
+PATCHES = [10.0, 40.0, 70.0]
+(2...6).each do |level|
+  $rails.keys.map(&:first).uniq.each do |net|
+    shared = $rails[[net, Rota::METALS[level]]] & $rails[[net, Rota::METALS[level + 1]]]
+    PATCHES.each do |x|
+      Rota.stack_region(CV, level, level + 1, shared & box_region(x - 3.0, 0, x + 3.0, HEIGHT))
+    end
+  end
+end
+
+# NMOS ARRAY
+
+n_total = TEMPLATE["fingers"]["nmos"]
+p_total = TEMPLATE["fingers"]["pmos"]
+n_driven = spread(n_total, CELL["nmos_driven"])
+p_driven = spread(p_total, CELL["pmos_driven"])
+
+n_width = n_total * FINGER_PITCH + FINGER_GAP
+x0n = ((WIDTH - n_width) / 2.0 / 0.005).round * 0.005
+nrow = finger_row(:n, x0n, 8.0, n_total, n_driven, :up)
+CV.box("Metal1", *nrow[:bus1])
+CV.box("Metal1", *nrow[:bus2])
+n_lines = strip_straps(nrow[:row], KIT["pad"].map { |p| p["y0"] }.min, 63.5, "iovss")
+
+# gate buses leave the array to the left on Metal2
+RISER = { "ntie" => KEEPOUT + 1.0, "ngate" => KEEPOUT + 2.2, "ptie" => WIDTH - KEEPOUT - 1.0, "pgate" => WIDTH - KEEPOUT - 2.2 }
+via1("ntie", nrow[:bus1][0] + 0.2, nrow[:tier1])
+via1("ngate", nrow[:bus2][0] + 0.2, nrow[:tier2])
+m2("ntie", RISER["ntie"] - 0.15, nrow[:tier1] - 0.145, nrow[:bus1][0] + 0.345, nrow[:tier1] + 0.145)
+m2("ngate", RISER["ngate"] - 0.15, nrow[:tier2] - 0.145, nrow[:bus2][0] + 0.345, nrow[:tier2] + 0.145)
+CV.label("Metal1", "ntie", nrow[:bus1][0] + 1.0, nrow[:tier1])
+CV.label("Metal1", "ngate", nrow[:bus2][0] + 1.0, nrow[:tier2])
+
+n_box = [nrow[:left], 8.0 - Rota::ENDCAP, nrow[:right], nrow[:tier2] + 0.3]
+inner = [n_box[0] - RING_INNER_GAP - RING, n_box[1] - RING_INNER_GAP - RING, n_box[2] + RING_INNER_GAP + RING, n_box[3] + RING_INNER_GAP + RING]
+outer = [inner[0] - RING_GAP - RING, inner[1] - RING_GAP - RING, inner[2] + RING_GAP + RING, inner[3] + RING_GAP + RING]
+Rota.ring(CV, :p, *inner, RING)
+Rota.ring(CV, :n, *outer, RING)
+Rota.thick_oxide(CV, outer[0] - 0.3, outer[1] - 0.3, outer[2] + 0.3, outer[3] + 0.3)
+N_RINGS = { inner: inner, outer: outer }
+
+# PMOS ARRAY
+
+a_count = (p_total + 1) / 2
+b_count = p_total - a_count
+a_driven = p_driven.select { |i| i < a_count }
+b_driven = p_driven.select { |i| i >= a_count }.map { |i| i - a_count }
+p_width = a_count * FINGER_PITCH + FINGER_GAP
+x0p = ((WIDTH - p_width) / 2.0 / 0.005).round * 0.005
+ya = 70.5
+arow = finger_row(:p, x0p, ya, a_count, a_driven, :up)
+yb = arow[:tier2] + 0.13 + 0.86 + Rota::CONT / 2.0 - 0.13
+brow = finger_row(:p, x0p, yb, b_count, b_driven, :down)
+CV.box("Metal1", *arow[:bus1])
+CV.box("Metal1", *brow[:bus1])
+CV.box("Metal1", arow[:bus2][0], arow[:bus2][1], arow[:bus2][2] + 0.5, arow[:bus2][3])
+
+top_drain = yb + FINGER_W - 0.07
+p_lines = strip_straps(arow[:row], 61.0, top_drain, "iovdd")
+p_lines += strip_straps(brow[:row], 61.0, top_drain, "iovdd")
+pad_left, pad_right = (n_lines + p_lines).minmax
+m2("pad", pad_left - DRAIN_LINE / 2.0, 61.0, pad_right + DRAIN_LINE / 2.0, 63.5)
+
+# the two ptie buses join on the left, both gate buses leave on the right
+via1("ptie", arow[:bus1][0] + 0.2, arow[:tier1])
+via1("ptie", brow[:bus1][0] + 0.2, brow[:tier1])
+m2("ptie", arow[:bus1][0] + 0.055, arow[:tier1], arow[:bus1][0] + 0.345, brow[:tier1])
+via1("ptie", arow[:bus1][2] - 0.2, arow[:tier1])
+via1("pgate", arow[:bus2][2] + 0.3, arow[:tier2])
+m2("ptie", arow[:bus1][2] - 0.345, arow[:tier1] - 0.145, RISER["ptie"] + 0.15, arow[:tier1] + 0.145)
+m2("pgate", arow[:bus2][2] + 0.155, arow[:tier2] - 0.145, RISER["pgate"] + 0.15, arow[:tier2] + 0.145)
+CV.label("Metal1", "ptie", arow[:bus1][0] + 1.0, arow[:tier1])
+CV.label("Metal1", "pgate", arow[:bus2][0] + 1.0, arow[:tier2])
+
+p_box = [arow[:left], ya - Rota::ENDCAP, arow[:right], yb + FINGER_W + Rota::ENDCAP]
+pinner = [p_box[0] - RING_INNER_GAP - RING, p_box[1] - RING_INNER_GAP - RING, p_box[2] + RING_INNER_GAP + RING, p_box[3] + RING_INNER_GAP + RING]
+pouter = [pinner[0] - RING_GAP - RING, pinner[1] - RING_GAP - RING, pinner[2] + RING_GAP + RING, pinner[3] + RING_GAP + RING]
+Rota.ring(CV, :n, *pinner, RING)
+Rota.ring(CV, :p, *pouter, RING)
+CV.box("NWell", pinner[0] - Rota::NWELL_OVER, pinner[1] - Rota::NWELL_OVER, pinner[2] + Rota::NWELL_OVER, pinner[3] + Rota::NWELL_OVER)
+Rota.thick_oxide(CV, pouter[0] - 0.3, pouter[1] - 0.3, pouter[2] + 0.3, pouter[3] + 0.3)
+
+# ring straps: NMOS outer ring to the iovdd rail, PMOS outer ring to iovss
+strap_x = pad_right + DRAIN_LINE / 2.0 + 1.0
+CV.box("Metal1", outer[2] - RING, outer[3] - RING, strap_x + 0.6, outer[3])
+via1("iovdd", strap_x + 0.3, outer[3] - RING / 2.0)
+m2("iovdd", strap_x, outer[3] - RING, strap_x + 0.6, 67.5)
+Rota.stack(CV, 1, 2, strap_x, 66.0, strap_x + 0.6, 67.5)
+via1("iovss", pouter[0] + RING / 2.0, pouter[1] + RING / 2.0)
+m2("iovss", pouter[0], 25.0, pouter[0] + RING, pouter[1] + RING)
+Rota.stack(CV, 1, 2, pouter[0], 55.0, pouter[0] + RING, 59.5)
+Rota.stack(CV, 1, 2, pouter[0], 25.0, pouter[0] + RING, 32.0)
+
+File.write(File.join(ROOT, "build", "plan.json"), JSON.generate({ "n_rings" => N_RINGS, "p_inner" => pinner, "p_outer" => pouter })) if ENV["ROTA_PLAN"]
+
+# UPPER BAND
+NMOS_EXITS = [nrow[:tier1] - 0.145, nrow[:tier2] - 0.145]
+PMOS_EXITS = [arow[:tier1] - 0.145, arow[:tier2] - 0.145]
+load File.join(File.dirname(__FILE__), "band.rb")
+upper_band(pouter[3])
+
+# RING AND RAIL CUTS
+
+# Stacks from each ring's Metal1 up to the Metal3 rail of its net, where no
+# Metal2 of another net lies within reach.
+def ring_cuts(net, ring, kind)
+  x0, y0, x1, y1 = ring
+  region = box_region(x0, y0, x1, y1) - box_region(x0 + RING, y0 + RING, x1 - RING, y1 - RING)
+  others = RBA::Region.new
+  $metal2.each { |other, shapes| others += shapes unless other == net }
+  allowed = region & $rails[[net, "Metal3"]]
+  allowed -= others.sized(CV.um(0.3))
+  Rota.stack_region(CV, 0, 2, allowed)
+end
+
+raise "a ring has no cuts to its rail" unless ring_cuts("iovss", N_RINGS[:inner], :p) && ring_cuts("iovdd", pinner, :n)
+
+layout.write($out)

@@ -1,0 +1,100 @@
+import copy
+import json
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from rota import kitlef
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+FIXTURE = ROOT / "tests" / "fixtures" / "sg13g2_io.lef"
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture
+def template():
+    with open(ROOT / "template.toml", "rb") as file:
+        return tomllib.load(file)
+
+
+def edited(tmp_path, head, old, new):
+    text = FIXTURE.read_text()
+    start = text.index(f"{head}\n")
+    end = text.index(f"END {head.split()[1]}\n", start) + len(f"END {head.split()[1]}\n")
+    block = text[start:end]
+    assert old in block
+    path = tmp_path / "edited.lef"
+    path.write_text(text[:start] + block.replace(old, new) + text[end:])
+    return path
+
+
+# VALUES
+
+def test_fixture_values(template):
+    values = kitlef.read(template, FIXTURE)
+    assert values["height"] == 180.0
+    assert values["site_width"] == 1.0
+    assert values["pad_width"] == 80.0
+
+    counts = {net: sum(rail["net"] == net for rail in values["rails"]) for net in template["kit"]["rail_nets"]}
+    assert counts == {"iovss": 15, "iovdd": 10, "vss": 4, "vdd": 4}
+    assert values["rails"][0] == {"net": "iovdd", "layer": "Metal3", "y0": 66.0, "y1": 91.5}
+
+    assert [rectangle["layer"] for rectangle in values["pad"]] == [
+        "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"
+    ]
+    assert values["pad"][0] == {"layer": "Metal2", "x0": 5.0, "y0": 0.0, "x1": 75.0, "y1": 3.0}
+    assert values["c2p"][0] == {"layer": "Metal2", "x0": 38.33, "y0": 178.09, "x1": 38.62, "y1": 180.0}
+    assert values["c2p_en"][1] == {"layer": "Metal3", "x0": 41.275, "y0": 179.71, "x1": 41.775, "y1": 180.0}
+
+
+def test_module_main_reads_installed_kit(template):
+    run = subprocess.run(
+        [sys.executable, "-m", "rota.kitlef"], cwd=ROOT, capture_output=True, text=True, check=True
+    )
+    assert json.loads(run.stdout) == kitlef.read(template, FIXTURE)
+
+
+# FAILURES
+
+def test_garbled_case_fails(template):
+    with pytest.raises(kitlef.KitError, match=r"garbled_rect.lef:18: RECT has a non-number '9l.500'"):
+        kitlef.read(template, CASES / "garbled_rect.lef")
+
+
+@pytest.mark.parametrize(
+    "head, old, new, message",
+    [
+        ("MACRO sg13g2_Filler200", "0.000 66.000 1.000", "0.000 66.000 0.999", "not across the width"),
+        ("MACRO sg13g2_Filler200", "0.000 66.000 1.000", "0.000 66.000 1.001", "not across the width"),
+        ("MACRO sg13g2_Filler200", "0.000 66.000 1.000", "0.001 66.000 1.000", "not across the width"),
+        ("MACRO sg13g2_Filler200", " vdd\n", " vddx\n", "has no PIN vdd"),
+        ("MACRO sg13g2_IOPadOut4mA", "LAYER TopMetal2 ;\n", "LAYER TopMetal2 ;\n POLYGON 5 0 75 0 75 3 ;\n",
+         "cannot read 'POLYGON"),
+        ("MACRO sg13g2_IOPadOut4mA", "sg13g2_IOPadOut4mA", "sg13g2_IOPadOut4mX", "no MACRO sg13g2_IOPadOut4mA"),
+        ("MACRO sg13g2_IOPadTriOut4mA", "c2p_en\n", "c2p_enable\n", "has no PIN c2p_en"),
+        ("SITE sg13g2_ioSite", "sg13g2_ioSite", "sg13g2_ioSiteX", "no SITE sg13g2_ioSite"),
+    ],
+)
+def test_edited_fixture_fails(template, tmp_path, head, old, new, message):
+    with pytest.raises(kitlef.KitError, match=message):
+        kitlef.read(template, edited(tmp_path, head, old, new))
+
+
+def test_missing_lef_fails(template, tmp_path):
+    with pytest.raises(kitlef.KitError, match="absent.lef does not exist"):
+        kitlef.read(template, tmp_path / "absent.lef")
+
+    (tmp_path / template["kit"]["name"]).mkdir()
+    with pytest.raises(kitlef.KitError, match=f"no IO LEF .*{template['kit']['io_lef']}"):
+        kitlef.lef_path(template, str(tmp_path))
+
+
+def test_kit_not_installed_fails(template):
+    other = copy.deepcopy(template)
+    other["kit"]["name"] = "nokit"
+    with pytest.raises(kitlef.KitError, match="kit nokit .*PDK_ROOT"):
+        kitlef.read(other)
