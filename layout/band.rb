@@ -225,16 +225,19 @@ def upper_band(ring_top)
   Rota.tap(CV, :n, BAND_LEFT, tap_y0, BAND_RIGHT, tap_y1)
   low_bottom = tap_y1 + TAP_GAP
   low_top = low_bottom + band_height(lower)
+
+  # nets that enter the channel through gaps kept free in the two rows
   c2p_x = (C2P["x0"] + C2P["x1"]) / 2.0
   c2pb_x = c2p_x + 1.0
   iovss_x = c2p_x + 2.0
-  iovdd_x = 52.6
+  iovdd_x = WIDTH * 0.66
   ring_x = iovdd_x + 1.2
-  entries = [Terminal.new("c2p", c2p_x, 0, :below), Terminal.new("c2pb", c2pb_x, 0, :below),
-             Terminal.new("iovss", iovss_x, 0, :below), Terminal.new("iovdd", iovdd_x, 0, :above),
-             Terminal.new("iovss", ring_x, 0, :above)]
-  supply_gap = [c2p_x - 0.6, iovss_x + 0.6]
-  low = place_row(lower, low_top, :above, "iovdd", tap_y1, [[iovdd_x - 0.6, ring_x + 0.6]], entries)
+  entries = lambda do |bottom, top|
+    [Terminal.new("c2p", c2p_x, top, :below), Terminal.new("c2pb", c2pb_x, top, :below),
+     Terminal.new("iovss", iovss_x, top, :below), Terminal.new("iovdd", iovdd_x, bottom, :above),
+     Terminal.new("iovss", ring_x, bottom, :above)]
+  end
+  low = place_row(lower, low_top, :above, "iovdd", tap_y1, [[iovdd_x - 0.6, ring_x + 0.6]], entries.call(0, 0))
   CV.box("Metal1", iovdd_x - 0.15, tap_y0, iovdd_x + 0.15, tap_y1)
   well_top = low_top + Rota::NWELL_OVER
   CV.box("NWell", BAND_LEFT - Rota::NWELL_OVER, well_bottom, BAND_RIGHT + Rota::NWELL_OVER, well_top)
@@ -249,14 +252,11 @@ def upper_band(ring_top)
   raise "the ptap bus at #{bus_y0} misses the iovss rail" if bus_y0 + RING > rail["y1"] - 0.5
   bus_y1 = bus_y0 + RING
   Rota.tap(CV, :p, BAND_LEFT, bus_y0, BAND_RIGHT, bus_y1)
-  high = place_row(upper, up_bottom, :below, "iovss", bus_y0, [supply_gap], entries + low)
+  high = place_row(upper, up_bottom, :below, "iovss", bus_y0, [[c2p_x - 0.6, iovss_x + 0.6]], entries.call(0, 0) + low)
   Rota.thick_oxide(CV, BAND_LEFT - 1.0, ring_top, BAND_RIGHT + 1.0, bus_y1 + 0.1)
 
   # inverter and supply verticals through the upper row
   channel_top = up_bottom - BAR_GAP - BAR - 0.3
-  entries = [Terminal.new("c2p", c2p_x, channel_top, :below), Terminal.new("c2pb", c2pb_x, channel_top, :below),
-             Terminal.new("iovss", iovss_x, channel_top, :below), Terminal.new("iovdd", iovdd_x, low_bottom - 0.3, :above),
-             Terminal.new("iovss", ring_x, low_bottom - 0.3, :above)]
   via1("iovss", ring_x, ring_top - RING / 2.0)
   m2("iovss", ring_x - 0.145, ring_top - RING / 2.0, ring_x + 0.145, low_bottom - 0.3)
   via1("iovss", ring_x, low_bottom - 0.3)
@@ -268,12 +268,9 @@ def upper_band(ring_top)
   via1("iovdd", iovdd_x, low_bottom - 0.3)
   inverter(c2p_x, c2pb_x, channel_top, bus_y1)
 
-  risers = {}
-  %w[ngate ntie pgate ptie].each { |net| risers[net] = RISER[net] }
-  tracks = route_channel(low + high + entries, risers, channel_bottom, channel_top - 0.3)
-  %w[ngate ntie pgate ptie].each do |net|
-    target = { "ntie" => NMOS_EXITS[0], "ngate" => NMOS_EXITS[1], "ptie" => PMOS_EXITS[0], "pgate" => PMOS_EXITS[1] }[net]
-    m2(net, RISER[net] - 0.15, target, RISER[net] + 0.15, tracks[net] + TRACK / 2.0)
+  tracks = route_channel(low + high + entries.call(low_bottom - 0.3, channel_top), RISER, channel_bottom, channel_top - 0.3)
+  EXITS.each do |net, y|
+    m2(net, RISER[net] - 0.15, y, RISER[net] + 0.15, tracks[net] + TRACK / 2.0)
   end
   %w[nhold phold].each do |net|
     next unless tracks.key?(net)
@@ -281,14 +278,9 @@ def upper_band(ring_top)
     CV.label("Metal2", net, (xs.min + xs.max) / 2.0, tracks[net])
   end
 
-  # ptap bus to iovss and ntap bus to iovdd, clear of other nets' Metal2
-  others = lambda do |net|
-    region = RBA::Region.new
-    $metal2.each { |other, shapes| region += shapes unless other == net }
-    region.sized(CV.um(0.3))
-  end
-  found = Rota.stack_region(CV, 0, 2, (box_region(BAND_LEFT, bus_y0, BAND_RIGHT, bus_y1) & $rails[["iovss", "Metal3"]]) - others.call("iovss"))
-  found &&= Rota.stack_region(CV, 0, 2, (box_region(BAND_LEFT, tap_y0, BAND_RIGHT, tap_y1) & $rails[["iovdd", "Metal3"]]) - others.call("iovdd"))
+  # ptap bus to iovss and ntap bus to iovdd
+  found = Rota.stack_region(CV, 0, 2, clear_of_others("iovss", box_region(BAND_LEFT, bus_y0, BAND_RIGHT, bus_y1) & $rails[["iovss", "Metal3"]]))
+  found &&= Rota.stack_region(CV, 0, 2, clear_of_others("iovdd", box_region(BAND_LEFT, tap_y0, BAND_RIGHT, tap_y1) & $rails[["iovdd", "Metal3"]]))
   raise "a band bus has no cuts to its rail" unless found
 end
 

@@ -28,6 +28,9 @@ RING_GAP = 1.5
 TRACK = 0.24
 TRACK_PITCH = 0.5
 SMALL_GAP = 0.5
+NMOS_Y = 8.0
+PMOS_Y = 70.5
+PAD_BUS = [61.0, 63.5]
 
 layout = RBA::Layout.new
 layout.dbu = 0.001
@@ -54,8 +57,9 @@ end
 
 # OUTPUT FINGER ROWS
 
-# One row of output fingers; heads :up puts the gate buses above the Activ.
-# Returns the strip centres, the bus boxes and the drain strip indices.
+# One row of output fingers with its gate heads above the Activ (heads :up)
+# or below it. Undriven fingers are contacted on the first tier and driven
+# ones on the second, so the two gate buses can run side by side in Metal1.
 def finger_row(type, x0, ya, count, driven, heads)
   row = Rota.mos_row(CV, type, FINGER_W, FINGER_L, count, FINGER_GAP, x0, ya, metal_width: STRAP)
   sign = heads == :up ? 1 : -1
@@ -99,6 +103,20 @@ def box_region(x0, y0, x1, y1)
   RBA::Region.new(RBA::Box.new(CV.um(x0), CV.um(y0), CV.um(x1), CV.um(y1)))
 end
 
+# Where cuts of net may go on Metal2 without coming near another net
+def clear_of_others(net, area)
+  others = RBA::Region.new
+  $metal2.each { |other, shapes| others += shapes unless other == net }
+  area - others.sized(CV.um(0.3))
+end
+
+# Stacks from a ring's Metal1 up to the Metal3 rail of its net
+def ring_cuts(net, ring)
+  x0, y0, x1, y1 = ring
+  region = box_region(x0, y0, x1, y1) - box_region(x0 + RING, y0 + RING, x1 - RING, y1 - RING)
+  Rota.stack_region(CV, 0, 2, clear_of_others(net, region & $rails[[net, "Metal3"]]))
+end
+
 # CELL OUTLINE, RAILS AND PINS
 
 CV.box("prBoundary", 0, 0, WIDTH, HEIGHT)
@@ -140,10 +158,10 @@ p_driven = spread(p_total, CELL["pmos_driven"])
 
 n_width = n_total * FINGER_PITCH + FINGER_GAP
 x0n = ((WIDTH - n_width) / 2.0 / 0.005).round * 0.005
-nrow = finger_row(:n, x0n, 8.0, n_total, n_driven, :up)
+nrow = finger_row(:n, x0n, NMOS_Y, n_total, n_driven, :up)
 CV.box("Metal1", *nrow[:bus1])
 CV.box("Metal1", *nrow[:bus2])
-n_lines = strip_straps(nrow[:row], KIT["pad"].map { |p| p["y0"] }.min, 63.5, "iovss")
+n_lines = strip_straps(nrow[:row], KIT["pad"].map { |p| p["y0"] }.min, PAD_BUS[1], "iovss")
 
 # gate buses leave the array to the left on Metal2
 RISER = { "ntie" => KEEPOUT + 1.0, "ngate" => KEEPOUT + 2.2, "ptie" => WIDTH - KEEPOUT - 1.0, "pgate" => WIDTH - KEEPOUT - 2.2 }
@@ -154,13 +172,12 @@ m2("ngate", RISER["ngate"] - 0.15, nrow[:tier2] - 0.145, nrow[:bus2][0] + 0.345,
 CV.label("Metal1", "ntie", nrow[:bus1][0] + 1.0, nrow[:tier1])
 CV.label("Metal1", "ngate", nrow[:bus2][0] + 1.0, nrow[:tier2])
 
-n_box = [nrow[:left], 8.0 - Rota::ENDCAP, nrow[:right], nrow[:tier2] + 0.3]
+n_box = [nrow[:left], NMOS_Y - Rota::ENDCAP, nrow[:right], nrow[:tier2] + 0.3]
 inner = [n_box[0] - RING_INNER_GAP - RING, n_box[1] - RING_INNER_GAP - RING, n_box[2] + RING_INNER_GAP + RING, n_box[3] + RING_INNER_GAP + RING]
 outer = [inner[0] - RING_GAP - RING, inner[1] - RING_GAP - RING, inner[2] + RING_GAP + RING, inner[3] + RING_GAP + RING]
 Rota.ring(CV, :p, *inner, RING)
 Rota.ring(CV, :n, *outer, RING)
 Rota.thick_oxide(CV, outer[0] - 0.3, outer[1] - 0.3, outer[2] + 0.3, outer[3] + 0.3)
-N_RINGS = { inner: inner, outer: outer }
 
 # PMOS ARRAY
 
@@ -170,8 +187,7 @@ a_driven = p_driven.select { |i| i < a_count }
 b_driven = p_driven.select { |i| i >= a_count }.map { |i| i - a_count }
 p_width = a_count * FINGER_PITCH + FINGER_GAP
 x0p = ((WIDTH - p_width) / 2.0 / 0.005).round * 0.005
-ya = 70.5
-arow = finger_row(:p, x0p, ya, a_count, a_driven, :up)
+arow = finger_row(:p, x0p, PMOS_Y, a_count, a_driven, :up)
 yb = arow[:tier2] + 0.13 + 0.86 + Rota::CONT / 2.0 - 0.13
 brow = finger_row(:p, x0p, yb, b_count, b_driven, :down)
 CV.box("Metal1", *arow[:bus1])
@@ -179,10 +195,10 @@ CV.box("Metal1", *brow[:bus1])
 CV.box("Metal1", arow[:bus2][0], arow[:bus2][1], arow[:bus2][2] + 0.5, arow[:bus2][3])
 
 top_drain = yb + FINGER_W - 0.07
-p_lines = strip_straps(arow[:row], 61.0, top_drain, "iovdd")
-p_lines += strip_straps(brow[:row], 61.0, top_drain, "iovdd")
+p_lines = strip_straps(arow[:row], PAD_BUS[0], top_drain, "iovdd")
+p_lines += strip_straps(brow[:row], PAD_BUS[0], top_drain, "iovdd")
 pad_left, pad_right = (n_lines + p_lines).minmax
-m2("pad", pad_left - DRAIN_LINE / 2.0, 61.0, pad_right + DRAIN_LINE / 2.0, 63.5)
+m2("pad", pad_left - DRAIN_LINE / 2.0, PAD_BUS[0], pad_right + DRAIN_LINE / 2.0, PAD_BUS[1])
 
 # the two ptie buses join on the left, both gate buses leave on the right
 via1("ptie", arow[:bus1][0] + 0.2, arow[:tier1])
@@ -195,7 +211,7 @@ m2("pgate", arow[:bus2][2] + 0.155, arow[:tier2] - 0.145, RISER["pgate"] + 0.15,
 CV.label("Metal1", "ptie", arow[:bus1][0] + 1.0, arow[:tier1])
 CV.label("Metal1", "pgate", arow[:bus2][0] + 1.0, arow[:tier2])
 
-p_box = [arow[:left], ya - Rota::ENDCAP, arow[:right], yb + FINGER_W + Rota::ENDCAP]
+p_box = [arow[:left], PMOS_Y - Rota::ENDCAP, arow[:right], yb + FINGER_W + Rota::ENDCAP]
 pinner = [p_box[0] - RING_INNER_GAP - RING, p_box[1] - RING_INNER_GAP - RING, p_box[2] + RING_INNER_GAP + RING, p_box[3] + RING_INNER_GAP + RING]
 pouter = [pinner[0] - RING_GAP - RING, pinner[1] - RING_GAP - RING, pinner[2] + RING_GAP + RING, pinner[3] + RING_GAP + RING]
 Rota.ring(CV, :n, *pinner, RING)
@@ -214,28 +230,13 @@ m2("iovss", pouter[0], 25.0, pouter[0] + RING, pouter[1] + RING)
 Rota.stack(CV, 1, 2, pouter[0], 55.0, pouter[0] + RING, 59.5)
 Rota.stack(CV, 1, 2, pouter[0], 25.0, pouter[0] + RING, 32.0)
 
-File.write(File.join(ROOT, "build", "plan.json"), JSON.generate({ "n_rings" => N_RINGS, "p_inner" => pinner, "p_outer" => pouter })) if ENV["ROTA_PLAN"]
-
 # UPPER BAND
-NMOS_EXITS = [nrow[:tier1] - 0.145, nrow[:tier2] - 0.145]
-PMOS_EXITS = [arow[:tier1] - 0.145, arow[:tier2] - 0.145]
+EXITS = { "ntie" => nrow[:tier1] - 0.145, "ngate" => nrow[:tier2] - 0.145, "ptie" => arow[:tier1] - 0.145, "pgate" => arow[:tier2] - 0.145 }
 load File.join(File.dirname(__FILE__), "band.rb")
 upper_band(pouter[3])
 
-# RING AND RAIL CUTS
+# RING CUTS
 
-# Stacks from each ring's Metal1 up to the Metal3 rail of its net, where no
-# Metal2 of another net lies within reach.
-def ring_cuts(net, ring, kind)
-  x0, y0, x1, y1 = ring
-  region = box_region(x0, y0, x1, y1) - box_region(x0 + RING, y0 + RING, x1 - RING, y1 - RING)
-  others = RBA::Region.new
-  $metal2.each { |other, shapes| others += shapes unless other == net }
-  allowed = region & $rails[[net, "Metal3"]]
-  allowed -= others.sized(CV.um(0.3))
-  Rota.stack_region(CV, 0, 2, allowed)
-end
-
-raise "a ring has no cuts to its rail" unless ring_cuts("iovss", N_RINGS[:inner], :p) && ring_cuts("iovdd", pinner, :n)
+raise "a ring has no cuts to its rail" unless ring_cuts("iovss", inner) && ring_cuts("iovdd", pinner)
 
 layout.write($out)

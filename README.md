@@ -1,0 +1,49 @@
+# ROTA
+
+ROTA is a library of drive-graded 3.3 V output pad cells for IHP SG13G2, meant as drop-in replacements for the kit's sg13g2_IOPadOut* cells.
+Every output cell has the same 80 x 180 um footprint and the same array of output fingers.
+The grade is set only by how many fingers the pre-driver drives, and the undriven fingers reach their rail through a small tie transistor.
+In the dfg cells the gate of that tie transistor charges through a long-channel MOS resistor onto a MOS capacitor, so the undriven fingers float and conduct during an ESD event.
+The gc cells tie it straight to the opposite rail.
+
+| cell | grade | undriven fingers tied by | state |
+| --- | --- | --- | --- |
+| rota_out2_dfg | 2 mA | dfg network | drawn, DRC and LVS clean |
+| rota_out2_gc | 2 mA | gc tie | drawn, DRC and LVS clean |
+
+The rest of the plan, and every figure not met yet, stands in signoff/pending.
+
+## Commands
+
+On a fresh machine, from the repository's root:
+
+| command | what it does |
+| --- | --- |
+| `make` | builds every cell from source (layout, CDL, LEF) and extracts it |
+| `make test` | runs the tests, rebuilds both cells from source and runs `signoff run signoff/rota.toml` |
+
+`make` does not characterise yet, because the characteriser is not written (see signoff/pending).
+`make cell CELL=rota_out2_dfg` rebuilds one cell's layout, schematic and extraction.
+`make views` copies the rebuilt CDL and LEF over the committed ones after a change.
+
+## Tools
+
+The project needs the machine's KLayout, Magic, Netgen, ngspice, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
+It also needs `signoff`, the sign-off command, which runs the kit's DRC and LVS, extraction, the LEF and view checks, the specification rows and the planted faults.
+Only a run whose last line is SIGNOFF PASS is signed off.
+While rows stand in signoff/pending the last line reads SIGNOFF OPEN, which is not a sign-off.
+
+Every ngspice run sets PDK=ihp-sg13g2, because the machine's default PDK names another kit, and uses the kit's .spiceinit with one thread.
+
+## Repository
+
+| path | contents |
+| --- | --- |
+| template.toml, cells.toml | template and grade table |
+| rota/ | kit LEF reader, sizing run, netlist and LEF writers |
+| layout/ | KLayout Ruby macros, run as `klayout -b -r layout/rota.rb -rd cell=NAME -rd out=build/gds/NAME.gds` |
+| cdl/, lef/ | committed views, each generated and saying so |
+| signoff/ | rota.toml, the locked limits copy rota.limits.toml, and pending |
+| doc/ | design review table |
+| tests/ | pytest; tests/cases for inputs we write, tests/fixtures for copies of kit files |
+| .ci/run | installs what CI uses, prints the open items and runs `make test` |
