@@ -3,8 +3,6 @@ BAND_RIGHT = WIDTH - KEEPOUT - 3.6
 STUB = 0.16
 PAD_X = 0.21
 PAD_Y = 0.29
-BAR = 0.3
-BAR_GAP = 0.25
 TAP_GAP = 0.8
 ROW_GAP = 0.8
 MR_PITCH = 1.5
@@ -19,26 +17,21 @@ def kind(name)
 end
 
 # A MOS of the band with its Activ edge near the channel at edge. Sources
-# and drains on the row's bus net run to the bus; the others, and the gate,
+# and drains on the row's bus net run to the bus, the others and the gate
 # become terminals toward the channel. Returns [terminals, right edge].
 def band_mos(cv, name, x, edge, side, bus_net, bus_y)
   device = DEVICES[name]
   count = device["fingers"]
   finger_w = (device["w"] / count).round(3)
-  l = device["l"]
   y0 = side == :above ? edge - finger_w : edge
-  row = Rota.mos_row(cv, kind(name), finger_w, l, count, SMALL_GAP, x, y0)
-  toward = side == :above ? 1 : -1
-  near = side == :above ? y0 + finger_w : y0
-  far = side == :above ? y0 : y0 + finger_w
-  bar0 = near + toward * BAR_GAP
-  bar1 = bar0 + toward * BAR
-  row.gates.each { |gx| Rota.gate(cv, gx, l, far - toward * Rota::ENDCAP, bar1) }
-  cv.box("GatPoly", row.gates.first - l / 2.0, bar0, row.gates.last + l / 2.0, bar1)
-  gate_x = row.gates[count / 2]
-  bar_y = (bar0 + bar1) / 2.0
-  cv.box("Cont", gate_x - Rota::CONT / 2.0, bar_y - Rota::CONT / 2.0, gate_x + Rota::CONT / 2.0, bar_y + Rota::CONT / 2.0)
-  cv.box("Metal1", gate_x - 0.13, bar_y - 0.13, gate_x + 0.13, bar_y + 0.13)
+  bar = side == :above ? :top : :bottom
+  if device["drain"] == device["source"]
+    row, gate_x, bar_y, strap_y = Rota.mos_capacitor(cv, kind(name), finger_w, device["l"], SMALL_GAP, x, y0, bar)
+    cv.box("Metal1", row.strips.first - STUB / 2.0, [bus_y, strap_y].min, row.strips.first + STUB / 2.0, [bus_y, strap_y].max)
+    raise "#{name} is a capacitor off the bus net" unless device["source"] == bus_net
+    return [[Terminal.new(device["gate"], gate_x, bar_y, side)], row.activ[2]]
+  end
+  row, gate_x, bar_y = Rota.mos(cv, kind(name), finger_w, device["l"], count, SMALL_GAP, x, y0, bar)
   terminals = [Terminal.new(device["gate"], gate_x, bar_y, side)]
   row.strips.each_with_index do |sx, i|
     net = i.even? ? device["source"] : device["drain"]
@@ -51,53 +44,20 @@ def band_mos(cv, name, x, edge, side, bus_net, bus_y)
   [terminals, row.activ[2]]
 end
 
-# Four long devices side by side in series, drawn upright, their gates joined
-# by a poly ladder at mid height. The first device's free end goes to the bus,
-# the last one's free end turns round its right side toward the channel.
+# The MOS resistor of the band starts at the bus, and the free end of its
+# last device turns round that device's right side toward the channel.
 def band_chain(cv, names, x, edge, side, bus_net, bus_y)
   first = DEVICES[names.first]
-  w, l = first["w"], first["l"]
-  reach = Rota::CONT_GATE + Rota::CONT + Rota::CONT_ACTIV
-  height = l + 2 * reach
+  height = first["l"] + 2 * (Rota::CONT_GATE + Rota::CONT + Rota::CONT_ACTIV)
   y0 = side == :above ? edge - height : edge
-  y1 = y0 + height
-  centres = names.each_index.map { |i| x + w / 2.0 + i * MR_PITCH }
-  ends = {}
-  centres.each_with_index do |cx, i|
-    cv.box("Activ", cx - w / 2.0, y0, cx + w / 2.0, y1)
-    cv.box("GatPoly", cx - w / 2.0 - Rota::ENDCAP, y0 + reach, cx + w / 2.0 + Rota::ENDCAP, y1 - reach)
-    [y0 + Rota::CONT_ACTIV + Rota::CONT / 2.0, y1 - Rota::CONT_ACTIV - Rota::CONT / 2.0].each do |cy|
-      cv.box("Cont", cx - Rota::CONT / 2.0, cy - Rota::CONT / 2.0, cx + Rota::CONT / 2.0, cy + Rota::CONT / 2.0)
-      cv.box("Metal1", cx - 0.15, cy - 0.15, cx + 0.15, cy + 0.15)
-    end
-    ends[i] = [y0 + Rota::CONT_ACTIV + Rota::CONT / 2.0, y1 - Rota::CONT_ACTIV - Rota::CONT / 2.0]
-  end
-  mid = (y0 + y1) / 2.0
-  cv.box("GatPoly", centres.first, mid - BAR / 2.0, centres.last, mid + BAR / 2.0)
-  gate_x = (centres[1] + centres[2]) / 2.0
-  cv.box("Cont", gate_x - Rota::CONT / 2.0, mid - Rota::CONT / 2.0, gate_x + Rota::CONT / 2.0, mid + Rota::CONT / 2.0)
-  cv.box("Metal1", gate_x - 0.13, mid - 0.13, gate_x + 0.13, mid + 0.13)
-
-  bus_end = side == :above ? 0 : 1
-  channel_end = 1 - bus_end
-  jump = [channel_end, bus_end, channel_end]
-  (0..2).each do |i|
-    cy = ends[i][jump[i]]
-    cv.box("Metal1", centres[i] - 0.15, cy - 0.15, centres[i + 1] + 0.15, cy + 0.15)
-  end
-  start_y = ends[0][bus_end]
-  cv.box("Metal1", centres[0] - STUB / 2.0, [start_y, bus_y].min, centres[0] + STUB / 2.0, [start_y, bus_y].max)
-  turn_x = centres.last + 0.8
-  last_y = ends[3][bus_end]
-  cv.box("Metal1", centres.last - 0.15, last_y - 0.15, turn_x + STUB / 2.0, last_y + 0.15)
-  last = DEVICES[names.last]
-  terminals = [
-    Terminal.new(first["gate"], gate_x, mid, side),
-    Terminal.new(last["drain"], turn_x, last_y, side)
-  ]
-  if kind(names.first) == :p
-    cv.box("pSD", x - Rota::PSD_OVER - Rota::ENDCAP, y0 - Rota::PSD_OVER, centres.last + w / 2.0 + Rota::ENDCAP + Rota::PSD_OVER, y1 + Rota::PSD_OVER)
-  end
+  chain = Rota.mos_resistor(cv, kind(names.first), first["w"], first["l"], names.size, MR_PITCH, x, y0, side == :above ? :bottom : :top)
+  raise "#{names.first} does not start on the bus net" unless first["source"] == bus_net
+  start_x, start_y = chain[:start]
+  cv.box("Metal1", start_x - STUB / 2.0, [start_y, bus_y].min, start_x + STUB / 2.0, [start_y, bus_y].max)
+  last_x, last_y = chain[:finish]
+  turn_x = last_x + 0.8
+  cv.box("Metal1", last_x - 0.15, last_y - 0.15, turn_x + STUB / 2.0, last_y + 0.15)
+  terminals = [Terminal.new(first["gate"], *chain[:gate], side), Terminal.new(DEVICES[names.last]["drain"], turn_x, last_y, side)]
   [terminals, turn_x + STUB / 2.0]
 end
 
@@ -243,9 +203,9 @@ def upper_band(ring_top)
   CV.box("NWell", BAND_LEFT - Rota::NWELL_OVER, well_bottom, BAND_RIGHT + Rota::NWELL_OVER, well_top)
 
   # channel and upper row, NMOS under a ptap bus
-  channel_bottom = low_top + BAR_GAP + BAR + 0.3
+  channel_bottom = low_top + Rota::BAR_GAP + Rota::BAR + 0.3
   count = channel_nets.size
-  up_bottom = [channel_bottom + (count + 2) * TRACK_PITCH + BAR_GAP + BAR + 0.6, well_top + 1.0].max
+  up_bottom = [channel_bottom + (count + 2) * TRACK_PITCH + Rota::BAR_GAP + Rota::BAR + 0.6, well_top + 1.0].max
   up_top = up_bottom + band_height(upper)
   rail = KIT["rails"].find { |r| r["net"] == "iovss" && r["layer"] == "Metal3" && r["y1"] > up_top }
   bus_y0 = [up_top + TAP_GAP, rail["y0"] + 1.0].max
@@ -256,7 +216,7 @@ def upper_band(ring_top)
   Rota.thick_oxide(CV, BAND_LEFT - 1.0, ring_top, BAND_RIGHT + 1.0, bus_y1 + 0.1)
 
   # inverter and supply verticals through the upper row
-  channel_top = up_bottom - BAR_GAP - BAR - 0.3
+  channel_top = up_bottom - Rota::BAR_GAP - Rota::BAR - 0.3
   via1("iovss", ring_x, ring_top - RING / 2.0)
   m2("iovss", ring_x - 0.145, ring_top - RING / 2.0, ring_x + 0.145, low_bottom - 0.3)
   via1("iovss", ring_x, low_bottom - 0.3)

@@ -29,6 +29,8 @@ module Rota
   NWELL_OVER = 0.62
   PSD_OVER = 0.4
   M1_END = 0.05
+  BAR = 0.3
+  BAR_GAP = 0.25
 
   Mos = Struct.new(:strips, :gates, :activ, :top, :bottom)
 
@@ -175,6 +177,74 @@ module Rota
     cv.box("GatPoly", gx - half, cy - CONT / 2.0 - CONT_POLY, gx + half, cy + CONT / 2.0 + CONT_POLY)
     cv.box("Cont", gx - CONT / 2.0, cy - CONT / 2.0, gx + CONT / 2.0, cy + CONT / 2.0)
     cv.box("Metal1", gx - CONT / 2.0 - M1_END, cy - CONT / 2.0 - M1_END, gx + CONT / 2.0 + M1_END, cy + CONT / 2.0 + M1_END)
+  end
+
+  # A MOS of count fingers whose gates join in a poly bar beside the Activ, on
+  # the side bar (:top or :bottom), with one contact at the middle gate.
+  # Returns the row, and the gate contact's x and y.
+  def self.mos(cv, type, finger_w, l, count, gap, x, y0, bar)
+    row = mos_row(cv, type, finger_w, l, count, gap, x, y0)
+    toward = bar == :top ? 1 : -1
+    near = bar == :top ? y0 + finger_w : y0
+    far = bar == :top ? y0 : y0 + finger_w
+    bar0 = near + toward * BAR_GAP
+    bar1 = bar0 + toward * BAR
+    row.gates.each { |gx| gate(cv, gx, l, far - toward * ENDCAP, bar1) }
+    cv.box("GatPoly", row.gates.first - l / 2.0, bar0, row.gates.last + l / 2.0, bar1)
+    gate_x = row.gates[count / 2]
+    bar_y = (bar0 + bar1) / 2.0
+    cv.box("Cont", gate_x - CONT / 2.0, bar_y - CONT / 2.0, gate_x + CONT / 2.0, bar_y + CONT / 2.0)
+    cv.box("Metal1", gate_x - 0.13, bar_y - 0.13, gate_x + 0.13, bar_y + 0.13)
+    [row, gate_x, bar_y]
+  end
+
+  # A MOS capacitor: one finger with source and drain joined in Metal1 on the
+  # side away from the gate bar. Returns the row, the gate contact and the
+  # strap's y.
+  def self.mos_capacitor(cv, type, w, l, gap, x, y0, bar)
+    row, gate_x, bar_y = mos(cv, type, w, l, 1, gap, x, y0, bar)
+    strap_y = bar == :top ? row.bottom - BAR_GAP - 0.13 : row.top + BAR_GAP + 0.13
+    cv.box("Metal1", row.strips.first - CONT / 2.0, strap_y - 0.13, row.strips.last + CONT / 2.0, strap_y + 0.13)
+    row.strips.each { |sx| cv.box("Metal1", sx - CONT / 2.0, [strap_y, row.bottom].min, sx + CONT / 2.0, [strap_y, row.top].max) }
+    [row, gate_x, bar_y, strap_y]
+  end
+
+  # A MOS resistor: count upright devices of width w and length l side by side
+  # in series, gates joined by a poly ladder at mid height and contacted
+  # between the middle two. The chain starts at the end start (:bottom or
+  # :top) of the first device. Returns the device centres, the gate contact,
+  # the start contact and the free end of the last device.
+  def self.mos_resistor(cv, type, w, l, count, pitch, x, y0, start)
+    reach = CONT_GATE + CONT + CONT_ACTIV
+    y1 = y0 + l + 2 * reach
+    low = y0 + CONT_ACTIV + CONT / 2.0
+    high = y1 - CONT_ACTIV - CONT / 2.0
+    centres = (0...count).map { |i| x + w / 2.0 + i * pitch }
+    centres.each do |cx|
+      cv.box("Activ", cx - w / 2.0, y0, cx + w / 2.0, y1)
+      cv.box("GatPoly", cx - w / 2.0 - ENDCAP, y0 + reach, cx + w / 2.0 + ENDCAP, y1 - reach)
+      [low, high].each do |cy|
+        cv.box("Cont", cx - CONT / 2.0, cy - CONT / 2.0, cx + CONT / 2.0, cy + CONT / 2.0)
+        cv.box("Metal1", cx - 0.15, cy - 0.15, cx + 0.15, cy + 0.15)
+      end
+    end
+    mid = (y0 + y1) / 2.0
+    cv.box("GatPoly", centres.first, mid - BAR / 2.0, centres.last, mid + BAR / 2.0)
+    gate_x = (centres[count / 2 - 1] + centres[count / 2]) / 2.0
+    cv.box("Cont", gate_x - CONT / 2.0, mid - CONT / 2.0, gate_x + CONT / 2.0, mid + CONT / 2.0)
+    cv.box("Metal1", gate_x - 0.13, mid - 0.13, gate_x + 0.13, mid + 0.13)
+
+    first = start == :bottom ? low : high
+    other = start == :bottom ? high : low
+    (0...count - 1).each do |i|
+      cy = i.even? ? other : first
+      cv.box("Metal1", centres[i] - 0.15, cy - 0.15, centres[i + 1] + 0.15, cy + 0.15)
+    end
+    if type == :p
+      cv.box("pSD", x - PSD_OVER - ENDCAP, y0 - PSD_OVER, centres.last + w / 2.0 + ENDCAP + PSD_OVER, y1 + PSD_OVER)
+    end
+    finish = count.even? ? first : other
+    { centres: centres, gate: [gate_x, mid], start: [centres.first, first], finish: [centres.last, finish], top: y1 }
   end
 
   def self.thick_oxide(cv, x0, y0, x1, y1)

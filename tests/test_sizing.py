@@ -225,3 +225,9 @@ def test_finger_currents_match_square_law(tmp_path):
     assert 0.5 < estimate["pmos_vth"] < 0.7
     assert 0.6 < nmos_ma / estimate["nmos_finger_ma"] < 1.6
     assert 0.6 < pmos_ma / estimate["pmos_finger_ma"] < 1.6
+
+
+# COMMITTED COUNTS
+
+def test_committed_counts_follow_the_sizing_run():
+    assert sizing.main(["--check"]) == 0
