@@ -26,9 +26,9 @@ def band_mos(cv, name, x, edge, side, bus_net, bus_y)
   y0 = side == :above ? edge - finger_w : edge
   bar = side == :above ? :top : :bottom
   if device["drain"] == device["source"]
+    raise "#{name} is a capacitor off the bus net" unless device["source"] == bus_net
     row, gate_x, bar_y, strap_y = Rota.mos_capacitor(cv, kind(name), finger_w, device["l"], SMALL_GAP, x, y0, bar)
     cv.box("Metal1", row.strips.first - STUB / 2.0, [bus_y, strap_y].min, row.strips.first + STUB / 2.0, [bus_y, strap_y].max)
-    raise "#{name} is a capacitor off the bus net" unless device["source"] == bus_net
     return [[Terminal.new(device["gate"], gate_x, bar_y, side)], row.activ[2]]
   end
   row, gate_x, bar_y = Rota.mos(cv, kind(name), finger_w, device["l"], count, SMALL_GAP, x, y0, bar)
@@ -48,10 +48,9 @@ end
 # last device turns round that device's right side toward the channel.
 def band_chain(cv, names, x, edge, side, bus_net, bus_y)
   first = DEVICES[names.first]
-  height = first["l"] + 2 * (Rota::CONT_GATE + Rota::CONT + Rota::CONT_ACTIV)
-  y0 = side == :above ? edge - height : edge
-  chain = Rota.mos_resistor(cv, kind(names.first), first["w"], first["l"], names.size, MR_PITCH, x, y0, side == :above ? :bottom : :top)
+  y0 = side == :above ? edge - Rota.resistor_height(first["l"]) : edge
   raise "#{names.first} does not start on the bus net" unless first["source"] == bus_net
+  chain = Rota.mos_resistor(cv, kind(names.first), first["w"], first["l"], names.size, MR_PITCH, x, y0, side == :above ? :bottom : :top)
   start_x, start_y = chain[:start]
   cv.box("Metal1", start_x - STUB / 2.0, [start_y, bus_y].min, start_x + STUB / 2.0, [start_y, bus_y].max)
   last_x, last_y = chain[:finish]
@@ -94,7 +93,7 @@ def band_height(items)
     names = item.is_a?(Array) ? item : [item]
     next 0 unless names.all? { |name| DEVICES.key?(name) }
     device = DEVICES[names.first]
-    names.size > 1 ? device["l"] + 2 * (Rota::CONT_GATE + Rota::CONT + Rota::CONT_ACTIV) : device["w"] / device["fingers"]
+    names.size > 1 ? Rota.resistor_height(device["l"]) : device["w"] / device["fingers"]
   end.max
 end
 
@@ -132,7 +131,7 @@ def channel_order(terminals, strict = true)
   strict ? order : true
 end
 
-def route_channel(terminals, risers, bottom, top)
+def route_channel(terminals, bottom, top)
   order = channel_order(terminals)
   first = bottom + TRACK_PITCH
   raise "channel needs #{order.size} tracks and has room for #{((top - first) / TRACK_PITCH).floor + 1}" if first + (order.size - 1) * TRACK_PITCH > top
@@ -141,7 +140,7 @@ def route_channel(terminals, risers, bottom, top)
 
   tracks.each do |net, y|
     xs = terminals.select { |t| t.net == net }.map(&:x)
-    xs << risers[net] if risers.key?(net)
+    xs << RISER[net] if RISER.key?(net)
     m2(net, xs.min - 0.15, y - TRACK / 2.0, xs.max + 0.15, y + TRACK / 2.0)
   end
   # a terminal close to one of its own net shares that one's cut
@@ -228,7 +227,7 @@ def upper_band(ring_top)
   via1("iovdd", iovdd_x, low_bottom - 0.3)
   inverter(c2p_x, c2pb_x, channel_top, bus_y1)
 
-  tracks = route_channel(low + high + entries.call(low_bottom - 0.3, channel_top), RISER, channel_bottom, channel_top - 0.3)
+  tracks = route_channel(low + high + entries.call(low_bottom - 0.3, channel_top), channel_bottom, channel_top - 0.3)
   EXITS.each do |net, y|
     m2(net, RISER[net] - 0.15, y, RISER[net] + 0.15, tracks[net] + TRACK / 2.0)
   end

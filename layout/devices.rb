@@ -209,14 +209,19 @@ module Rota
     [row, gate_x, bar_y, strap_y]
   end
 
+  # Height of one upright device of a MOS resistor, contacts at both ends
+  def self.resistor_height(l)
+    l + 2 * (CONT_GATE + CONT + CONT_ACTIV)
+  end
+
   # A MOS resistor: count upright devices of width w and length l side by side
   # in series, gates joined by a poly ladder at mid height and contacted
   # between the middle two. The chain starts at the end start (:bottom or
-  # :top) of the first device. Returns the device centres, the gate contact,
-  # the start contact and the free end of the last device.
+  # :top) of the first device. Returns the gate contact, the start contact and
+  # the free end of the last device.
   def self.mos_resistor(cv, type, w, l, count, pitch, x, y0, start)
     reach = CONT_GATE + CONT + CONT_ACTIV
-    y1 = y0 + l + 2 * reach
+    y1 = y0 + resistor_height(l)
     low = y0 + CONT_ACTIV + CONT / 2.0
     high = y1 - CONT_ACTIV - CONT / 2.0
     centres = (0...count).map { |i| x + w / 2.0 + i * pitch }
@@ -244,7 +249,7 @@ module Rota
       cv.box("pSD", x - PSD_OVER - ENDCAP, y0 - PSD_OVER, centres.last + w / 2.0 + ENDCAP + PSD_OVER, y1 + PSD_OVER)
     end
     finish = count.even? ? first : other
-    { centres: centres, gate: [gate_x, mid], start: [centres.first, first], finish: [centres.last, finish], top: y1 }
+    { gate: [gate_x, mid], start: [centres.first, first], finish: [centres.last, finish] }
   end
 
   def self.thick_oxide(cv, x0, y0, x1, y1)
