@@ -16,9 +16,13 @@ REWRITTEN_GRADE_MA = 2
 MARGIN = 1.1
 CORNER = "ss"
 TEMPERATURE_C = 125
+VDD = 1.08
 IOVDD = 3.0
 VOL = 0.4
 VOH = 2.4
+
+# The kit's output cells that ours replace, run on the same bench
+KIT_CELLS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA", "sg13g2_IOPadOut30mA")
 
 # Vth rule of the plan, 100 nA times W/L at 0.1 V drain-source
 VTH_CURRENT_A = 100e-9
@@ -88,13 +92,49 @@ def finger_deck(finger):
     )
 
 
-def finger_currents(finger, folder):
-    output = spice.run(finger_deck(finger), folder, timeout_s=120)
-    values = spice.require(spice.measures(output), ("nmos_finger_ma", "pmos_finger_ma"))
+def positive_currents(deck, folder, names):
+    output = spice.run(deck, folder, timeout_s=120)
+    values = spice.require(spice.measures(output), names)
     for name, value in values.items():
         if value <= 0:
             raise spice.SpiceError(f"{name} = {value} is not a positive current")
-    return values["nmos_finger_ma"], values["pmos_finger_ma"]
+    return tuple(values[name] for name in names)
+
+
+def finger_currents(finger, folder):
+    return positive_currents(finger_deck(finger), folder, ("nmos_finger_ma", "pmos_finger_ma"))
+
+
+# BESIDE THE KIT
+
+def kit_deck(cell):
+    return (
+        f"* {cell} drive at the slow corner\n"
+        + spice.kit_io_lines(CORNER)
+        + f".temp {TEMPERATURE_C}\n"
+        + "vvss vss 0 0\n"
+        + f"vvdd vdd 0 {VDD}\n"
+        + "viovss iovss 0 0\n"
+        + f"viovdd iovdd 0 {IOVDD}\n"
+        + "vc2p c2p 0 0\n"
+        + f"vpad pad 0 {VOL}\n"
+        + f"xcell vss vdd iovss iovdd c2p pad {cell}\n"
+        + ".control\n"
+        + "op\n"
+        + "let sink_ma = -i(vpad) * 1000\n"
+        + "print sink_ma\n"
+        + f"alter vc2p dc={VDD}\n"
+        + f"alter vpad dc={VOH}\n"
+        + "op\n"
+        + "let source_ma = i(vpad) * 1000\n"
+        + "print source_ma\n"
+        + ".endc\n"
+        + ".end\n"
+    )
+
+
+def kit_drive(cell, folder):
+    return positive_currents(kit_deck(cell), folder, ("sink_ma", "source_ma"))
 
 
 # HAND ESTIMATE
@@ -282,6 +322,15 @@ def main(argv=None):
         print(f"sizing run failed: {error}", file=sys.stderr)
         return 1
     print("\n".join(report_lines(nmos_ma, pmos_ma, sizes)))
+
+    try:
+        for cell in KIT_CELLS:
+            sink, source = kit_drive(cell, RUN_FOLDER / f"kit_{cell}")
+            print(f"{cell}_sink_ma = {sink:.4g}")
+            print(f"{cell}_source_ma = {source:.4g}")
+    except spice.SpiceError as error:
+        print(f"kit drive run failed: {error}", file=sys.stderr)
+        return 1
 
     try:
         found = update_files(template_path, cells_path, sizes, check=arguments.check)

@@ -10,6 +10,8 @@ KIT = "ihp-sg13g2"
 DEFAULT_PDK_ROOT = "/opt/pdk"
 NGSPICE = "ngspice"
 CORNER_LIBRARIES = ("cornerMOShv.lib", "cornerMOSlv.lib")
+DIODE_LIBRARY = "cornerDIO.lib"
+KIT_IO_NETLIST = "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
 
 # ngspice reports most faults on stdout and still exits 0, so the log is scanned
 ERROR_LINES = (
@@ -39,19 +41,27 @@ def ngspice_folder():
 
 # CORNERS
 
+def lib_line(library, section):
+    path = ngspice_folder() / "models" / library
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpiceError(f"cannot read {path}: {error}") from error
+    if not re.search(rf"^\s*\.lib\s+{re.escape(section)}\s*$", text, re.IGNORECASE | re.MULTILINE):
+        raise SpiceError(f"{library} has no section {section}")
+    return f".lib {library} {section}\n"
+
+
 def corner_lib_lines(corner):
-    lines = []
-    for library in CORNER_LIBRARIES:
-        path = ngspice_folder() / "models" / library
-        try:
-            text = path.read_text()
-        except OSError as error:
-            raise SpiceError(f"cannot read {path}: {error}") from error
-        section = f"mos_{corner}"
-        if not re.search(rf"^\s*\.lib\s+{re.escape(section)}\s*$", text, re.IGNORECASE | re.MULTILINE):
-            raise SpiceError(f"{library} has no section {section} for corner {corner!r}")
-        lines.append(f".lib {library} {section}\n")
-    return "".join(lines)
+    return "".join(lib_line(library, f"mos_{corner}") for library in CORNER_LIBRARIES)
+
+
+# The kit's IO cells also hold antenna and ESD diodes
+def kit_io_lines(corner):
+    netlist = pdk_root() / KIT / KIT_IO_NETLIST
+    if not netlist.is_file():
+        raise SpiceError(f"kit IO netlist {netlist} does not exist")
+    return corner_lib_lines(corner) + lib_line(DIODE_LIBRARY, f"dio_{corner}") + f".include {netlist}\n"
 
 
 # RUN

@@ -223,8 +223,41 @@ def test_finger_currents_match_square_law(tmp_path):
 
     assert 0.5 < estimate["nmos_vth"] < 0.7
     assert 0.5 < estimate["pmos_vth"] < 0.7
-    assert 0.6 < nmos_ma / estimate["nmos_finger_ma"] < 1.6
-    assert 0.6 < pmos_ma / estimate["pmos_finger_ma"] < 1.6
+    assert 0.8 < nmos_ma / estimate["nmos_finger_ma"] < 1.25
+    assert 0.8 < pmos_ma / estimate["pmos_finger_ma"] < 1.25
+
+
+# KIT CELLS ON THE SAME BENCH
+
+# sg13g2_IOPadOut4mA drives two 4.4 um sg13_hv_nmos and four 6.66 um
+# sg13_hv_pmos at L = 0.6 um, the finger device of the template
+KIT_4MA_NMOS_W = 2 * 4.4
+KIT_4MA_PMOS_W = 4 * 6.66
+
+
+def test_kit_cell_follows_its_width(tmp_path):
+    nmos_ma, pmos_ma = sizing.finger_currents(FINGER, tmp_path / "finger")
+    sink, source = sizing.kit_drive("sg13g2_IOPadOut4mA", tmp_path / "kit")
+
+    assert 0.9 < sink / (nmos_ma * KIT_4MA_NMOS_W / FINGER["w"]) < 1.1
+    assert 0.9 < source / (pmos_ma * KIT_4MA_PMOS_W / FINGER["w"]) < 1.1
+
+
+def test_current_of_the_wrong_sense_fails(tmp_path):
+    deck = "* wrong sense\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet sink_ma = i(v1) * 1000\nprint sink_ma\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError, match=r"sink_ma = -1\.0 is not a positive current"):
+        sizing.positive_currents(deck, tmp_path / "run", ("sink_ma",))
+
+
+def test_kit_cell_not_in_the_netlist_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="unknown subckt"):
+        sizing.kit_drive("sg13g2_IOPadOut4mAx", tmp_path / "kit")
+
+
+def test_kit_netlist_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="kit IO netlist .* does not exist"):
+        spice.kit_io_lines("ss")
 
 
 # COMMITTED COUNTS
