@@ -83,7 +83,81 @@ Each held for the plan, and none of the parts they concern is built yet, so each
      - The linear turn-on sweeps put MR and MC channel lengths at 12 and 14 um, beyond the 10 um to which the plan takes the hv models as stated.
      - Read from the plan. The sweeps are not written. They will stay inside the stated range and fail if a device leaves it (row plan:study:sweep_model_range).
 
+Review of the drawn 2 mA pair (D1 to D6, C1 to C5)
+--------------------------------------------------
+
+The first drawn pair was measured after it landed, and the changes that followed were worked through again.
+Each finding held, and the plan now states its rule.
+We read the cases of D1, D2, D5 and C2 again in layout/rota.rb and template.toml. The delays of D3 and the mutation results of D6 come from the review's own runs, which we have not repeated.
+The drawn pair does not meet these rules yet, so every finding below stands in signoff/pending with its failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 22 25
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by, or the row that waits for it
+   * - D1
+     - The NMOS outer ntap ring reaches iovdd through one Via1 and a 0.6 um strap, and the PMOS outer ptap ring through two Via1.
+     - high
+     - Every ring joins its rail on two sides, through at least 40 Via1 and 3 um of Metal2 strap.
+     - A layout test that counts each ring's cuts (row plan:layout:ring_ties).
+   * - D2
+     - Output drain contacts sit 0.375 um from the gate, like the sources, so the drains have no ballast.
+     - medium
+     - Drain strips 1.18 um with contacts 0.51 um from the gate, source strips 0.64 um, same pitch.
+     - A layout test of the contact-to-gate spacing (row plan:layout:drain_ballast).
+   * - D3
+     - On the extracted rota_out2_dfg at tt with 1 pF the pad rises in 0.96 ns and falls in 2.33 ns.
+     - medium
+     - Rise and fall each at most 1.2 ns and within 25% of each other.
+     - The pre-driver sizing run (row plan:timing:predriver).
+   * - D4
+     - OBS covers only the drawn Metal1 and Metal2, so most of the cell is open to the core router.
+     - medium
+     - OBS over the cell on every layer, as the kit's.
+     - A test of the written LEF (row plan:lef:obstructions).
+   * - D5
+     - c2p is the 0.29 um pin of sg13g2_IOPadTriOut4mA instead of the 3.71 um pin of sg13g2_IOPadOut4mA.
+     - low
+     - Cells without an enable take c2p from sg13g2_IOPadOut4mA.
+     - The kit-LEF reader's tests (row plan:pin:c2p).
+   * - D6
+     - One missing Cont or Via1 in a 27-cut strap, a 2 um cut in a ring and a deleted outer ring pass drc, lvs, lef and original.
+     - medium
+     - Cut rings and deleted rings go to the QA deck. A single missing cut in a wide strap is listed and not chased.
+     - The QA deck's closed-ring rule (rows plan:mutation:ring_cut, plan:mutation:nmos_outer_ring, plan:mutation:pmos_outer_ring), and rows plan:mutation:missing_cont and plan:mutation:missing_via1, which no planned check closes.
+   * - C1
+     - OBS over the whole cell would cover the only open c2p shape, Metal3 at y 179.71 to 180.
+     - high
+     - OBS layer by layer as sg13g2_IOPadOut4mA's, which stops Metal3 to TopMetal1 at y 178 and TopMetal2 at y 132.5.
+     - A LEF test that every pin keeps an uncovered shape (row plan:lef:obstructions).
+   * - C2
+     - At 24 mA a drain line serving two driven fingers carries 2.09 mA on 0.8 um of Metal2, 2.6 mA/um.
+     - high
+     - Drain lines at least 1.6 um wide.
+     - A layout test of the drain-line width (row plan:layout:drain_lines).
+   * - C3
+     - A shifter sized at tt alone can fail at ss. 4/1 um loads never flip there and 3/1 um loads take 4.4 ns.
+     - medium
+     - The target includes a flip at ss on both edges, and rota_out24 sets the chain depth.
+     - The pre-driver timing run at tt and ss (row plan:timing:predriver).
+   * - C4
+     - A disable arc measured at the pad port sees the pad capacitance, and the current falls to 10% only 21 to 29 ns after an instant turn-off at 1 pF.
+     - medium
+     - A disable arc ends when the driven gate crosses its Vth.
+     - Characterisation of rota_out8_tri (row plan:case:disable_arc).
+   * - C5
+     - A 1 um fill has TopMetal1 and TopMetal2 rails 1.0 um wide, under TM1.a (1.64 um) and TM2.a (2.0 um).
+     - medium
+     - Fills of 2, 3, 5, 10, 20, 50 and 80 um, and no 1 um gap.
+     - DRC of every fill and of the ring sample (row plan:case:narrow_fill).
+
 Found while building
 --------------------
 
-- The finger plan's NMOS total of 30 does not follow its own rule. The sizing run (``python3 -m rota.sizing``) gives 1.18 mA per NMOS finger and 0.459 mA per PMOS finger at ss, so the 24 mA grade drives 23 and 58 fingers and the totals with 25% headroom are 29 and 73. template.toml holds 29 and 73.
+- The plan's first finger table gave an NMOS total of 30, which its own rule does not give. The sizing run (``python3 -m rota.sizing``, doc/sizing.rst) gives 1.18 mA per NMOS finger and 0.459 mA per PMOS finger at ss, so the 24 mA grade drives 23 and 58 fingers and the totals with 25% headroom are 29 and 73. template.toml and the plan now hold 29 and 73.
+- On the same bench the kit's sg13g2_IOPadOut4mA sinks 1.02 mA at VOL 0.4 V and sources 1.23 mA at VOH 2.4 V at ss, because the kit names its grades by the current at the opposite rail (doc/sizing.rst).

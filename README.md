@@ -11,7 +11,8 @@ The gc cells tie it straight to the opposite rail.
 | rota_out2_dfg | 2 mA | dfg network | drawn, DRC and LVS clean |
 | rota_out2_gc | 2 mA | gc tie | drawn, DRC and LVS clean |
 
-The rest of the plan, and every figure not met yet, stands in signoff/pending.
+The drawn pair does not yet follow the plan's later layout rules (guard-ring ties, drain ballast, drain-line width, LEF obstructions, the c2p pin) or its pre-driver timing target.
+Those, the rest of the plan, and every figure not met yet stand in signoff/pending.
 
 ## Commands
 
@@ -29,6 +30,7 @@ On a fresh machine, from the repository's root:
 ## Tools
 
 The project needs the machine's KLayout, Magic, Netgen, ngspice, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
+The Python packages it imports (pytest and KLayout's klayout module) are pinned in requirements.txt, which .ci/run installs.
 It also needs `signoff`, the sign-off command, which runs the kit's DRC and LVS, extraction, the LEF and view checks, the specification rows and the planted faults.
 Only a run whose last line is SIGNOFF PASS is signed off.
 While rows stand in signoff/pending the last line reads SIGNOFF OPEN, which is not a sign-off.
@@ -40,10 +42,10 @@ Every ngspice run sets PDK=ihp-sg13g2, because the machine's default PDK names a
 | path | contents |
 | --- | --- |
 | template.toml, cells.toml | template and grade table |
-| rota/ | kit LEF reader, sizing run, netlist and LEF writers |
+| rota/ | kit LEF reader, sizing run, netlist and LEF writers, ngspice runner |
 | layout/ | KLayout Ruby macros, run as `klayout -b -r layout/rota.rb -rd cell=NAME -rd out=build/gds/NAME.gds` |
 | cdl/, lef/ | committed views, each generated and saying so |
 | signoff/ | rota.toml, the locked limits copy rota.limits.toml, and pending |
-| doc/ | design review table |
+| doc/ | design review table, output finger sizing with the kit's cells beside ours |
 | tests/ | pytest; tests/cases for inputs we write, tests/fixtures for copies of kit files |
 | .ci/run | installs what CI uses, prints the open items and runs `make test` |
