@@ -50,7 +50,7 @@ First review (R1 to R8)
      - After c2p_en falls the pad stays where it was, so a 50% measure of the enable arcs never fires.
      - medium
      - Enable arcs start with the pad held at the opposite rail through 10 kOhm, and disable arcs end when the pad has moved 10% of vddio.
-     - Characterisation of rota_out8_tri in release 2 (row plan:cell:rota_out8_tri). Case S3 below changes the disable measure.
+     - Characterisation of rota_out8_tri in release 2 (row plan:cell:rota_out8_tri). Cases S3 and C4 below change the disable measure.
    * - R8
      - MR at L = 40 um lies outside the stated range of the hv models.
      - medium
@@ -62,6 +62,7 @@ Second review (S1 to S4)
 
 These cases were found by reading the plan and the specification.
 Each held for the plan, and none of the parts they concern is built yet, so each stands in signoff/pending with its rule.
+The supply-order runs use gear integration, because with ngspice's default trapezoidal rule the kit's antenna diodes (dantenna) stall the kit cells during the IOVDD ramp. IHP-Open-PDK issue 921 reports a related transient failure on the same diodes in the kit's pad cells.
 
 .. list-table::
    :header-rows: 1
@@ -72,16 +73,16 @@ Each held for the plan, and none of the parts they concern is built yet, so each
      - what we ran or read, and where it stands
    * - S1
      - With IOVDD up and vdd at 0 the input inverter gives 0 V on both inputs of the level shifter, so the latch settles by leakage and rota_out8_tri could be enabled while c2p_en is low.
-     - We ran the level shifter and buffer chains of rota_out2_dfg from cdl/ in ngspice at tt, IOVDD ramped to 3.3 V in 1 us, vdd at 0, the pad on 10 kOhm to 1.65 V (run folder build/case1, not committed). Started from the two latch states, the shifter ended at lsa 3.3 V and lsb 1.17 V, or lsa 1.58 V and lsb 3.3 V, so the latch holds whatever it started with. In both runs the pad was pulled to 15 mV, which for an output without enable is a driven low. rota_out8_tri must force its enable shifter off from the iovdd domain while vdd is absent and have a bench that raises IOVDD first from each latch state (row plan:cell:rota_out8_tri).
+     - ``python3 -m rota.supply_order`` runs the case at tt on cdl/rota_out2_dfg.cdl and on the kit's sg13g2_IOPadOut4mA and sg13g2_IOPadTriOut4mA. IOVDD ramps to 3.3 V in 1 us with vdd at 0, c2p and c2p_en low, and the pad on 10 kOhm to 1.65 V. Each cell starts once from each latch state, and vdd ramps to 1.2 V from 2 to 3 us. With vdd absent, the losing latch node strands at 1.19 to 1.70 V, which the next stage reads as high, so no cell follows its starting state. rota_out2_dfg pulls the pad to 15 mV and sinks 0.16 mA. The kit's sg13g2_IOPadTriOut4mA drives the pad to 3.26 V with c2p_en low from both states, and goes high impedance only once vdd is up. The case holds, and the kit's own tri-state cell has it too. rota_out8_tri must force its enable shifter off from the iovdd domain while vdd is absent (row plan:cell:rota_out8_tri).
    * - S2
      - The only ROTA fill is 80 um wide, so a ring whose gaps are off the 80 um pitch must put a kit filler against a kit supply pad, which breaks Cnt.b.
-     - Not simulated, as no fill cell exists yet. Narrow ROTA fills that may stand beside kit pads, and ring-sample gaps off the pitch, belong with rota_fill (row plan:case:narrow_fill).
+     - Not simulated, as no fill cell exists yet. The kit-to-kit spacing is the one of R5. rota_fill will also come at 2, 3, 5, 10, 20 and 50 um (C5), and the ring sample will hold gaps off the pitch (row plan:case:narrow_fill).
    * - S3
      - The disable arcs measure the 10 kOhm test load. 10 kOhm x 10 pF x ln(1/0.9) is 10.5 ns before the pad moves 10% of vddio, even with an instant turn-off.
-     - Checked by the arithmetic above. The disable arc of rota_out8_tri will end when the driver's own current into the pad has fallen to 10% of its value before c2p_en switched (row plan:case:disable_arc).
+     - Checked by the arithmetic above, not simulated. A measure of the driver's current at the pad port sees the pad capacitance instead (C4), so the disable arc of rota_out8_tri will end when the driven gate crosses its Vth (row plan:case:disable_arc).
    * - S4
      - The linear turn-on sweeps put MR and MC channel lengths at 12 and 14 um, beyond the 10 um to which the plan takes the hv models as stated.
-     - Read from the plan. The sweeps are not written. They will stay inside the stated range and fail if a device leaves it (row plan:study:sweep_model_range).
+     - Read from the plan, not simulated. The sweeps are not written. The plan now sweeps L from 2.5 to 10 um in 1.5 um steps, and a sweep fails if a device leaves the range (row plan:study:sweep_model_range).
 
 Review of the drawn 2 mA pair (D1 to D6, C1 to C5)
 --------------------------------------------------

@@ -56,9 +56,13 @@ def corner_lib_lines(corner):
     return "".join(lib_line(library, f"mos_{corner}") for library in CORNER_LIBRARIES)
 
 
+def kit_io_netlist(kit=KIT):
+    return pdk_root() / kit / KIT_IO_NETLIST
+
+
 # The kit's IO cells also hold antenna and ESD diodes
-def kit_io_lines(corner):
-    netlist = pdk_root() / KIT / KIT_IO_NETLIST
+def kit_io_lines(corner, kit=KIT):
+    netlist = kit_io_netlist(kit)
     if not netlist.is_file():
         raise SpiceError(f"kit IO netlist {netlist} does not exist")
     return corner_lib_lines(corner) + lib_line(DIODE_LIBRARY, f"dio_{corner}") + f".include {netlist}\n"

@@ -42,7 +42,7 @@ Every ngspice run sets PDK=ihp-sg13g2, because the machine's default PDK names a
 | path | contents |
 | --- | --- |
 | template.toml, cells.toml | template and grade table |
-| rota/ | kit LEF reader, sizing run, netlist and LEF writers, ngspice runner |
+| rota/ | kit LEF reader, sizing run, netlist and LEF writers, ngspice runner, supply-order study |
 | layout/ | KLayout Ruby macros, run as `klayout -b -r layout/rota.rb -rd cell=NAME -rd out=build/gds/NAME.gds` |
 | cdl/, lef/ | committed views, each generated and saying so |
 | signoff/ | rota.toml, the locked limits copy rota.limits.toml, and pending |
