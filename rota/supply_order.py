@@ -4,7 +4,7 @@ import os
 import pathlib
 import sys
 
-from rota import spice
+from rota import netlist, spice
 
 REPOSITORY = pathlib.Path(__file__).resolve().parents[1]
 RUN_FOLDER = REPOSITORY / "build" / "supply_order"
@@ -27,7 +27,7 @@ STOP_US = 4
 # The held latch nodes read exactly their .ic value at the first time point
 START_TOLERANCE_V = 1e-3
 
-PORTS = ("vss", "vdd", "iovss", "iovdd", "c2p", "pad")
+PORTS = netlist.PORTS
 TRI_PORTS = ("vss", "vdd", "iovss", "iovdd", "c2p", "c2p_en", "pad")
 LEVEL_SHIFTERS = ("sg13g2_LevelUp", "sg13g2_LevelUpInv")
 SOURCES = {
@@ -186,11 +186,11 @@ def prepare(cell):
 def deck(cell, state, prepared=None):
     models, pairs = prepared or prepare(cell)
 
-    # The latch nodes are held at their .ic values through the operating point, not
-    # set with uic. With uic the pad starts at 0 V and charges at once, and the kit's
-    # antenna diodes then hold the time step at a few fs, so no kit run ends.
-    # Gear integration, because with the default trapezoidal rule the same diodes
-    # stall the kit cells during the IOVDD ramp from one of the two latch states.
+    # Hold the latch nodes at their .ic values through the operating point instead
+    # of using uic. With uic and the trapezoidal rule the kit's antenna diodes held
+    # the time step at a few fs and no kit run ended. Use gear integration, because
+    # with the trapezoidal rule the same diodes also stalled two kit runs during the
+    # IOVDD ramp.
     return (
         f"* {cell.name} with iovdd before vdd, {cell.nodes[state]} steered high\n"
         + models
