@@ -10,7 +10,7 @@ REPOSITORY = pathlib.Path(__file__).resolve().parents[1]
 # Coordinates are compared to a millionth of a micron, far below the 1 nm grid
 TOLERANCE = 1e-6
 
-KIT_KEYS = ("name", "io_lef", "site", "rail_cell", "pad_cell", "core_cell", "rail_nets")
+KIT_KEYS = ("name", "io_lef", "site", "rail_cell", "pad_cell", "tri_cell", "rail_nets")
 STATEMENTS_AT_TOP = ("VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NAMESCASESENSITIVE")
 STATEMENTS_IN_SITE = ("CLASS", "SYMMETRY")
 STATEMENTS_IN_MACRO = ("CLASS", "FOREIGN", "SYMMETRY", "SITE")
@@ -124,7 +124,7 @@ def pin(tokens, name, inside):
 
 def macro(tokens, name, start):
     inside = f"MACRO {name}"
-    cell = {"size": None, "origin": [0.0, 0.0], "pins": {}}
+    cell = {"size": None, "origin": [0.0, 0.0], "pins": {}, "obs": None}
     while True:
         word, line = tokens.next(inside)
         if word == "END":
@@ -136,7 +136,9 @@ def macro(tokens, name, start):
                 raise tokens.fail(line, f"{inside} has PIN {pin_name} twice")
             cell["pins"][pin_name] = pin(tokens, pin_name, f"PIN {pin_name} of {inside}")
         elif word == "OBS":
-            shapes(tokens, f"OBS of {inside}")
+            if cell["obs"] is not None:
+                raise tokens.fail(line, f"{inside} has OBS twice")
+            cell["obs"] = shapes(tokens, f"OBS of {inside}")
         elif word == "SIZE":
             cell["size"] = size(tokens, line, inside)
         elif word == "ORIGIN":
@@ -230,14 +232,7 @@ def lef_path(template, pdk_root=None):
     return path
 
 
-def port_rectangles(cell, cell_name, pin_name, source):
-    ports = cell["pins"].get(pin_name)
-    if ports is None:
-        raise KitError(f"{source}: MACRO {cell_name} has no PIN {pin_name}")
-    rectangles = [rectangle for port in ports for rectangle in port]
-    if not rectangles:
-        raise KitError(f"{source}: PIN {pin_name} of MACRO {cell_name} has no PORT rectangle")
-
+def shifted(cell, rectangles):
     # Shift to the lower left corner of the cell
     x, y = cell["origin"]
     return [
@@ -252,6 +247,22 @@ def port_rectangles(cell, cell_name, pin_name, source):
     ]
 
 
+def port_rectangles(cell, cell_name, pin_name, source):
+    ports = cell["pins"].get(pin_name)
+    if ports is None:
+        raise KitError(f"{source}: MACRO {cell_name} has no PIN {pin_name}")
+    rectangles = [rectangle for port in ports for rectangle in port]
+    if not rectangles:
+        raise KitError(f"{source}: PIN {pin_name} of MACRO {cell_name} has no PORT rectangle")
+    return shifted(cell, rectangles)
+
+
+def obstructions(cell, cell_name, source):
+    if not cell["obs"]:
+        raise KitError(f"{source}: MACRO {cell_name} has no OBS rectangle, and the LEF writer takes its OBS from there")
+    return shifted(cell, cell["obs"])
+
+
 def read(template, lef=None, pdk_root=None):
     kit = kit_section(template)
     path = pathlib.Path(lef) if lef is not None else lef_path(template, pdk_root)
@@ -262,8 +273,8 @@ def read(template, lef=None, pdk_root=None):
     except (OSError, UnicodeDecodeError) as error:
         raise KitError(f"kit LEF {path} cannot be read: {error}") from error
 
-    rail_cell, pad_cell, core_cell = kit["rail_cell"], kit["pad_cell"], kit["core_cell"]
-    sites, macros = parse(text, path, [kit["site"]], [rail_cell, pad_cell, core_cell])
+    rail_cell, pad_cell, tri_cell = kit["rail_cell"], kit["pad_cell"], kit["tri_cell"]
+    sites, macros = parse(text, path, [kit["site"]], [rail_cell, pad_cell, tri_cell])
     site_width, height = sites[kit["site"]]
 
     # RAILS
@@ -284,15 +295,21 @@ def read(template, lef=None, pdk_root=None):
                 {"net": net, "layer": rectangle["layer"], "y0": rectangle["y0"], "y1": rectangle["y1"]}
             )
 
-    # PINS
+    # PINS AND OBSTRUCTIONS
+    pad_width, pad_height = macros[pad_cell]["size"]
     return {
         "height": height,
         "site_width": site_width,
         "rails": rails,
         "pad": port_rectangles(macros[pad_cell], pad_cell, "pad", path),
-        "c2p": port_rectangles(macros[core_cell], core_cell, "c2p", path),
-        "c2p_en": port_rectangles(macros[core_cell], core_cell, "c2p_en", path),
-        "pad_width": macros[pad_cell]["size"][0],
+        "c2p": port_rectangles(macros[pad_cell], pad_cell, "c2p", path),
+        "tri": {
+            "c2p": port_rectangles(macros[tri_cell], tri_cell, "c2p", path),
+            "c2p_en": port_rectangles(macros[tri_cell], tri_cell, "c2p_en", path),
+        },
+        "obs": obstructions(macros[pad_cell], pad_cell, path),
+        "pad_width": pad_width,
+        "pad_height": pad_height,
     }
 
 

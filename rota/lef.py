@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from . import kitlef, netlist
+from . import gds, kitlef, netlist
 
 REPOSITORY = netlist.REPOSITORY
 METALS = {
@@ -32,6 +32,10 @@ PINS = {
     "pad": ("INOUT", "SIGNAL"),
 }
 
+# Pad and supply pins join by abutment and the bond pad, not through the core
+# router, and sg13g2_IOPadOut4mA's own OBS covers every one of them.
+ROUTED_PINS = ("c2p", "c2p_en")
+
 
 class LefError(Exception):
     pass
@@ -53,6 +57,10 @@ def ordered(texts):
     return sorted(texts.each(), key=lambda text: (text.string, text.position().x, text.position().y))
 
 
+def box_of(rectangle):
+    return db.Box(*(round(rectangle[key] / DBU) for key in ("x0", "y0", "x1", "y1")))
+
+
 def rectangles(region):
     pieces = region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
     boxes = [polygon.bbox() for polygon in pieces.each()]
@@ -62,21 +70,7 @@ def rectangles(region):
 # GDS
 
 def load(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise LefError(f"{path}: GDS file does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"{path}: GDS cannot be read ({error})") from None
-    if abs(layout.dbu - DBU) > 1e-12:
-        raise LefError(f"{path}: database unit is {layout.dbu} um, not {DBU} um")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(sorted(cell.name for cell in tops)) or "none"
-        raise LefError(f"{path}: GDS needs one top cell, it has {len(tops)} ({names})")
-    return layout, tops[0]
+    return gds.load(path, LefError)
 
 
 def shapes(layout, top, layer, datatype):
@@ -104,20 +98,59 @@ def probes_of(name, cells, where):
     tie = cell.get("tie")
     if tie not in netlist.PROBES:
         raise LefError(f"{where}: cells.toml gives {name} no tie style, so its probe nets are unknown")
+    if cell.get("kind") != "output":
+        raise LefError(f"{where}: cells.toml gives {name} the kind {cell.get('kind')}, not output")
     return netlist.PROBES[tie]
+
+
+# KIT
+
+def kit_pad_cell(template):
+    try:
+        kit = kitlef.read(template)
+    except kitlef.KitError as error:
+        raise LefError(str(error)) from None
+    obstructions = {}
+    for rectangle in kit["obs"]:
+        obstructions.setdefault(rectangle["layer"], []).append(box_of(rectangle))
+    return {
+        "name": template["kit"]["pad_cell"],
+        "site_height": kit["height"],
+        "width": round(kit["pad_width"] / DBU),
+        "height": round(kit["pad_height"] / DBU),
+        "obstructions": obstructions,
+    }
+
+
+def kit_footprint(box, pad_cell, where):
+    if (box.width(), box.height()) != (pad_cell["width"], pad_cell["height"]):
+        raise LefError(
+            f"{where}: prBoundary is {microns(box.width())} by {microns(box.height())}, not the "
+            f"{microns(pad_cell['width'])} by {microns(pad_cell['height'])} of {pad_cell['name']}, whose OBS it takes"
+        )
+
+
+def open_shapes(pins, obstructions):
+    return [
+        (layer, box)
+        for layer, boxes in pins.items()
+        for box in boxes
+        if not any(box.overlaps(other) for other in obstructions.get(layer, []))
+    ]
 
 
 # MACRO
 
-def macro(path, cells):
+def macro(path, cells, pad_cell):
     layout, top = load(path)
     name = top.name
     where = f"{path}: cell {name}"
     box = boundary(layout, top, where)
+    kit_footprint(box, pad_cell, where)
     probes = probes_of(name, cells, where)
     problems = []
     pins = {port: {} for port in netlist.PORTS}
-    obstructions = {}
+    extras = {}
 
     for layer, number in METALS.items():
         drawing = db.Region(shapes(layout, top, number, DRAWING))
@@ -156,10 +189,13 @@ def macro(path, cells):
         if not uncovered.is_empty():
             problems.append(f"pin shape on {layer} at {extent(uncovered.bbox())} is not drawn on datatype {DRAWING}")
 
-        # OBSTRUCTIONS
-        remaining = rectangles(drawing - pin_region)
+        # METAL OUTSIDE THE KIT'S OBS
+        covered = db.Region()
+        for obstruction in pad_cell["obstructions"].get(layer, []):
+            covered.insert(obstruction)
+        remaining = rectangles(drawing - pin_region - covered)
         if remaining:
-            obstructions[layer] = remaining
+            extras[layer] = remaining
 
     for port in netlist.PORTS:
         if not pins[port]:
@@ -168,6 +204,17 @@ def macro(path, cells):
         raise LefError("\n".join(f"{where}: {problem}" for problem in problems))
 
     pins = {port: {layer: rectangles(region) for layer, region in layers.items()} for port, layers in pins.items()}
+
+    # OBSTRUCTIONS
+    obstructions = {layer: list(boxes) for layer, boxes in pad_cell["obstructions"].items()}
+    for layer, boxes in extras.items():
+        obstructions.setdefault(layer, []).extend(boxes)
+    for port in ROUTED_PINS:
+        if port in pins and not open_shapes(pins[port], obstructions):
+            raise LefError(
+                f"{where}: OBS of the same layer overlaps every shape of pin {port}, so the core router cannot reach it"
+            )
+
     return {"name": name, "box": box, "pins": pins, "obstructions": obstructions}
 
 
@@ -186,11 +233,9 @@ def site_text(name, pitch, height):
 
 def layer_text(layers, indent):
     lines = []
-    for layer in METALS:
-        if layer not in layers:
-            continue
+    for layer, boxes in layers.items():
         lines.append(f"{indent}LAYER {layer} ;")
-        lines += [f"{indent}  RECT {extent(box)} ;" for box in layers[layer]]
+        lines += [f"{indent}  RECT {extent(box)} ;" for box in boxes]
     return lines
 
 
@@ -216,9 +261,7 @@ def macro_text(cell, site):
             "    END",
             f"  END {port}",
         ]
-    if cell["obstructions"]:
-        lines += ["  OBS", *layer_text(cell["obstructions"], "    "), "  END"]
-    lines += [f"END {name}", ""]
+    lines += ["  OBS", *layer_text(cell["obstructions"], "    "), "  END", f"END {name}", ""]
     return lines
 
 
@@ -232,20 +275,17 @@ def library(gds_paths, template=None, cells=None):
         pitch, site = float(footprint["pitch"]), footprint["site"]
     except (KeyError, TypeError, ValueError) as error:
         raise LefError(f"template [footprint] has no usable pitch or site ({error})") from None
-    try:
-        height = kitlef.read(template)["height"]
-    except kitlef.KitError as error:
-        raise LefError(str(error)) from None
+    pad_cell = kit_pad_cell(template)
 
     macros = []
     for path in gds_paths:
-        cell = macro(path, cells)
+        cell = macro(path, cells, pad_cell)
         if any(other["name"] == cell["name"] for other in macros):
             raise LefError(f"{path}: cell {cell['name']} is given twice")
         macros.append(cell)
 
     lines = ["# Generated by rota/lef.py from the GDS of each cell; do not edit", "VERSION 5.7 ;", ""]
-    lines += site_text(site, pitch, height)
+    lines += site_text(site, pitch, pad_cell["site_height"])
     for cell in macros:
         lines += macro_text(cell, site)
     lines.append("END LIBRARY")

@@ -12,6 +12,8 @@ from rota import kitlef
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests" / "fixtures" / "sg13g2_io.lef"
 CASES = ROOT / "tests" / "cases"
+PAD_BLOCK = FIXTURE.read_text().split("MACRO sg13g2_IOPadOut4mA\n", 1)[1]
+PAD_OBS = PAD_BLOCK[PAD_BLOCK.index("  OBS\n"):PAD_BLOCK.index("END sg13g2_IOPadOut4mA\n")]
 
 
 @pytest.fixture
@@ -38,6 +40,7 @@ def test_fixture_values(template):
     assert values["height"] == 180.0
     assert values["site_width"] == 1.0
     assert values["pad_width"] == 80.0
+    assert values["pad_height"] == 180.0
 
     counts = {net: sum(rail["net"] == net for rail in values["rails"]) for net in template["kit"]["rail_nets"]}
     assert counts == {"iovss": 15, "iovdd": 10, "vss": 4, "vdd": 4}
@@ -47,8 +50,42 @@ def test_fixture_values(template):
         "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"
     ]
     assert values["pad"][0] == {"layer": "Metal2", "x0": 5.0, "y0": 0.0, "x1": 75.0, "y1": 3.0}
-    assert values["c2p"][0] == {"layer": "Metal2", "x0": 38.33, "y0": 178.09, "x1": 38.62, "y1": 180.0}
-    assert values["c2p_en"][1] == {"layer": "Metal3", "x0": 41.275, "y0": 179.71, "x1": 41.775, "y1": 180.0}
+    assert values["c2p"] == [
+        {"layer": "Metal2", "x0": 38.145, "y0": 167.0, "x1": 41.855, "y1": 180.0},
+        {"layer": "Metal3", "x0": 38.145, "y0": 179.71, "x1": 41.855, "y1": 180.0},
+    ]
+    assert values["tri"] == {
+        "c2p": [
+            {"layer": "Metal2", "x0": 38.33, "y0": 178.09, "x1": 38.62, "y1": 180.0},
+            {"layer": "Metal3", "x0": 38.225, "y0": 179.71, "x1": 38.725, "y1": 180.0},
+        ],
+        "c2p_en": [
+            {"layer": "Metal2", "x0": 41.38, "y0": 174.045, "x1": 41.67, "y1": 180.0},
+            {"layer": "Metal3", "x0": 41.275, "y0": 179.71, "x1": 41.775, "y1": 180.0},
+        ],
+    }
+
+
+def test_fixture_obs_in_file_order(template):
+    tops = {"Metal1": 180.0, "Metal2": 180.0, "Metal3": 178.0, "Metal4": 178.0, "Metal5": 178.0,
+            "TopMetal1": 178.0, "TopMetal2": 132.5, "Via1": 180.0, "Via2": 180.0}
+    expected = [{"layer": layer, "x0": 0.0, "y0": 0.0, "x1": 80.0, "y1": top} for layer, top in tops.items()]
+    assert kitlef.read(template, FIXTURE)["obs"] == expected
+
+
+def test_obs_shifts_by_origin(template, tmp_path):
+    path = edited(tmp_path, "MACRO sg13g2_IOPadOut4mA", "ORIGIN 0.000 0.000 ;", "ORIGIN 1.000 -2.000 ;")
+    values = kitlef.read(template, path)
+    assert values["obs"][0] == {"layer": "Metal1", "x0": 1.0, "y0": -2.0, "x1": 81.0, "y1": 178.0}
+    assert values["c2p"][1] == {"layer": "Metal3", "x0": 39.145, "y0": 177.71, "x1": 42.855, "y1": 178.0}
+
+
+def test_tri_cell_needs_no_obs(template, tmp_path):
+    text = FIXTURE.read_text()
+    block = text.split("MACRO sg13g2_IOPadTriOut4mA\n", 1)[1]
+    obs = block[block.index("  OBS\n"):block.index("END sg13g2_IOPadTriOut4mA\n")]
+    path = edited(tmp_path, "MACRO sg13g2_IOPadTriOut4mA", obs, "")
+    assert kitlef.read(template, path) == kitlef.read(template, FIXTURE)
 
 
 def test_module_main_reads_installed_kit(template):
@@ -77,6 +114,14 @@ def test_garbled_case_fails(template):
         ("MACRO sg13g2_IOPadOut4mA", "sg13g2_IOPadOut4mA", "sg13g2_IOPadOut4mX", "no MACRO sg13g2_IOPadOut4mA"),
         ("MACRO sg13g2_IOPadTriOut4mA", "c2p_en\n", "c2p_enable\n", "has no PIN c2p_en"),
         ("SITE sg13g2_ioSite", "sg13g2_ioSite", "sg13g2_ioSiteX", "no SITE sg13g2_ioSite"),
+        ("MACRO sg13g2_IOPadOut4mA", PAD_OBS, "", "MACRO sg13g2_IOPadOut4mA has no OBS rectangle"),
+        ("MACRO sg13g2_IOPadOut4mA", PAD_OBS, "  OBS\n  END\n", "MACRO sg13g2_IOPadOut4mA has no OBS rectangle"),
+        ("MACRO sg13g2_IOPadOut4mA", PAD_OBS, PAD_OBS + PAD_OBS, "MACRO sg13g2_IOPadOut4mA has OBS twice"),
+        ("MACRO sg13g2_IOPadOut4mA", "0.000 0.000 80.000 132.500", "0.000 0.000 80.000 132.5OO",
+         "edited.lef:1809: RECT has a non-number '132.5OO'"),
+        ("MACRO sg13g2_IOPadOut4mA", "LAYER Via2 ;", "LAYER Via2 Via1 ;",
+         "cannot read 'LAYER Via2 Via1' in OBS of MACRO sg13g2_IOPadOut4mA"),
+        ("MACRO sg13g2_IOPadOut4mA", "  OBS\n    LAYER Metal1 ;\n", "  OBS\n", "RECT before any LAYER in OBS"),
     ],
 )
 def test_edited_fixture_fails(template, tmp_path, head, old, new, message):

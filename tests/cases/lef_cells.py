@@ -6,29 +6,49 @@ import klayout.db as db
 LAYERS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal2": 134}
 DRAWING, PIN, LABEL = 0, 2, 25
 BOUNDARY = (189, 4)
+CELL = (0, 0, 80, 180)
 
-# Port pins, drawn on datatype 0 and 2, each with a label at its centre
+# Port pins where sg13g2_IOPadOut4mA has them, drawn on datatype 0 and 2, each with a label at its centre
 PORT_PINS = [
-    ("pad", "Metal2", (2, 0, 18, 2)),
-    ("pad", "TopMetal2", (2, 0, 18, 2)),
-    ("iovss", "Metal3", (0, 8, 20, 11)),
-    ("iovdd", "Metal3", (0, 13, 20, 16)),
-    ("iovdd", "Metal4", (0, 13, 20, 16)),
-    ("vss", "Metal3", (0, 20, 20, 22)),
-    ("vdd", "Metal3", (0, 24, 20, 26)),
-    ("c2p", "Metal2", (9, 28, 11, 30)),
+    ("pad", "Metal2", (5, 0, 75, 3)),
+    ("pad", "TopMetal2", (5, 0, 75, 3)),
+    ("iovss", "Metal3", (0, 7, 80, 32.5)),
+    ("iovdd", "Metal3", (0, 66, 80, 91.5)),
+    ("iovdd", "Metal4", (0, 66, 80, 91.5)),
+    ("vss", "Metal3", (0, 140, 80, 158)),
+    ("vdd", "Metal3", (0, 160, 80, 178)),
+    ("c2p", "Metal2", (38.145, 167, 41.855, 180)),
+    ("c2p", "Metal3", (38.145, 179.71, 41.855, 180)),
 ]
 
 # Drawing metal beyond the pins
 WIRES = [
-    ("Metal2", (2, 0, 18, 4)),
-    ("Metal2", (9, 27, 11, 30)),
+    ("Metal2", (5, 0, 75, 5)),
+    ("Metal2", (38.145, 160, 41.855, 180)),
     ("Metal1", (3, 5, 17, 6)),
 ]
 PROBE = ("ngate", "Metal1", (10, 5.5))
 
 # Unlabelled metal of an internal net, drawn in a child cell
 CHILD_WIRE = ("Metal1", (1, 18, 4, 19))
+
+# Metal past the kit's OBS, which stops TopMetal2 at y 132.5 and Metal3 to TopMetal1 at y 178
+ABOVE_KIT_OBS = [
+    ("TopMetal2", (10, 130, 30, 150)),
+    ("TopMetal2", (40, 120, 60, 132.5)),
+]
+CHILD_ABOVE_KIT_OBS = ("Metal4", (50, 178.5, 60, 179.5))
+
+# Metal3 wider than the open c2p shape and on its net
+OVER_C2P = ("Metal3", (36, 179.71, 44, 180))
+
+BOUNDARIES = {
+    "wide_boundary": (0, 0, 80.001, 180),
+    "narrow_boundary": (0, 0, 79.999, 180),
+    "tall_boundary": (0, 0, 80, 180.001),
+    "short_boundary": (0, 0, 80, 179.999),
+    "shifted_boundary": (1, 0, 81, 180),
+}
 
 VARIANTS = (
     "clean",
@@ -41,10 +61,13 @@ VARIANTS = (
     "floating_label",
     "bare_pin",
     "no_boundary",
-    "shifted_boundary",
+    *BOUNDARIES,
     "diagonal_metal",
     "two_top_cells",
     "fine_dbu",
+    "c2p_on_metal2",
+    "metal_over_c2p",
+    "metal_above_kit_obs",
 )
 
 
@@ -55,8 +78,11 @@ def centre(box):
 def plan(variant):
     shapes = []
     labels = []
-    boundary = (0, 0, 20, 30)
-    for port, layer, box in PORT_PINS:
+    boundary = BOUNDARIES.get(variant, CELL)
+    pins = PORT_PINS
+    if variant == "c2p_on_metal2":
+        pins = [pin for pin in PORT_PINS if pin[:2] != ("c2p", "Metal3")]
+    for port, layer, box in pins:
         shapes += [(layer, DRAWING, box), (layer, PIN, box)]
         labels.append((port, layer, centre(box)))
     shapes += [(layer, DRAWING, box) for layer, box in WIRES]
@@ -73,15 +99,17 @@ def plan(variant):
     elif variant == "probe_on_pin":
         shapes.append(("Metal1", PIN, (9, 5, 11, 6)))
     elif variant == "two_ports_on_pin":
-        labels.append(("vss", "Metal3", (2, 25)))
+        labels.append(("vss", "Metal3", (2, 170)))
     elif variant == "floating_label":
         labels.append(("pgate", "Metal2", (15, 15)))
     elif variant == "bare_pin":
-        shapes.remove(("Metal4", DRAWING, (0, 13, 20, 16)))
+        shapes.remove(("Metal4", DRAWING, (0, 66, 80, 91.5)))
     elif variant == "no_boundary":
         boundary = None
-    elif variant == "shifted_boundary":
-        boundary = (1, 0, 21, 30)
+    elif variant == "metal_over_c2p":
+        shapes.append((OVER_C2P[0], DRAWING, OVER_C2P[1]))
+    elif variant == "metal_above_kit_obs":
+        shapes += [(layer, DRAWING, box) for layer, box in ABOVE_KIT_OBS]
     elif variant not in VARIANTS:
         raise ValueError(f"unknown variant {variant}")
     return shapes, labels, boundary
@@ -109,8 +137,9 @@ def write(path, name="rota_out2_dfg", variant="clean"):
 
     # CHILD CELL
     child = layout.create_cell(f"{name}_wire")
-    child_layer, child_box = CHILD_WIRE
-    child.shapes(layer(child_layer, DRAWING)).insert(box(child_box))
+    wires = [CHILD_WIRE] + ([CHILD_ABOVE_KIT_OBS] if variant == "metal_above_kit_obs" else [])
+    for child_layer, child_box in wires:
+        child.shapes(layer(child_layer, DRAWING)).insert(box(child_box))
     top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
 
     if variant == "diagonal_metal":
