@@ -18,7 +18,7 @@ build/gds/%.gds: layout/rota.rb layout/band.rb layout/devices.rb $(SOURCES)
 build/cdl/%.cdl: $(SOURCES)
 	$(PYTHON) -m rota.netlist $* --out build/cdl
 
-build/lef/rota.lef: $(GDS) rota/lef.py
+build/lef/rota.lef: $(GDS) rota/lef.py rota/gds.py rota/kitlef.py
 	$(PYTHON) -m rota.lef --out $@ $(GDS)
 
 build/extracted/%.spice: build/gds/%.gds cdl/%.cdl signoff/rota.toml

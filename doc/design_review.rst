@@ -45,7 +45,7 @@ First review (R1 to R8)
      - Labels on the probe nets would give rota_out2_dfg 12 LEF pins against 6 ports.
      - medium
      - rota/lef.py writes a PIN only for each schematic port, in port order, puts the probe nets under OBS, and fails on a port without a label and on an unknown label.
-     - tests/test_lef.py (missing port label, unknown label, probe metal under OBS) and signoff's lef check on both 2 mA cells.
+     - tests/test_lef.py (missing port label, unknown label, probe metal under the kit's OBS) and signoff's lef check on both 2 mA cells.
    * - R7
      - After c2p_en falls the pad stays where it was, so a 50% measure of the enable arcs never fires.
      - medium
@@ -89,73 +89,121 @@ Review of the drawn 2 mA pair (D1 to D6, C1 to C5)
 
 The first drawn pair was measured after it landed, and the changes that followed were worked through again.
 Each finding held, and the plan now states its rule.
-We read the cases of D1, D2, D5 and C2 again in layout/rota.rb and template.toml. The delays of D3 and the mutation results of D6 come from the review's own runs, which we have not repeated.
-The drawn pair does not meet these rules yet, so every finding below stands in signoff/pending with its failing case.
+The delays of D3 and the mutation results of D6 on the first drawn pair come from the review's own runs, which we have not repeated on that pair.
+
+We repaired the shared output array, the guard-ring ties, the LEF writer and the c2p pin (D1, D2, C2, D4, C1, D5).
+The pre-driver timing (D3, C3) is the next piece of work, and C4 and C5 wait for cells not drawn yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 40 8 22 25
+   :widths: 5 30 8 27 30
 
    * - id
      - failing case
      - severity
-     - fix in the plan
+     - what we did
      - covered by, or the row that waits for it
    * - D1
-     - The NMOS outer ntap ring reaches iovdd through one Via1 and a 0.6 um strap, and the PMOS outer ptap ring through two Via1.
+     - The NMOS outer ntap ring reached iovdd through one Via1 and a 0.6 um strap, and the PMOS outer ptap ring through two Via1.
      - high
-     - Every ring joins its rail on two sides, through at least 40 Via1 and 3 um of Metal2 strap.
-     - A layout test that counts each ring's cuts (row plan:layout:ring_ties).
+     - Each outer ring now has a strap beside each end of the pad bus, on Metal1 drawn out from the ring. The NMOS ring's straps rise to the iovdd rail, and the PMOS ring's drop over both iovss rails below it.
+     - tests/test_arrays.py counts each ring's Via1, straps, sides and Via2 on both built cells, with generated cases at 39 and 40 Via1 and 2.9 and 3.0 um of strap.
    * - D2
-     - Output drain contacts sit 0.375 um from the gate, like the sources, so the drains have no ballast.
+     - Output drain contacts sat 0.375 um from the gate, like the sources, so the drains had no ballast.
      - medium
-     - Drain strips 1.18 um with contacts 0.51 um from the gate, source strips 0.64 um, same pitch.
-     - A layout test of the contact-to-gate spacing (row plan:layout:drain_ballast).
+     - Drain strips 1.18 um with contacts 0.51 um from the gate, source strips 0.64 um, at the old finger pitch (template.toml [output_array]).
+     - tests/test_arrays.py measures every contact of both arrays, with cases at 0.505 um on a drain and 0.235 um on a source.
    * - D3
      - On the extracted rota_out2_dfg at tt with 1 pF the pad rises in 0.96 ns and falls in 2.33 ns.
      - medium
-     - Rise and fall each at most 1.2 ns and within 25% of each other.
+     - Not done yet.
      - The pre-driver sizing run (row plan:timing:predriver).
    * - D4
-     - OBS covers only the drawn Metal1 and Metal2, so most of the cell is open to the core router.
+     - OBS covered only the drawn Metal1 and Metal2, so most of the cell was open to the core router.
      - medium
-     - OBS over the cell on every layer, as the kit's.
-     - A test of the written LEF (row plan:lef:obstructions).
+     - rota/lef.py writes the OBS of sg13g2_IOPadOut4mA layer by layer, read from the kit LEF at build time, and adds any drawn metal that it leaves out.
+     - tests/test_lef.py (the written OBS equals the kit's) and signoff's lef check.
    * - D5
-     - c2p is the 0.29 um pin of sg13g2_IOPadTriOut4mA instead of the 3.71 um pin of sg13g2_IOPadOut4mA.
+     - c2p was the 0.29 um pin of sg13g2_IOPadTriOut4mA instead of the 3.71 um pin of sg13g2_IOPadOut4mA.
      - low
-     - Cells without an enable take c2p from sg13g2_IOPadOut4mA.
-     - The kit-LEF reader's tests (row plan:pin:c2p).
+     - Cells without an enable take c2p from sg13g2_IOPadOut4mA, and the kit-LEF reader keeps the pins of sg13g2_IOPadTriOut4mA for rota_out8_tri.
+     - tests/test_kitlef.py and tests/test_layout.py (the drawn pins equal the kit's).
    * - D6
-     - One missing Cont or Via1 in a 27-cut strap, a 2 um cut in a ring and a deleted outer ring pass drc, lvs, lef and original.
+     - One missing Cont or Via1 in a strap, a 2 um cut in a ring and a deleted outer ring passed drc, lvs, lef and original.
      - medium
-     - Cut rings and deleted rings go to the QA deck. A single missing cut in a wide strap is listed and not chased.
-     - The QA deck's closed-ring rule (rows plan:mutation:ring_cut, plan:mutation:nmos_outer_ring, plan:mutation:pmos_outer_ring), and rows plan:mutation:missing_cont and plan:mutation:missing_via1, which no planned check closes.
+     - Rings cut open or deleted fail rota/arrays.py. A single missing cut in a wide strap is listed and not chased.
+     - Probes on copies of the repaired rota_out2_dfg: the NMOS outer ring deleted and the ring cut pass signoff's drc and lvs and fail rota/arrays.py. With the PMOS outer ring deleted lvs passes and drc sees only the Metal1 left under a band Via1. One Cont missing from a drain strip and one Via1 from a source strap pass drc and lvs. Rows plan:mutation:* stand until the QA deck's closed-ring rule makes the ring cases signoff faults.
    * - C1
      - OBS over the whole cell would cover the only open c2p shape, Metal3 at y 179.71 to 180.
      - high
-     - OBS layer by layer as sg13g2_IOPadOut4mA's, which stops Metal3 to TopMetal1 at y 178 and TopMetal2 at y 132.5.
-     - A LEF test that every pin keeps an uncovered shape (row plan:lef:obstructions).
+     - The writer fails when every shape of c2p lies under OBS of its layer. Pad and supply pins stay under OBS, as in the kit's own cell, because they join by abutment and the bond pad.
+     - tests/test_lef.py (an open c2p shape, a case where OBS covers c2p, and the kit's own macro read from the fixture).
    * - C2
      - At 24 mA a drain line serving two driven fingers carries 2.09 mA on 0.8 um of Metal2, 2.6 mA/um.
      - high
-     - Drain lines at least 1.6 um wide.
-     - A layout test of the drain-line width (row plan:layout:drain_lines).
+     - Drain lines 1.6 um wide, 1.31 mA/um at that current.
+     - tests/test_arrays.py measures every drain line, with cases at 1.595 um and at two lines of 1.7 and 1.59 um in both orders.
    * - C3
      - A shifter sized at tt alone can fail at ss. 4/1 um loads never flip there and 3/1 um loads take 4.4 ns.
      - medium
-     - The target includes a flip at ss on both edges, and rota_out24 sets the chain depth.
+     - Not done yet.
      - The pre-driver timing run at tt and ss (row plan:timing:predriver).
    * - C4
      - A disable arc measured at the pad port sees the pad capacitance, and the current falls to 10% only 21 to 29 ns after an instant turn-off at 1 pF.
      - medium
-     - A disable arc ends when the driven gate crosses its Vth.
-     - Characterisation of rota_out8_tri (row plan:case:disable_arc).
+     - The plan ends a disable arc when the driven gate crosses its Vth.
+     - Characterisation of rota_out8_tri, not built (row plan:case:disable_arc).
    * - C5
      - A 1 um fill has TopMetal1 and TopMetal2 rails 1.0 um wide, under TM1.a (1.64 um) and TM2.a (2.0 um).
      - medium
-     - Fills of 2, 3, 5, 10, 20, 50 and 80 um, and no 1 um gap.
-     - DRC of every fill and of the ring sample (row plan:case:narrow_fill).
+     - The plan has fills of 2, 3, 5, 10, 20, 50 and 80 um, and no 1 um gap.
+     - DRC of every fill and of the ring sample, not built (row plan:case:narrow_fill).
+
+``python3 -m rota.arrays build/gds/rota_out2_dfg.gds build/gds/rota_out2_gc.gds`` gives the same figures for both cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - array
+     - ring
+     - net
+     - Via1
+     - strap (um)
+     - sides
+     - Via2
+   * - NMOS
+     - inner ptap
+     - iovss
+     - 90
+     - 12.145
+     - left, right, top
+     - 90
+   * - NMOS
+     - outer ntap
+     - iovdd
+     - 291
+     - 7.120
+     - left, right
+     - 185
+   * - PMOS
+     - inner ntap
+     - iovdd
+     - 263
+     - 18.980
+     - all four
+     - 369
+   * - PMOS
+     - outer ptap
+     - iovss
+     - 384
+     - 4.420
+     - all four
+     - 720
+
+The strap figure adds the shorter side of each Metal2 piece that carries a ring's Via1 and reaches its rail through Via2.
+The inner rings sit under their own rails, so their figure is a sum of 0.6 um cut patches.
+A strap shared by two rings of one net counts for both, as the NMOS outer ring's straps also carry Via1 of the PMOS inner ring.
+The same run gives drain contacts 0.510 um and source contacts 0.240 um from the gate and drain lines 1.600 um wide on all 15 NMOS and 37 PMOS drain strips.
 
 Found while building
 --------------------

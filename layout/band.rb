@@ -186,7 +186,7 @@ def upper_band(ring_top)
   low_top = low_bottom + band_height(lower)
 
   # nets that enter the channel through gaps kept free in the two rows
-  c2p_x = (C2P["x0"] + C2P["x1"]) / 2.0
+  c2p_x = C2P["x0"] + 0.145
   c2pb_x = c2p_x + 1.0
   iovss_x = c2p_x + 2.0
   iovdd_x = WIDTH * 0.66
@@ -261,7 +261,7 @@ def inverter(c2p_x, c2pb_x, channel_top, bus_top)
   CV.box("Metal1", gx - 0.15, gate_y - 0.15, gx + 0.15, gate_y + 0.15)
   via1("c2p", gx, gate_y)
   m2("c2p", c2p_x - 0.145, gate_y - 0.145, gx + 0.145, gate_y + 0.145)
-  m2("c2p", C2P["x0"], channel_top - 0.145, C2P["x1"], C2P["y1"])
+  m2("c2p", c2p_x - 0.145, channel_top - 0.145, c2p_x + 0.145, C2P["y1"])
 
   # drains joined, and on to the c2pb vertical
   source_x, drain_x = nrow.strips

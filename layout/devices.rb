@@ -146,19 +146,35 @@ module Rota
 
   # TRANSISTORS
 
-  # nf gates of length l across one Activ of height w, strips of width gap
-  # between and outside them; x, y is the lower left corner of the Activ.
-  def self.mos_row(cv, type, w, l, nf, gap, x, y, metal_width: CONT)
-    pitch = l + gap
-    width = nf * pitch + gap
+  # Width of a row of nf gates whose strips alternate source and drain,
+  # starting with a source strip
+  def self.row_width(l, nf, gap, drain_gap = gap)
+    nf * l + (0..nf).sum { |i| i.even? ? gap : drain_gap }
+  end
+
+  # nf gates of length l across one Activ of height w; x, y is the lower left
+  # corner of the Activ. Even strips are sources of width gap, odd strips
+  # drains of width drain_gap, each with its contact column in the middle.
+  def self.mos_row(cv, type, w, l, nf, gap, x, y, metal_width: CONT, drain_gap: gap, drain_metal: metal_width)
+    width = row_width(l, nf, gap, drain_gap)
     cv.box("Activ", x, y, x + width, y + w)
-    strips = (0..nf).map { |i| x + i * pitch + gap / 2.0 }
-    gates = (0...nf).map { |i| x + gap + i * pitch + l / 2.0 }
+    strips = []
+    gates = []
+    edge = x
+    (0..nf).each do |i|
+      strip = i.even? ? gap : drain_gap
+      strips << edge + strip / 2.0
+      edge += strip
+      break if i == nf
+      gates << edge + l / 2.0
+      edge += l
+    end
     bottom = y + CONT_ACTIV
     top = y + w - CONT_ACTIV
-    strips.each do |sx|
+    strips.each_with_index do |sx, i|
+      metal = i.even? ? metal_width : drain_metal
       contacts(cv, sx - CONT / 2.0, bottom, sx + CONT / 2.0, top)
-      cv.box("Metal1", sx - metal_width / 2.0, bottom - M1_END, sx + metal_width / 2.0, top + M1_END)
+      cv.box("Metal1", sx - metal / 2.0, bottom - M1_END, sx + metal / 2.0, top + M1_END)
     end
     if type == :p
       cv.box("pSD", x - PSD_OVER, y - PSD_OVER, x + width + PSD_OVER, y + w + PSD_OVER)

@@ -18,10 +18,14 @@ HEIGHT = KIT["height"]
 KEEPOUT = TEMPLATE["footprint"]["keepout"]
 FINGER_W = TEMPLATE["finger"]["w"]
 FINGER_L = TEMPLATE["finger"]["l"]
-FINGER_GAP = 0.91
-FINGER_PITCH = FINGER_L + FINGER_GAP
+ARRAY = TEMPLATE["output_array"]
+SOURCE_STRIP = ARRAY["source_strip"]
+DRAIN_STRIP = ARRAY["drain_strip"]
+DRAIN_LINE = ARRAY["drain_line"]
 STRAP = 0.5
-DRAIN_LINE = 0.8
+# wide enough for two columns of Via1 on each drain strip
+DRAIN_METAL = 0.9
+TIE_SPACE = 0.3
 RING = 0.6
 RING_INNER_GAP = 0.8
 RING_GAP = 1.5
@@ -61,7 +65,8 @@ end
 # or below it. Undriven fingers are contacted on the first tier and driven
 # ones on the second, so the two gate buses can run side by side in Metal1.
 def finger_row(type, x0, ya, count, driven, heads)
-  row = Rota.mos_row(CV, type, FINGER_W, FINGER_L, count, FINGER_GAP, x0, ya, metal_width: STRAP)
+  row = Rota.mos_row(CV, type, FINGER_W, FINGER_L, count, SOURCE_STRIP, x0, ya,
+                     metal_width: STRAP, drain_gap: DRAIN_STRIP, drain_metal: DRAIN_METAL)
   sign = heads == :up ? 1 : -1
   edge = heads == :up ? ya + FINGER_W : ya
   far = heads == :up ? ya - Rota::ENDCAP : ya + FINGER_W + Rota::ENDCAP
@@ -73,7 +78,7 @@ def finger_row(type, x0, ya, count, driven, heads)
     Rota.poly_contact(CV, gx, level, FINGER_L)
   end
   left = x0 - 1.0
-  right = x0 + count * FINGER_PITCH + FINGER_GAP + 1.0
+  right = row.activ[2] + 1.0
   {
     row: row, tier1: tier1, tier2: tier2, left: left, right: right,
     bus1: [left, tier1 - 0.13, right, tier1 + 0.13],
@@ -87,7 +92,8 @@ def strip_straps(row, drain_from, drain_to, source_net)
   lines = []
   row.strips.each_with_index do |sx, i|
     y0, y1 = row.activ[1] + 0.07, row.activ[3] - 0.07
-    Rota.stack(CV, 0, 1, sx - STRAP / 2.0, y0, sx + STRAP / 2.0, y1)
+    metal = i.odd? ? DRAIN_METAL : STRAP
+    Rota.stack(CV, 0, 1, sx - metal / 2.0, y0, sx + metal / 2.0, y1)
     if i.odd?
       m2("pad", sx - DRAIN_LINE / 2.0, drain_from, sx + DRAIN_LINE / 2.0, drain_to)
       lines << sx
@@ -156,7 +162,7 @@ p_total = TEMPLATE["fingers"]["pmos"]
 n_driven = spread(n_total, CELL["nmos_driven"])
 p_driven = spread(p_total, CELL["pmos_driven"])
 
-n_width = n_total * FINGER_PITCH + FINGER_GAP
+n_width = Rota.row_width(FINGER_L, n_total, SOURCE_STRIP, DRAIN_STRIP)
 x0n = ((WIDTH - n_width) / 2.0 / 0.005).round * 0.005
 nrow = finger_row(:n, x0n, NMOS_Y, n_total, n_driven, :up)
 CV.box("Metal1", *nrow[:bus1])
@@ -185,7 +191,7 @@ a_count = (p_total + 1) / 2
 b_count = p_total - a_count
 a_driven = p_driven.select { |i| i < a_count }
 b_driven = p_driven.select { |i| i >= a_count }.map { |i| i - a_count }
-p_width = a_count * FINGER_PITCH + FINGER_GAP
+p_width = Rota.row_width(FINGER_L, a_count, SOURCE_STRIP, DRAIN_STRIP)
 x0p = ((WIDTH - p_width) / 2.0 / 0.005).round * 0.005
 arow = finger_row(:p, x0p, PMOS_Y, a_count, a_driven, :up)
 yb = arow[:tier2] + 0.13 + 0.86 + Rota::CONT / 2.0 - 0.13
@@ -219,16 +225,38 @@ Rota.ring(CV, :p, *pouter, RING)
 CV.box("NWell", pinner[0] - Rota::NWELL_OVER, pinner[1] - Rota::NWELL_OVER, pinner[2] + Rota::NWELL_OVER, pinner[3] + Rota::NWELL_OVER)
 Rota.thick_oxide(CV, pouter[0] - 0.3, pouter[1] - 0.3, pouter[2] + 0.3, pouter[3] + 0.3)
 
-# ring straps: NMOS outer ring to the iovdd rail, PMOS outer ring to iovss
-strap_x = pad_right + DRAIN_LINE / 2.0 + 1.0
-CV.box("Metal1", outer[2] - RING, outer[3] - RING, strap_x + 0.6, outer[3])
-via1("iovdd", strap_x + 0.3, outer[3] - RING / 2.0)
-m2("iovdd", strap_x, outer[3] - RING, strap_x + 0.6, 67.5)
-Rota.stack(CV, 1, 2, strap_x, 66.0, strap_x + 0.6, 67.5)
-via1("iovss", pouter[0] + RING / 2.0, pouter[1] + RING / 2.0)
-m2("iovss", pouter[0], 25.0, pouter[0] + RING, pouter[1] + RING)
-Rota.stack(CV, 1, 2, pouter[0], 55.0, pouter[0] + RING, 59.5)
-Rota.stack(CV, 1, 2, pouter[0], 25.0, pouter[0] + RING, 32.0)
+# RING TIES
+
+# Each outer ring reaches its rail through a strap beside each end of the pad
+# bus. The NMOS ring's straps rise to the iovdd rail and the PMOS ring's drop
+# over both iovss rails below it, so the pairs run side by side and never
+# cross, and the two iovss rails meet in metal inside the cell.
+iovdd_bottom = KIT["rails"].select { |r| r["net"] == "iovdd" && r["layer"] == "Metal3" }.map { |r| r["y0"] }.min
+bus_left = pad_left - DRAIN_LINE / 2.0
+bus_right = pad_right + DRAIN_LINE / 2.0
+strap_bottom = [nrow[:tier1], nrow[:tier2]].max + 0.145 + TIE_SPACE
+nmos_reach = iovdd_bottom + 4.0
+pmos_reach = [arow[:tier1], arow[:tier2]].min - 0.145 - TIE_SPACE
+
+def tie(net, metal1, strap)
+  CV.box("Metal1", *metal1)
+  m2(net, *strap)
+  x0, y0, x1, y1 = strap
+  raise "no Via1 under the #{net} strap at #{x0}" unless Rota.stack(CV, 0, 1, x0, [y0, metal1[1]].max, x1, [y1, metal1[3]].min)
+  raise "no Via2 on the #{net} strap at #{x0}" unless Rota.stack_region(CV, 1, 2, box_region(*strap) & $rails[[net, "Metal3"]])
+end
+
+# left of the pad bus
+pmos_left = [RISER["ngate"] + 0.15 + TIE_SPACE, pouter[0] + RING]
+nmos_left = [pmos_left[1] + TIE_SPACE, bus_left - TIE_SPACE]
+tie("iovss", [pmos_left[0], pouter[1], pouter[0] + RING, pouter[3]], [pmos_left[0], strap_bottom, pmos_left[1], pouter[3]])
+tie("iovdd", [nmos_left[0], strap_bottom, outer[0] + RING, outer[3]], [nmos_left[0], strap_bottom, nmos_left[1], nmos_reach])
+
+# right of the pad bus
+pmos_right = [pouter[2] - RING - TIE_SPACE, RISER["pgate"] - 0.15 - TIE_SPACE]
+nmos_right = [bus_right + TIE_SPACE, pmos_right[0] - TIE_SPACE]
+tie("iovdd", [outer[2] - RING, outer[1], nmos_right[1], outer[3]], [nmos_right[0], outer[1], nmos_right[1], nmos_reach])
+tie("iovss", [pmos_right[0], pouter[1], pmos_right[1], pouter[3]], [pmos_right[0], strap_bottom, pmos_right[1], pmos_reach])
 
 # UPPER BAND
 EXITS = { "ntie" => nrow[:tier1] - 0.145, "ngate" => nrow[:tier2] - 0.145, "ptie" => arow[:tier1] - 0.145, "pgate" => arow[:tier2] - 0.145 }

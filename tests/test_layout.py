@@ -1,5 +1,3 @@
-import subprocess
-
 import klayout.db as db
 import pytest
 
@@ -12,14 +10,11 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "NWell": (31, 0), 
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
+def drawn(drawn_gds):
     cells = {}
-    for name in ("rota_out2_dfg", "rota_out2_gc"):
-        out = tmp_path_factory.mktemp("gds") / f"{name}.gds"
-        subprocess.run(["klayout", "-b", "-r", "layout/rota.rb", "-rd", f"cell={name}", "-rd", f"out={out}"],
-                       cwd=netlist.REPOSITORY, check=True, timeout=300)
+    for name, path in drawn_gds.items():
         layout = db.Layout()
-        layout.read(str(out))
+        layout.read(str(path))
         cells[name] = layout
     return cells
 

@@ -11,8 +11,8 @@ The gc cells tie it straight to the opposite rail.
 | rota_out2_dfg | 2 mA | dfg network | drawn, DRC and LVS clean |
 | rota_out2_gc | 2 mA | gc tie | drawn, DRC and LVS clean |
 
-The drawn pair does not yet follow the plan's later layout rules (guard-ring ties, drain ballast, drain-line width, LEF obstructions, the c2p pin) or its pre-driver timing target.
-Those, the rest of the plan, and every figure not met yet stand in signoff/pending.
+The drawn pair follows the plan's layout rules for guard-ring ties, drain ballast, drain-line width, LEF obstructions and the c2p pin, but not yet its pre-driver timing target.
+That, the rest of the plan, and every figure not met yet stand in signoff/pending.
 
 ## Commands
 
@@ -26,6 +26,7 @@ On a fresh machine, from the repository's root:
 `make` does not characterise yet, because the characteriser is not written (see signoff/pending).
 `make cell CELL=rota_out2_dfg` rebuilds one cell's layout, schematic and extraction.
 `make views` copies the rebuilt CDL and LEF over the committed ones after a change.
+`python3 -m rota.arrays build/gds/*.gds` prints each cell's guard-ring ties, contact-to-gate spacings and drain-line widths, and fails below the limits in template.toml.
 
 ## Tools
 
@@ -42,7 +43,7 @@ Every ngspice run sets PDK=ihp-sg13g2, because the machine's default PDK names a
 | path | contents |
 | --- | --- |
 | template.toml, cells.toml | template and grade table |
-| rota/ | kit LEF reader, sizing run, netlist and LEF writers, ngspice runner, supply-order study |
+| rota/ | kit LEF reader, sizing run, netlist and LEF writers, output array and guard-ring measure, ngspice runner, supply-order study |
 | layout/ | KLayout Ruby macros, run as `klayout -b -r layout/rota.rb -rd cell=NAME -rd out=build/gds/NAME.gds` |
 | cdl/, lef/ | committed views, each generated and saying so |
 | signoff/ | rota.toml, the locked limits copy rota.limits.toml, and pending |
