@@ -203,7 +203,7 @@ The pre-driver timing (D3, C3) is the next piece of work, and C4 and C5 wait for
 The strap figure adds the shorter side of each Metal2 piece that carries a ring's Via1 and reaches its rail through Via2.
 The inner rings sit under their own rails, so their figure is a sum of 0.6 um cut patches.
 A strap shared by two rings of one net counts for both, as the NMOS outer ring's straps also carry Via1 of the PMOS inner ring.
-We counted the NMOS outer ring's cut grids by hand from the drawn straps. The right strap is 2.79 um wide and holds 6 columns by 38 rows of Via1, the left strap is 4.33 um wide and holds 9 by 7, so 291 Via1 and 7.12 um in all, as the run reports.
+As a second figure, the cut-grid arithmetic of layout/devices.rb (0.19 um cuts at 0.48 um pitch, 0.05 um enclosure) over the NMOS outer ring's drawn straps gives 6 columns by 38 rows of Via1 on the 2.79 um right strap and 9 by 7 on the 4.33 um left strap. That is 291 Via1 and 7.12 um, as the run reports.
 The same run gives drain contacts 0.510 um and source contacts 0.240 um from the gate and drain lines 1.600 um wide on all 15 NMOS and 37 PMOS drain strips.
 
 Found while building
