@@ -7,9 +7,9 @@ CDL := $(CELLS:%=build/cdl/%.cdl)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := template.toml cells.toml rota/template.py rota/kitlef.py rota/netlist.py
 
-.PHONY: all cell views test pytest signoff clean
+.PHONY: all cell views test pytest signoff timing clean
 
-all: $(GDS) $(CDL) build/lef/rota.lef $(EXTRACTED)
+all: $(GDS) $(CDL) build/lef/rota.lef $(EXTRACTED) timing
 
 build/gds/%.gds: layout/rota.rb layout/band.rb layout/devices.rb $(SOURCES)
 	@mkdir -p build/gds
@@ -23,6 +23,10 @@ build/lef/rota.lef: $(GDS) rota/lef.py rota/gds.py rota/kitlef.py
 
 build/extracted/%.spice: build/gds/%.gds cdl/%.cdl signoff/rota.toml
 	signoff extract signoff/rota.toml $*
+
+# pre-driver delays and shifter flips, schematic and extracted, beside the kit's cell
+timing: $(EXTRACTED)
+	$(PYTHON) -m rota.timing --out build/timing
 
 # one cell's layout, schematic and extraction, as a planted fault needs
 cell:
@@ -42,8 +46,9 @@ signoff: $(GDS) $(CDL) build/lef/rota.lef
 	signoff run signoff/rota.toml
 
 test: pytest
-	rm -rf build/gds build/cdl build/lef
+	rm -rf build/gds build/cdl build/lef build/extracted
 	$(MAKE) signoff
+	$(MAKE) timing
 
 clean:
 	rm -rf build

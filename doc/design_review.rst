@@ -89,10 +89,11 @@ Review of the drawn 2 mA pair (D1 to D6, C1 to C5)
 
 The first drawn pair was measured after it landed, and the changes that followed were worked through again.
 Each finding held, and the plan now states its rule.
-The delays of D3 and the mutation results of D6 on the first drawn pair come from the review's own runs, which we have not repeated on that pair.
+The mutation results of D6 on the first drawn pair come from the review's own runs, which we have not repeated on that pair.
+We ran its D3 delays again on our own bench (doc/predriver.rst), which gave 1.012 and 2.394 ns where the review had 0.96 and 2.33 ns.
 
-We repaired the shared output array, the guard-ring ties, the LEF writer and the c2p pin (D1, D2, C2, D4, C1, D5).
-The pre-driver timing (D3, C3) is the next piece of work, and C4 and C5 wait for cells not drawn yet.
+We repaired the shared output array, the guard-ring ties, the LEF writer and the c2p pin (D1, D2, C2, D4, C1, D5), and rebuilt the pre-driver (D3, C3).
+C4 and C5 wait for cells not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -116,8 +117,8 @@ The pre-driver timing (D3, C3) is the next piece of work, and C4 and C5 wait for
    * - D3
      - On the extracted rota_out2_dfg at tt with 1 pF the pad rises in 0.96 ns and falls in 2.33 ns.
      - medium
-     - Not done yet.
-     - The pre-driver sizing run (row plan:timing:predriver).
+     - Both buffer chains now run from lsb in three stages, and lsb rises through a 4.5 um load against a 40 um pull-down. The extracted rota_out2_dfg rises in 1.067 ns and falls in 1.020 ns at tt with 1 pF.
+     - ``python3 -m rota.timing`` in ``make test``, which fails an extracted cell over 1.2 ns on either edge or with edges more than 25% apart. tests/test_timing.py has delay pairs just past each limit in both orders.
    * - D4
      - OBS covered only the drawn Metal1 and Metal2, so most of the cell was open to the core router.
      - medium
@@ -146,8 +147,8 @@ The pre-driver timing (D3, C3) is the next piece of work, and C4 and C5 wait for
    * - C3
      - A shifter sized at tt alone can fail at ss. 4/1 um loads never flip there and 3/1 um loads take 4.4 ns.
      - medium
-     - Not done yet.
-     - The pre-driver timing run at tt and ss (row plan:timing:predriver).
+     - The pull-downs are sized against the loads for 1.08 V of gate drive at ss, and the chains for rota_out24's 58 PMOS fingers at a fan-out of 3.9, so only the last stage changes between grades. The shifter flips on both edges at ss in every schematic and extracted run, and the rota_out24 schematic rises in 0.863 ns and falls in 0.964 ns at tt.
+     - The same run, which fails when lsa or lsb ends a half more than 10% of IOVDD from its rail at tt or ss, or a stage drives a fan-out over 4. tests/test_timing.py runs a load too strong for its pull-down at ss, which fails.
    * - C4
      - A disable arc measured at the pad port sees the pad capacitance, and the current falls to 10% only 21 to 29 ns after an instant turn-off at 1 pF.
      - medium

@@ -71,7 +71,7 @@ def place_row(items, edge, side, bus_net, bus_y, reserved, fixed = [])
     draw = lambda do |cv, at|
       names.size > 1 ? band_chain(cv, names, at, edge, side, bus_net, bus_y) : band_mos(cv, names.first, at, edge, side, bus_net, bus_y)
     end
-    shift = (0..80).map { |i| x + i * 0.05 }.find do |at|
+    shift = (0..400).map { |i| x + i * 0.05 }.find do |at|
       next false if reserved.any? { |gap| at < gap[1] && draw.call(trial, at)[1] > gap[0] }
       found, = draw.call(trial, at)
       scratch.clear
@@ -174,8 +174,8 @@ end
 # UPPER BAND
 
 def upper_band(ring_top)
-  lower = [["MR1a", "MR1b", "MR1c", "MR1d"], "MC2", "MPNB2", "MPNB1", "MPLA", "MPLB", "MPPB1", "MPPB2", "MDP"]
-  upper = ["MDN", ["MR2a", "MR2b", "MR2c", "MR2d"], "MC1", "MNNB2", "MNNB1", "MNLA", "MNLB", "MNPB1", "MNPB2"]
+  lower = [["MR1a", "MR1b", "MR1c", "MR1d"], "MC2", "MPNB3", "MPNB2", "MPNB1", "MPLA", "MPLB", "MPPB1", "MPPB2", "MPPB3", "MDP"]
+  upper = ["MDN", ["MR2a", "MR2b", "MR2c", "MR2d"], "MC1", "MNNB3", "MNNB2", "MNNB1", "MNLA", "MNLB", "MNPB1", "MNPB2", "MNPB3"]
 
   # lower row, PMOS in an iovdd well over an ntap bus
   well_bottom = ring_top + Rota::NWELL_OVER + 0.1

@@ -12,7 +12,6 @@ PROBES = {"gc": ("ngate", "pgate", "ntie", "ptie"), "dfg": ("ngate", "pgate", "n
 
 HV_L = 0.45
 LV_L = 0.13
-FAN_OUT = 4
 MR_STAGES = 4
 FINGER_MAX_W = 5.0
 
@@ -79,6 +78,19 @@ def inverter(name, source_net, out, supply, ground, input_area, hv=True):
     ]
 
 
+# Input gate area of each stage, um2. All but the last are sized for the top
+# grade at the set fan-out, and the last for the fingers this grade drives.
+def chain_areas(predriver, finger_area, top_driven, driven):
+    stages = predriver["stages"]
+    fan_out = predriver["fan_out"]
+    wiring = predriver["wire_area"]
+    if stages % 2 != 1:
+        raise NetlistError(f"a chain from lsb needs an odd number of stages, not {stages}")
+    top_load = top_driven * finger_area + wiring
+    areas = [top_load / fan_out ** (stages - k) for k in range(stages - 1)]
+    return areas + [(driven * finger_area + wiring) / fan_out]
+
+
 def fingered(device):
     device.fingers = max(1, math.ceil(device.w / FINGER_MAX_W - 1e-9))
     device.w = round(device.fingers * snap(device.w / device.fingers, 0.05), 3)
@@ -95,22 +107,22 @@ def output_devices(cell, template):
     devices = []
 
     # INPUT AND LEVEL SHIFTER
+    shifter = template["predriver"]
     devices += [
-        Device("MNIN", "sg13_lv_nmos", "c2pb", "c2p", "vss", "iovss", 1.0, LV_L),
-        Device("MPIN", "sg13_lv_pmos", "c2pb", "c2p", "vdd", "vdd", 2.0, LV_L),
-        fingered(Device("MNLA", "sg13_hv_nmos", "lsa", "c2p", "iovss", "iovss", 6.0, HV_L)),
-        fingered(Device("MNLB", "sg13_hv_nmos", "lsb", "c2pb", "iovss", "iovss", 6.0, HV_L)),
-        Device("MPLA", "sg13_hv_pmos", "lsa", "lsb", "iovdd", "iovdd", 0.5, 1.0),
-        Device("MPLB", "sg13_hv_pmos", "lsb", "lsa", "iovdd", "iovdd", 0.5, 1.0),
+        Device("MNIN", "sg13_lv_nmos", "c2pb", "c2p", "vss", "iovss", shifter["input_nmos_w"], LV_L),
+        Device("MPIN", "sg13_lv_pmos", "c2pb", "c2p", "vdd", "vdd", shifter["input_pmos_w"], LV_L),
+        fingered(Device("MNLA", "sg13_hv_nmos", "lsa", "c2p", "iovss", "iovss", shifter["pull_down_a"], HV_L)),
+        fingered(Device("MNLB", "sg13_hv_nmos", "lsb", "c2pb", "iovss", "iovss", shifter["pull_down_b"], HV_L)),
+        fingered(Device("MPLA", "sg13_hv_pmos", "lsa", "lsb", "iovdd", "iovdd", shifter["load_a"], HV_L)),
+        fingered(Device("MPLB", "sg13_hv_pmos", "lsb", "lsa", "iovdd", "iovdd", shifter["load_b"], HV_L)),
     ]
 
     # BUFFER CHAINS
-    ngate_area = nd * w * l / FAN_OUT
-    pgate_area = pd * w * l / FAN_OUT
-    devices += inverter("NB1", "lsa", "nbuf", "iovdd", "iovss", ngate_area / FAN_OUT)
-    devices += inverter("NB2", "nbuf", "ngate", "iovdd", "iovss", ngate_area)
-    devices += inverter("PB1", "lsa", "pbuf", "iovdd", "iovss", pgate_area / FAN_OUT)
-    devices += inverter("PB2", "pbuf", "pgate", "iovdd", "iovss", pgate_area)
+    for prefix, net, kind, driven in (("NB", "ngate", "nmos", nd), ("PB", "pgate", "pmos", pd)):
+        areas = chain_areas(shifter, w * l, shifter[f"top_{kind}_driven"], driven)
+        nodes = ["lsb"] + [f"{net[0]}buf{k}" for k in range(1, len(areas))] + [net]
+        for k, area in enumerate(areas):
+            devices += inverter(f"{prefix}{k + 1}", nodes[k], nodes[k + 1], "iovdd", "iovss", area)
 
     # OUTPUT FINGERS
     devices.append(Device("MNDRV", finger["nmos"], "pad", "ngate", "iovss", "iovss", w, l, m=nd))

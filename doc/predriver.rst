@@ -1,0 +1,190 @@
+Pre-driver timing
+=================
+
+Every grade shares one pre-driver, and only the last stage of each buffer chain is sized per grade.
+The plan asks that on the extracted cell at tt with 1 pF the pad rises and falls, from 50% of vdd on c2p to 50% of vddio on pad, within 1.2 ns each and within 25% of each other, and that the level shifter still flips on both edges at ss with vdd at 1.08 V.
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - devices, W um at L 0.45 um unless noted
+     - input
+     - output
+   * - input inverter
+     - MNIN 3 and MPIN 6, sg13_lv at L 0.13 um
+     - c2p
+     - c2pb
+   * - shifter, lsa side
+     - MNLA 12, MPLA 1
+     - c2p
+     - lsa
+   * - shifter, lsb side
+     - MNLB 40, MPLB 4.5
+     - c2pb
+     - lsb
+   * - ngate chain
+     - NB1 1.9/3.7, NB2 7.3/14.55, NB3 per grade (4.2/8.4 at 2 mA)
+     - lsb
+     - ngate
+   * - pgate chain
+     - PB1 4.5/9, PB2 17.6/35, PB3 per grade (7.6/15.2 at 2 mA)
+     - lsb
+     - pgate
+
+- Both chains take lsb and have three stages, so ngate and pgate switch together and both pad edges wait on the same node.
+- The pad rises when c2p pulls lsa down through MNLA and MPLB then lifts lsb. The pad falls when c2pb pulls lsb down through MNLB against MPLB.
+- MNLB sees at most 1.08 V of gate drive at ss, against the full IOVDD on MPLB, so the lsb side is a ratio of about 9 to 1 in width. The lsa side only has to hold MPLB's gate, so MPLA stays small.
+- The first drawn shifter took both chains from lsa, whose rise came through a 0.5/1 um load. That edge set the fall delay.
+- NB1, NB2, PB1 and PB2 are sized for rota_out24, whose last stages drive 23 NMOS and 58 PMOS fingers, at a fan-out of 3.9 counted back from those fingers plus 10 um2 of gate wiring. The last stage drives its own grade's fingers at the same fan-out. template.toml [predriver] holds the values, and rota/netlist.py computes the chain.
+- The wiring allowance stands for the 45 to 48 fF that the first drawn pair carried on ngate and pgate, at the 4.66 fF/um2 of hv gate that the run measures on one output finger.
+
+The run
+-------
+
+``python3 -m rota.timing`` (``make timing``, also run by ``make test``) simulates, at tt and ss, with 1 pF on the pad:
+
+- the schematic of rota_out2_dfg, rota_out2_gc and rota_out24, written from rota/netlist.py with the wiring allowance on ngate and pgate and the shifter's loads fed through their own 0 V source,
+- the netlists that ``signoff extract`` writes for rota_out2_dfg and rota_out2_gc,
+- sg13g2_IOPadOut4mA from the kit's sg13g2_io.spi on the same bench,
+- a sweep of MNLB and MPLB on the rota_out2_dfg schematic.
+
+It then runs the extracted rota_out2_dfg at 10 pF and its drive current over the half swing, both at tt.
+It writes build/timing/report.txt and fails when an extracted cell or the rota_out24 schematic misses the delay target at tt, when lsa or lsb ends either half more than 10% of IOVDD from its rail at either corner, when a stage drives a fan-out over 4, or when the 10 pF check below is off by more than 10%.
+Every ngspice run has its own folder under build/timing, one thread, and the kit's .spiceinit.
+
+Results
+-------
+
+Figures from ``python3 -m rota.timing`` on the layout and CDL of the commit that adds this note.
+
+.. list-table:: c2p to pad delay with 1 pF, ns
+   :header-rows: 1
+
+   * - cell and view
+     - tt rise
+     - tt fall
+     - ss rise
+     - ss fall
+   * - rota_out2_dfg, extracted
+     - 1.067
+     - 1.020
+     - 1.719
+     - 1.767
+   * - rota_out2_gc, extracted
+     - 1.041
+     - 1.007
+     - 1.662
+     - 1.735
+   * - rota_out2_dfg and rota_out2_gc, schematic
+     - 1.006
+     - 1.046
+     - 1.591
+     - 1.811
+   * - rota_out24, schematic
+     - 0.863
+     - 0.964
+     - 1.331
+     - 1.602
+   * - sg13g2_IOPadOut4mA, kit netlist
+     - 1.345
+     - 1.108
+     - 2.345
+     - not measured
+
+- The target holds at tt with 11% to spare on the slower edge of rota_out2_dfg, and its edges lie 5% apart.
+- lsa and lsb end every half within 1 mV of their rails, at both corners, in every run of ours above.
+- The shifter draws 2.4 pA from IOVDD with c2p high and 1.1 pA with c2p low at tt, and 221 pA and 121 pA at ss (schematic, through its own source).
+- Every stage's fan-out lies between 3.87 and 3.91, apart from the stage before the last of the 2 mA cells (0.43 and 0.58), which drives a last stage sized for fewer fingers.
+
+The first drawn pair, run through the same bench from its extracted netlists (``python3 -m rota.timing --extracted`` on a folder holding them), rose in 1.012 ns and fell in 2.394 ns at tt, and in 1.702 and 3.889 ns at ss (rota_out2_dfg). rota_out2_gc gave 1.003 and 2.365 ns at tt and 1.680 and 3.841 ns at ss.
+
+.. list-table:: Sweep of the lsb side, rota_out2_dfg schematic, ns
+   :header-rows: 1
+
+   * - MNLB / MPLB um
+     - tt rise
+     - tt fall
+     - ss rise
+     - ss fall
+   * - 30 / 3
+     - 1.060
+     - 0.996
+     - 1.666
+     - 1.701
+   * - 30 / 4.5
+     - 0.986
+     - 1.094
+     - 1.556
+     - 2.094
+   * - 30 / 6
+     - 0.953
+     - 1.291
+     - 1.510
+     - 3.144
+   * - 40 / 3
+     - 1.088
+     - 0.989
+     - 1.714
+     - 1.628
+   * - 40 / 4.5
+     - 1.006
+     - 1.046
+     - 1.591
+     - 1.811
+   * - 40 / 6
+     - 0.968
+     - 1.136
+     - 1.537
+     - 2.186
+   * - 50 / 3
+     - 1.115
+     - 1.002
+     - 1.760
+     - 1.621
+   * - 50 / 4.5
+     - 1.024
+     - 1.046
+     - 1.623
+     - 1.741
+   * - 50 / 6
+     - 0.982
+     - 1.106
+     - 1.563
+     - 1.940
+
+- Every point of the sweep flips at both corners. A stronger load speeds the rise and slows the fall, most of all at ss.
+- 40 / 4.5 balances the edges at tt. We also built and extracted 30 / 3, which is smaller and has the same tt figures in the schematic, but its extracted rise at tt came to 1.126 ns against 1.067 ns here.
+- tests/test_timing.py runs an 8 um load on a 6 um pull-down at ss, where the shifter never flips and the run fails on its fall measure.
+
+Check at 10 pF
+--------------
+
+The extracted rota_out2_dfg takes 3.148 ns to rise and 2.691 ns to fall with 10 pF.
+Over the half swing the pad sources 7.143 mA on average with c2p high and sinks 8.901 mA with c2p low.
+The 1 pF run already holds the pre-driver and the pad's own capacitance, so the 9 pF added should cost 9 pF times 1.65 V over the mean current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - 10 pF less 1 pF, ns
+     - 9 pF x 1.65 V / mean current, ns
+   * - rise
+     - 2.081
+     - 2.079
+   * - fall
+     - 1.672
+     - 1.668
+
+The two agree within 0.3%, and the rise and fall estimates differ by 25%, so a swapped edge or a factor of 2 shows.
+
+Special cases
+-------------
+
+- sg13g2_IOPadOut4mA does not finish a transient in ngspice 45 with the default tolerances. Its antenna diode on ngate (dantenna in the kit's Clamp_N2N2D) stops the run with "timestep too small" about 1.5 ns after the pad rises. With ``.option chgtol=1e-12 trtol=1`` and a 1 ns step ceiling the tt run finishes and its rise moves by 0.6% against the rise measured before the stop. The ss run still stops after the rise, so its fall is not measured. We ran other settings outside the repository. The only ones that finish at ss (trtol of 40 or 50) move the kit's rise by 6 to 10%, and across the settings that finish at tt the kit's fall ranges from 1.098 to 1.240 ns. The run applies the two options to the kit's deck only.
+- At tt the extracted rota_out2_dfg draws 1.6 to 3.1 nA from IOVDD in the last 2 ns of each half, where rota_out2_gc draws 13 to 63 pA. We have not traced the difference. It is not the shifter, which draws picoamperes in both.
+- The rota_out24 run carries the same 10 um2 wiring allowance as the 2 mA cells, although its ngate and pgate will run over more fingers. It is a schematic run only, because rota_out24 is not drawn.

@@ -1,0 +1,148 @@
+import copy
+
+import pytest
+
+from rota import netlist, spice, timing
+
+TEMPLATE = netlist.load(netlist.REPOSITORY / "template.toml")
+CELLS = netlist.load(netlist.REPOSITORY / "cells.toml")
+CORNERS = timing.corners()
+FLIPPED = {"lsb_high_min": 3.3, "lsb_low_max": 0.0, "lsa_low_min": 3.3, "lsa_high_max": 0.0}
+
+
+# DELAY TARGET
+
+@pytest.mark.parametrize("rise, fall", ((0.9, 1.125), (1.125, 0.9), (1.2, 1.2), (0.96, 1.2)))
+def test_delay_pair_inside_the_target_passes(rise, fall):
+    assert timing.judge_delays(rise, fall) == []
+
+
+@pytest.mark.parametrize("rise, fall", ((0.9, 1.1251), (1.1251, 0.9), (0.8, 1.0001), (1.0001, 0.8)))
+def test_delay_pair_just_past_the_ratio_fails(rise, fall):
+    problems = timing.judge_delays(rise, fall)
+    assert len(problems) == 1 and "times the faster" in problems[0]
+
+
+@pytest.mark.parametrize("rise, fall", ((1.2001, 1.1), (1.1, 1.2001)))
+def test_edge_just_over_the_limit_fails(rise, fall):
+    problems = timing.judge_delays(rise, fall)
+    assert len(problems) == 1 and "over 1.2 ns" in problems[0]
+
+
+# SHIFTER FLIP
+
+def test_flipped_shifter_passes():
+    assert timing.judge_flip(FLIPPED, 3.3) == []
+
+
+@pytest.mark.parametrize("name, value", (("lsb_high_min", 2.969), ("lsa_low_min", 2.969), ("lsb_low_max", 0.331), ("lsa_high_max", 0.331)))
+def test_output_just_short_of_its_rail_fails(name, value):
+    values = dict(FLIPPED, **{name: value})
+    problems = timing.judge_flip(values, 3.3)
+    assert len(problems) == 1 and problems[0].startswith(name.split("_")[0])
+
+
+# HEAVY LOAD ESTIMATE
+
+@pytest.mark.parametrize("increase", (1.801, 2.199))
+def test_increase_near_the_estimate_passes(increase):
+    assert timing.judge_estimate(increase, 2.0) == []
+
+
+@pytest.mark.parametrize("increase", (1.799, 2.201, 1.0, 4.0))
+def test_increase_off_the_estimate_fails(increase):
+    assert timing.judge_estimate(increase, 2.0)
+
+
+def test_estimate_is_load_times_half_swing_over_current():
+    # 9 pF over 1.65 V at 7.425 mA takes 2 ns
+    assert timing.estimate_ns(9.0, 3.3, 7.425) == pytest.approx(2.0)
+    with pytest.raises(timing.TimingError):
+        timing.estimate_ns(9.0, 3.3, 0.0)
+
+
+# CHAINS
+
+def test_chains_keep_the_fan_out_limit():
+    for cell in (netlist.find_cell(CELLS, "rota_out2_dfg"), timing.top_cell(TEMPLATE)):
+        for values in timing.fan_outs(cell, TEMPLATE).values():
+            assert len(values) == TEMPLATE["predriver"]["stages"]
+            assert max(values) <= timing.MAX_FAN_OUT
+
+
+@pytest.mark.parametrize("values, count", (((4.0, 0.5, 3.9), 0), ((4.001, 0.5, 3.9), 1), ((3.9, 0.5, 4.001), 1)))
+def test_fan_out_just_past_four_fails(values, count):
+    assert len(timing.judge_fan_outs("PB", values)) == count
+
+
+def test_only_the_last_stage_changes_between_grades():
+    small = {d.name: d for d in netlist.output_devices(netlist.find_cell(CELLS, "rota_out2_dfg"), TEMPLATE)}
+    top = {d.name: d for d in netlist.output_devices(timing.top_cell(TEMPLATE), TEMPLATE)}
+    last = TEMPLATE["predriver"]["stages"]
+    for name in small:
+        if name.startswith(("MNNB", "MPNB", "MNPB", "MPPB")):
+            same = (small[name].w, small[name].fingers) == (top[name].w, top[name].fingers)
+            assert same == (not name.endswith(str(last))), name
+
+
+def test_even_stage_count_fails():
+    template = copy.deepcopy(TEMPLATE)
+    template["predriver"]["stages"] = 2
+    with pytest.raises(netlist.NetlistError, match="odd number"):
+        netlist.output_devices(netlist.find_cell(CELLS, "rota_out2_dfg"), template)
+
+
+# INPUTS
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(timing.TimingError, match="is missing"):
+        timing.extracted("rota_out2_dfg", tmp_path)
+
+
+def test_limits_without_a_corner_fail(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\nparams = {vddio = 3.3}\n')
+    with pytest.raises(timing.TimingError, match="no corner ss"):
+        timing.corners(limits)
+    limits.write_text("[[corner]\nname = tt\n")
+    with pytest.raises(timing.TimingError, match="cannot read"):
+        timing.corners(limits)
+
+
+def test_garbled_delay_output_fails():
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        timing.delays("rise_s = 1.0e-9\nfall_s = nan\n")
+    with pytest.raises(spice.SpiceError, match="lacks fall_s"):
+        timing.delays("rise_s = 1.0e-9\n")
+
+
+# NGSPICE
+
+# A cell whose pad is held at iovss never rises, so its rise measure cannot fire
+STUCK = """.subckt stuck vss vdd iovss iovdd c2p pad
+rhold pad iovss 1k
+rlsa lsa iovss 1k
+rlsb lsb iovss 1k
+.ends stuck
+"""
+
+
+def test_deck_whose_measure_does_not_fire_fails(tmp_path):
+    deck = timing.delay_deck("stuck pad", STUCK, "stuck", CORNERS["tt"], 1.0)
+    job = timing.Job("stuck", deck, timing.delay_names(True, False))
+    with pytest.raises(spice.SpiceError, match="rise_s"):
+        timing.run_job(job, tmp_path)
+
+
+# An 8 um load on a 6 um pull-down of lsb is too strong to flip at ss, so the
+# pad never falls and the run fails on its fall measure
+def test_load_too_strong_for_its_pull_down_fails_the_run(tmp_path):
+    template = copy.deepcopy(TEMPLATE)
+    template["predriver"].update(pull_down_b=6.0, load_b=8.0)
+    cell = netlist.find_cell(CELLS, "rota_out2_gc")
+    ss = CORNERS["ss"]
+    text = spice.corner_lib_lines(ss.name) + timing.schematic(cell, template, 4.7)
+    deck = timing.delay_deck("weak pull-down", text, cell["name"], ss, 1.0, split_supply=True)
+    job = timing.Job("weak", deck, timing.delay_names(True, True))
+    with pytest.raises(spice.SpiceError, match="fall_s"):
+        timing.run_job(job, tmp_path)

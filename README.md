@@ -11,8 +11,8 @@ The gc cells tie it straight to the opposite rail.
 | rota_out2_dfg | 2 mA | dfg network | drawn, DRC and LVS clean |
 | rota_out2_gc | 2 mA | gc tie | drawn, DRC and LVS clean |
 
-The drawn pair follows the plan's layout rules for guard-ring ties, drain ballast, drain-line width, LEF obstructions and the c2p pin, but not yet its pre-driver timing target.
-That, the rest of the plan, and every figure not met yet stand in signoff/pending.
+The drawn pair follows the plan's layout rules for guard-ring ties, drain ballast, drain-line width, LEF obstructions and the c2p pin, and its pre-driver timing target (doc/predriver.rst).
+The rest of the plan, and every figure not met yet, stand in signoff/pending.
 
 ## Commands
 
@@ -20,10 +20,11 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 | --- | --- |
-| `make` | builds every cell from source (layout, CDL, LEF) and extracts it |
-| `make test` | runs the tests, rebuilds both cells from source and runs `signoff run signoff/rota.toml` |
+| `make` | builds every cell from source (layout, CDL, LEF), extracts it and runs the pre-driver timing run |
+| `make test` | runs the tests, rebuilds both cells from source, runs `signoff run signoff/rota.toml` and then the timing run |
 
-`make` does not characterise yet, because the characteriser is not written (see signoff/pending).
+`make` does not write Liberty yet, because the characteriser is not written (see signoff/pending).
+`make timing` runs `python3 -m rota.timing`, which simulates the schematic and the extracted cells at tt and ss beside sg13g2_IOPadOut4mA, writes build/timing/report.txt, and fails when the delay target or a shifter flip is missed.
 `make cell CELL=rota_out2_dfg` rebuilds one cell's layout, schematic and extraction.
 `make views` copies the rebuilt CDL and LEF over the committed ones after a change.
 `python3 -m rota.arrays build/gds/*.gds` prints each cell's guard-ring ties, contact-to-gate spacings and drain-line widths, and fails below the limits in template.toml.
@@ -43,10 +44,10 @@ Every ngspice run sets PDK=ihp-sg13g2, because the machine's default PDK names a
 | path | contents |
 | --- | --- |
 | template.toml, cells.toml | template and grade table |
-| rota/ | kit LEF reader, sizing run, netlist and LEF writers, output array and guard-ring measure, ngspice runner, supply-order study |
+| rota/ | kit LEF reader, sizing run, netlist and LEF writers, output array and guard-ring measure, pre-driver timing run, ngspice runner, supply-order study |
 | layout/ | KLayout Ruby macros, run as `klayout -b -r layout/rota.rb -rd cell=NAME -rd out=build/gds/NAME.gds` |
 | cdl/, lef/ | committed views, each generated and saying so |
 | signoff/ | rota.toml, the locked limits copy rota.limits.toml, and pending |
-| doc/ | design review table, output finger sizing with the kit's cells beside ours |
+| doc/ | design review table, output finger sizing and pre-driver timing with the kit's cells beside ours |
 | tests/ | pytest; tests/cases for inputs we write, tests/fixtures for copies of kit files |
 | .ci/run | installs what CI uses, prints the open items and runs `make test` |
