@@ -90,11 +90,6 @@ def corners(path=LIMITS):
 
 # NETLISTS
 
-def instance(device):
-    return (f"x{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
-            f"w={netlist.microns(device.w)} l={netlist.microns(device.l)} ng=1 m={device.m}")
-
-
 # The schematic feeds the shifter's loads through a 0 V source, so its own
 # supply current can be read apart from the cell's, and puts the wiring the
 # sizing allows for on ngate and pgate.
@@ -104,7 +99,8 @@ def schematic(cell, template, gate_ff_per_um2):
     for device in devices:
         if device.name in ("MPLA", "MPLB"):
             device = dataclasses.replace(device, source="iovdd_shifter")
-        lines.append(instance(device))
+        # the kit's MOS models are subcircuits
+        lines.append("x" + device.line())
     wiring_ff = template["predriver"]["wire_area"] * gate_ff_per_um2
     lines += [f"cwire_ngate ngate iovss {wiring_ff:.4g}f", f"cwire_pgate pgate iovss {wiring_ff:.4g}f", f".ends {cell['name']}"]
     return "\n".join(lines) + "\n"
