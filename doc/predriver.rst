@@ -59,7 +59,7 @@ Every ngspice run has its own folder under build/timing, one thread, and the kit
 Results
 -------
 
-Figures from ``python3 -m rota.timing`` on the layout and CDL of the commit that adds this note.
+Figures from ``python3 -m rota.timing`` on the layout and CDL of the commit that adds this note. The run inside .ci/run on a clean clone of that commit printed the same figures.
 
 .. list-table:: c2p to pad delay with 1 pF, ns
    :header-rows: 1

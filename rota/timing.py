@@ -15,15 +15,15 @@ LIMITS = REPOSITORY / "signoff" / "rota.limits.toml"
 EXTRACTED = REPOSITORY / "build" / "extracted"
 
 DRAWN = ("rota_out2_dfg", "rota_out2_gc")
+TOP_CELL = "rota_out24"
+KIT_CELL = "sg13g2_IOPadOut4mA"
 
 # With the default tolerances ngspice 45 stops the kit's cell after its rise
 # with "timestep too small" in the antenna diode on ngate. These settings and
-# a 1 ns step ceiling let the tt run finish and move its rise by 0.6%; the ss
-# run still stops.
+# a 1 ns step ceiling let the tt run finish and move its rise by 0.6%. The ss
+# run still stops after the rise.
 KIT_OPTIONS = ".option chgtol=1e-12 trtol=1"
 KIT_STEP_CEILING_NS = 1.0
-TOP_CELL = "rota_out24"
-KIT_CELL = "sg13g2_IOPadOut4mA"
 
 # Target of the plan's signal path, on the extracted cell at tt with 1 pF
 MAX_DELAY_NS = 1.2
