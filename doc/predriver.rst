@@ -157,7 +157,7 @@ The first drawn pair, run through the same bench from its extracted netlists (``
      - 1.940
 
 - Every point of the sweep flips at both corners. A stronger load speeds the rise and slows the fall, most of all at ss.
-- 40 / 4.5 balances the edges at tt. We also built and extracted 30 / 3, which is smaller and has the same tt figures in the schematic, but its extracted rise at tt came to 1.126 ns against 1.067 ns here.
+- 40 / 4.5 balances the edges at tt. 30 / 3 is smaller and nearly as balanced in the schematic. We built and extracted both while the chains were still at a fan-out of 4.0, and ran them through this module's decks. The extracted rota_out2_dfg then rose in 1.126 ns at tt with 30 / 3 against 1.066 ns with 40 / 4.5, so we kept 40 / 4.5 for the margin under 1.2 ns.
 - tests/test_timing.py runs an 8 um load on a 6 um pull-down at ss, where the shifter never flips and the run fails on its fall measure.
 
 Check at 10 pF
