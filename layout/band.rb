@@ -173,9 +173,14 @@ end
 
 # UPPER BAND
 
+# The stages of one buffer chain, first to last, as many as the netlist has
+def chain(kind, prefix)
+  DEVICES.keys.grep(/^#{kind}#{prefix}\d+$/).sort_by { |name| name[/\d+$/].to_i }
+end
+
 def upper_band(ring_top)
-  lower = [["MR1a", "MR1b", "MR1c", "MR1d"], "MC2", "MPNB3", "MPNB2", "MPNB1", "MPLA", "MPLB", "MPPB1", "MPPB2", "MPPB3", "MDP"]
-  upper = ["MDN", ["MR2a", "MR2b", "MR2c", "MR2d"], "MC1", "MNNB3", "MNNB2", "MNNB1", "MNLA", "MNLB", "MNPB1", "MNPB2", "MNPB3"]
+  lower = [["MR1a", "MR1b", "MR1c", "MR1d"], "MC2", *chain("MP", "NB").reverse, "MPLA", "MPLB", *chain("MP", "PB"), "MDP"]
+  upper = ["MDN", ["MR2a", "MR2b", "MR2c", "MR2d"], "MC1", *chain("MN", "NB").reverse, "MNLA", "MNLB", *chain("MN", "PB")]
 
   # lower row, PMOS in an iovdd well over an ntap bus
   well_bottom = ring_top + Rota::NWELL_OVER + 0.1
