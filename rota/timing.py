@@ -390,13 +390,13 @@ def report(results, found_corners, gate_ff, template):
                 problems += [f"{prefix}: {problem}" for problem in flip]
                 if corner.name == "tt" and (view == "extracted" or name == TOP_CELL):
                     problems += [f"{prefix}: {problem}" for problem in judge_delays(values["rise_ns"], values["fall_ns"])]
-        kit = results[f"kit_{corner.name}"]
         for pull_down in SWEEP_PULL_DOWN:
             for load in SWEEP_LOAD:
                 values = results[f"sweep_{pull_down:g}_{load:g}_{corner.name}"]
                 prefix = f"sweep.pull_down_{pull_down:g}.load_{load:g}.{corner.name}"
                 flipped = "yes" if not judge_flip(values, corner.vddio) else "no"
                 lines += [f"{prefix}.rise_ns = {values['rise_ns']:.4g}", f"{prefix}.fall_ns = {values['fall_ns']:.4g}", f"{prefix}.flips = {flipped}"]
+        kit = results[f"kit_{corner.name}"]
         for edge in ("rise_ns", "fall_ns"):
             value = f"{kit[edge]:.4g}" if edge in kit else "not measured"
             lines.append(f"kit.{KIT_CELL}.{corner.name}.{edge} = {value}")
