@@ -1,0 +1,36 @@
+* PS-mode ESD stress of rota_out2_dfg, pad ramped to +8 V over grounded iovss, other rails floating
+* written by rota/bench/decks.py from template.toml and cells.toml; do not edit
+
+xdut vss vdd iovss iovdd c2p pad rota_out2_dfg
+
+* STRESS
+viovss iovss 0 0
+vpad pad 0 pwl(0 0 10n 8 300n 8)
+rvss vss 0 1g
+rvdd vdd 0 1g
+riovdd iovdd 0 1g
+rc2p c2p 0 1g
+
+* STEP CEILING OF 0.05 NS TO 25 NS
+vfine fine 0 pulse(0 1 0 0.05n 0.05n 0.05n 0.15n 167)
+rfine fine 0 1k
+
+* NMOS THRESHOLD
+xvth_n vth_n_d vth_n_g 0 0 sg13_hv_nmos w=10u l=0.6u ng=1 m=1
+vvth_n_d vth_n_d 0 0.1
+vvth_n_g vth_n_g 0 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vvth_n_g 0 2 0.005
+wrdata vth_n.txt i(vvth_n_d)
+meas dc vth_n_ngspice when i(vvth_n_d)=-1.66667e-06
+tran 0.05n 300n 0 0.5n uic
+let gate = v(xdut.ntie)
+let rail = v(iovss)
+wrdata esd.txt gate rail
+let drive = gate - rail
+meas tran drive_max_ngspice max drive
+.endc
+.end

@@ -1,0 +1,120 @@
+import os
+import pathlib
+import sys
+
+from rota import netlist
+from rota.bench import decks, measure
+
+# The tri-state run must carry the pad this close to both rails
+SWING = 0.99
+
+
+class BenchError(Exception):
+    pass
+
+
+def finger():
+    return decks.template()["finger"]
+
+
+def threshold(folder, kind, fingers):
+    gate, (current,) = measure.read(pathlib.Path(folder) / f"vth_{kind}.txt", [f"i(vvth_{kind}_d)"])
+    return measure.threshold(gate, current, fingers["w"], fingers["l"])
+
+
+# MODELS
+
+def models(folder, fingers=None, ramp_v=decks.RAMP_V):
+    fingers = fingers or finger()
+    folder = pathlib.Path(folder)
+    values = {}
+    for kind in "np":
+        gate, (current,) = measure.read(folder / f"vth_{kind}.txt", [f"i(vvth_{kind}_d)"])
+        values[f"vth_{kind}"] = measure.threshold(gate, current, fingers["w"], fingers["l"])
+        values[f"vth_gm_{kind}"] = measure.threshold_gm(gate, current, decks.VTH_DRAIN_V)
+        drain, (current,) = measure.read(folder / f"bv_{kind}.txt", [f"i(vbv_{kind}_d)"])
+        values[f"bv_{kind}"] = measure.breakdown(drain, current, fingers["w"])
+    values["ramp_v"] = ramp_v
+    values["ramp_to_bv"] = ramp_v / min(values["bv_n"], values["bv_p"])
+    return values
+
+
+# ESD STRESS
+
+# Gate drive is the undriven gate over iovss in PS mode and iovdd over it in
+# ND mode, so that both count positive toward turn-on
+def esd(folder, mode, fingers=None):
+    fingers = fingers or finger()
+    if mode not in decks.MODES:
+        raise BenchError(f"mode {mode!r} is not one of " + ", ".join(decks.MODES))
+    kind = decks.MODES[mode][2]
+    folder = pathlib.Path(folder)
+    vth = threshold(folder, kind, fingers)
+    times, (gate, rail) = measure.read(folder / "esd.txt", ["gate", "rail"])
+    drive = [g - r if kind == "n" else r - g for g, r in zip(gate, rail)]
+    peak_time, peak_v = measure.peak(times, drive)
+    return {
+        "vth_v": vth,
+        "peak_v": peak_v,
+        "peak_ns": peak_time * 1e9,
+        "gate_ratio": peak_v / vth,
+        "turn_on_ns": measure.time_above(times, drive, vth) * 1e9,
+        "on_at_end": int(drive[-1] > vth),
+    }
+
+
+# NORMAL OPERATION
+
+# gates maps a finger kind to its net; the ratio is the worst of them
+def tri(folder, gates=("n", "p"), fingers=None, swing=SWING):
+    fingers = fingers or finger()
+    folder = pathlib.Path(folder)
+    names = ["pad_v", "high", "low"] + [f"gate_{kind}" for kind in gates]
+    times, columns = measure.read(folder / "tri.txt", names)
+    wave = dict(zip(names, columns))
+    span = [h - l for h, l in zip(wave["high"], wave["low"])]
+    share = [(p - l) / s for p, l, s in zip(wave["pad_v"], wave["low"], span)]
+    values = {"pad_high": max(share), "pad_low": min(share)}
+    if values["pad_high"] < swing or values["pad_low"] > 1 - swing:
+        raise BenchError(f"the pad swung from {values['pad_low']:.4f} to {values['pad_high']:.4f} of IOVDD, "
+                         f"short of {1 - swing:.2f} and {swing:.2f}")
+    ratios = []
+    for kind in gates:
+        vth = threshold(folder, kind, fingers)
+        rail = wave["low"] if kind == "n" else wave["high"]
+        drive = [g - r if kind == "n" else r - g for g, r in zip(wave[f"gate_{kind}"], rail)]
+        _, peak_v = measure.peak(times, drive)
+        values[f"vth_{kind}"] = vth
+        values[f"peak_{kind}_v"] = peak_v
+        values[f"vgs_ratio_{kind}"] = peak_v / vth
+        ratios.append(peak_v / vth)
+    values["vgs_ratio"] = max(ratios)
+    return values
+
+
+# SIGNOFF POST SCRIPT
+
+KINDS = {"models": models, "ps": lambda folder: esd(folder, "ps"), "nd": lambda folder: esd(folder, "nd"), "tri": tri}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in KINDS:
+        print("usage: python3 -m rota.bench.figures " + "|".join(KINDS) + "  (reads $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("figures: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        values = KINDS[argv[0]](folder)
+    except (measure.MeasureError, BenchError, netlist.NetlistError) as error:
+        print(f"figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,77 @@
+import re
+import tomllib
+
+import pytest
+
+from rota import netlist
+from rota.bench import decks
+
+FINGER = decks.template()["finger"]
+DECKS = decks.bench_decks()
+
+
+def lines(text):
+    return [line for line in text.splitlines() if line and not line.startswith("*")]
+
+
+def test_every_deck_opens_with_a_title_and_says_it_is_written():
+    for name, text in DECKS.items():
+        title, written = text.splitlines()[:2]
+        assert re.match(r"^\* \S", title), name
+        assert written == decks.WRITTEN, name
+
+
+def test_every_signoff_bench_has_its_written_deck():
+    with open(netlist.REPOSITORY / "signoff" / "rota.toml", "rb") as file:
+        benches = tomllib.load(file)["bench"]
+    assert {bench["deck"].removeprefix("benches/") for bench in benches} <= set(DECKS)
+
+
+@pytest.mark.parametrize("mode, grounded, floating, sign", (
+    ("ps", "iovss", "iovdd", 1),
+    ("nd", "iovdd", "iovss", -1),
+))
+def test_esd_deck_grounds_one_rail_and_floats_the_rest(mode, grounded, floating, sign):
+    text = decks.esd_deck("rota_out2_dfg", mode, "ntie", FINGER)
+    body = lines(text)
+    assert f"v{grounded} {grounded} 0 0" in body
+    for port in (floating, "vdd", "vss", "c2p"):
+        assert f"r{port} {port} 0 1g" in body
+    assert f"vpad pad 0 pwl(0 0 10n {sign * 8:g} 300n {sign * 8:g})" in body
+    assert "tran 0.05n 300n 0 0.5n uic" in body
+
+
+def test_fine_step_breakpoints_cover_the_ramp_and_its_tail():
+    text = decks.esd_deck("rota_out2_dfg", "ps", "ntie", FINGER)
+    match = re.search(r"pulse\(0 1 0 ([\d.]+)n \1n \1n ([\d.]+)n (\d+)\)", text)
+    step, period, count = float(match.group(1)), float(match.group(2)), int(match.group(3))
+    # rise, top and fall each put a breakpoint one step apart
+    assert period == pytest.approx(3 * step) and step == decks.FINE_STEP_NS
+    assert decks.FINE_UNTIL_NS <= count * period < decks.FINE_UNTIL_NS + period
+
+
+def test_fine_throughout_deck_has_no_breakpoint_clock():
+    text = decks.esd_deck("rota_out2_dfg", "ps", "ntie", FINGER, fine_throughout=True)
+    assert "vfine" not in text and "tran 0.05n 300n 0 0.05n uic" in text
+
+
+def test_tri_deck_drives_the_pad_straight_unless_told_otherwise():
+    ideal = lines(decks.tri_deck("rota_out2_gc", decks.OUR_GATES, FINGER))
+    assert any(line.startswith("vpad pad 0 pulse(0 {vddio} 5n 2n 2n") for line in ideal)
+    weak = lines(decks.tri_deck("rota_out2_gc", decks.OUR_GATES, FINGER, source_ohms=50))
+    assert "rsource source pad 50" in weak and any(line.startswith("vpad source 0 pulse") for line in weak)
+
+
+def test_drive_deck_holds_c2p_low_to_sink_and_high_to_source():
+    body = lines(decks.drive_deck("rota_out2_dfg"))
+    assert "xdut vss vdd iovss iovdd low pad_sink rota_out2_dfg" in body
+    assert "xsource vss vdd iovss iovdd vdd pad_source rota_out2_dfg" in body
+    assert "vsink pad_sink 0 0.4" in body and "vsource pad_source 0 2.4" in body
+
+
+def test_threshold_finger_is_the_output_finger():
+    text = decks.models_deck(FINGER)
+    for kind in "np":
+        assert f"{FINGER[kind + 'mos']} w={FINGER['w']:g}u l={FINGER['l']:g}u" in text
+    # 100 nA times 10 / 0.6
+    assert "when i(vvth_n_d)=-1.66667e-06" in text and "when i(vvth_p_d)=1.66667e-06" in text

@@ -1,0 +1,157 @@
+import importlib.util
+
+import pytest
+
+from rota import netlist
+from rota.bench import decks, figures, measure
+
+CASES = netlist.REPOSITORY / "tests" / "cases"
+spec = importlib.util.spec_from_file_location("waves", CASES / "waves.py")
+waves = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(waves)
+
+FINGER = decks.template()["finger"]
+TARGET = 100e-9 * FINGER["w"] / FINGER["l"]
+VTH_N = 0.62
+VTH_P = 0.66
+
+
+def thresholds(folder):
+    waves.subthreshold(folder / "vth_n.txt", "i(vvth_n_d)", VTH_N, TARGET)
+    waves.subthreshold(folder / "vth_p.txt", "i(vvth_p_d)", VTH_P, TARGET, sign=-1)
+
+
+# ESD STRESS
+
+@pytest.mark.parametrize("mode, vth, rail", (("ps", VTH_N, 0.0), ("nd", VTH_P, 0.0), ("nd", VTH_P, -0.3)))
+def test_esd_figures_count_toward_turn_on_in_both_modes(tmp_path, mode, vth, rail):
+    thresholds(tmp_path)
+    waves.esd(tmp_path / "esd.txt", waves.trapezoid(0, 10, 30, 20, 2 * vth, 300), mode, rail)
+    values = figures.esd(tmp_path, mode)
+    assert values["vth_v"] == pytest.approx(vth, abs=1e-6)
+    assert values["gate_ratio"] == pytest.approx(2.0, rel=1e-5)
+    # half of each edge lies above Vth
+    assert values["turn_on_ns"] == pytest.approx(30 + 5 + 10, rel=1e-5)
+    assert values["on_at_end"] == 0
+
+
+def test_esd_gate_of_the_wrong_sense_stays_off(tmp_path):
+    thresholds(tmp_path)
+    waves.esd(tmp_path / "esd.txt", waves.trapezoid(0, 10, 30, 20, 2 * VTH_P, 300), "ps")
+    values = figures.esd(tmp_path, "nd")
+    assert values["turn_on_ns"] == 0.0 and values["gate_ratio"] <= 0.0
+
+
+def test_esd_run_ending_on_is_flagged(tmp_path):
+    thresholds(tmp_path)
+    waves.esd(tmp_path / "esd.txt", waves.trapezoid(0, 10, 400, 20, 2 * VTH_N, 300), "ps")
+    values = figures.esd(tmp_path, "ps")
+    assert values["on_at_end"] == 1
+    assert values["turn_on_ns"] == pytest.approx(300 - 5, rel=1e-5)
+
+
+def test_esd_missing_waveform_fails(tmp_path):
+    thresholds(tmp_path)
+    with pytest.raises(measure.MeasureError, match="esd.txt"):
+        figures.esd(tmp_path, "ps")
+
+
+def test_esd_garbled_waveform_fails(tmp_path):
+    thresholds(tmp_path)
+    (tmp_path / "esd.txt").write_text((CASES / "garbled_esd.txt").read_text())
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        figures.esd(tmp_path, "ps")
+
+
+def test_esd_missing_threshold_sweep_fails(tmp_path):
+    waves.esd(tmp_path / "esd.txt", waves.trapezoid(0, 10, 30, 20, 1.0, 300), "ps")
+    with pytest.raises(measure.MeasureError, match="vth_n.txt"):
+        figures.esd(tmp_path, "ps")
+
+
+def test_unknown_mode_fails(tmp_path):
+    with pytest.raises(figures.BenchError, match="mode"):
+        figures.esd(tmp_path, "cdm")
+
+
+# NORMAL OPERATION
+
+def test_full_swing_passes(tmp_path):
+    thresholds(tmp_path)
+    waves.tri(tmp_path / "tri.txt", 0.99 * 3.3, 0.01 * 3.3, 0.1, 0.2)
+    values = figures.tri(tmp_path)
+    assert values["pad_high"] == pytest.approx(0.99) and values["pad_low"] == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("top, bottom, message", ((0.9899, 0.0, "to 0.9899"), (1.0, 0.0101, "from 0.0101")))
+def test_swing_just_short_of_a_rail_fails(tmp_path, top, bottom, message):
+    thresholds(tmp_path)
+    waves.tri(tmp_path / "tri.txt", top * 3.3, bottom * 3.3, 0.1, 0.2)
+    with pytest.raises(figures.BenchError, match=message):
+        figures.tri(tmp_path)
+
+
+@pytest.mark.parametrize("peak_n, peak_p, worst", ((0.31, 0.066, "n"), (0.031, 0.66, "p")))
+def test_vgs_ratio_is_the_worse_gate_in_both_orders(tmp_path, peak_n, peak_p, worst):
+    thresholds(tmp_path)
+    waves.tri(tmp_path / "tri.txt", 3.3, 0.0, peak_n, peak_p)
+    values = figures.tri(tmp_path)
+    assert values["vgs_ratio_n"] == pytest.approx(peak_n / VTH_N, rel=1e-5)
+    assert values["vgs_ratio_p"] == pytest.approx(peak_p / VTH_P, rel=1e-5)
+    assert values["vgs_ratio"] == values[f"vgs_ratio_{worst}"]
+
+
+def test_tri_of_one_gate_reads_only_that_gate(tmp_path):
+    waves.subthreshold(tmp_path / "vth_p.txt", "i(vvth_p_d)", VTH_P, TARGET, sign=-1)
+    waves.tri(tmp_path / "tri.txt", 3.3, 0.0, 5.0, 0.066)
+    values = figures.tri(tmp_path, gates=("p",))
+    assert values["vgs_ratio"] == pytest.approx(0.1, rel=1e-5)
+
+
+def test_tri_missing_waveform_fails(tmp_path):
+    thresholds(tmp_path)
+    with pytest.raises(measure.MeasureError, match="tri.txt"):
+        figures.tri(tmp_path)
+
+
+# MODELS
+
+@pytest.mark.parametrize("bv_n, bv_p", ((10.0, 12.0), (12.0, 10.0)))
+def test_ramp_is_set_against_the_lower_breakdown(tmp_path, bv_n, bv_p):
+    thresholds(tmp_path)
+    waves.subthreshold(tmp_path / "bv_n.txt", "i(vbv_n_d)", bv_n, 1e-9 * FINGER["w"], 1, 0.01, 15.0)
+    waves.subthreshold(tmp_path / "bv_p.txt", "i(vbv_p_d)", bv_p, 1e-9 * FINGER["w"], -1, 0.01, 15.0)
+    values = figures.models(tmp_path, ramp_v=8.0)
+    assert values["bv_n"] == pytest.approx(bv_n, abs=1e-6) and values["bv_p"] == pytest.approx(bv_p, abs=1e-6)
+    assert values["ramp_to_bv"] == pytest.approx(0.8, abs=1e-6)
+
+
+# POST SCRIPT
+
+def test_post_without_its_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert figures.main(["ps"]) == 2
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_post_of_an_unknown_kind_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["hbm"]) == 2
+
+
+def test_post_of_a_garbled_run_fails(monkeypatch, tmp_path, capsys):
+    thresholds(tmp_path)
+    (tmp_path / "esd.txt").write_text((CASES / "truncated_esd.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["ps"]) == 1
+    assert "fields under" in capsys.readouterr().err
+
+
+def test_post_prints_every_figure(monkeypatch, tmp_path, capsys):
+    thresholds(tmp_path)
+    waves.esd(tmp_path / "esd.txt", waves.trapezoid(0, 10, 30, 20, 2 * VTH_N, 300), "ps")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["ps"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"vth_v", "peak_v", "peak_ns", "gate_ratio", "turn_on_ns", "on_at_end"}
+    assert float(printed["turn_on_ns"]) == pytest.approx(45, rel=1e-5)
