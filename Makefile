@@ -7,9 +7,9 @@ CDL := $(CELLS:%=build/cdl/%.cdl)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := template.toml cells.toml rota/template.py rota/kitlef.py rota/netlist.py
 
-.PHONY: all cell views test pytest signoff timing clean
+.PHONY: all cell decks views test pytest signoff timing bench doc clean
 
-all: $(GDS) $(CDL) build/lef/rota.lef $(EXTRACTED) timing
+all: $(GDS) $(CDL) build/lef/rota.lef $(EXTRACTED) timing bench
 
 build/gds/%.gds: layout/rota.rb layout/band.rb layout/devices.rb $(SOURCES)
 	@mkdir -p build/gds
@@ -24,9 +24,21 @@ build/lef/rota.lef: $(GDS) rota/lef.py rota/gds.py rota/kitlef.py
 build/extracted/%.spice: build/gds/%.gds cdl/%.cdl signoff/rota.toml
 	signoff extract signoff/rota.toml $*
 
+# bench decks for signoff, written again from the template and grade table
+decks:
+	$(PYTHON) -m rota.bench.decks --out build/benches
+
 # pre-driver delays and shifter flips, schematic and extracted, beside the kit's cell
 timing: $(EXTRACTED)
 	$(PYTHON) -m rota.timing --out build/timing
+
+# the bench decks on the kit's cell, the models check and the cross-checks
+bench: $(EXTRACTED)
+	$(PYTHON) -m rota.bench.beside --out build/bench
+
+# PS-mode gate waveforms of both 2 mA cells, for doc/esd.rst
+doc: $(EXTRACTED)
+	$(PYTHON) -m rota.bench.plot --out build/doc
 
 # one cell's layout, schematic and extraction, as a planted fault needs
 cell:
@@ -34,21 +46,23 @@ cell:
 	$(MAKE) build/gds/$(CELL).gds build/cdl/$(CELL).cdl
 	signoff extract signoff/rota.toml $(CELL)
 
-# copy the views just built over the committed ones
-views: $(CDL) build/lef/rota.lef
+# copy the views and decks just built over the committed ones
+views: $(CDL) build/lef/rota.lef decks
 	cp $(CDL) cdl/
 	cp build/lef/rota.lef lef/rota.lef
+	cp build/benches/*.sp benches/
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: $(GDS) $(CDL) build/lef/rota.lef
+signoff: $(GDS) $(CDL) build/lef/rota.lef decks
 	signoff run signoff/rota.toml
 
 test: pytest
-	rm -rf build/gds build/cdl build/lef build/extracted
+	rm -rf build/gds build/cdl build/lef build/extracted build/benches
 	$(MAKE) signoff
 	$(MAKE) timing
+	$(MAKE) bench
 
 clean:
 	rm -rf build
