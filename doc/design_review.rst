@@ -20,7 +20,7 @@ First review (R1 to R8)
      - Through a 50 Ohm source the always-on driven fingers hold the pad at 2.85 V (out2) down to 1.09 V (out12) at tt, so the tri-state rows would pass on a part of the stimulus, and a dead tie still left ntie under Vth.
      - high
      - The tri-state bench drives the pad from an ideal source, prints the swing it reached and fails below 0.99 or above 0.01 of IOVDD.
-     - The tri-state benches and a test with a deliberately weak source, still to come (rows rota:spec:tri_vgs_*).
+     - The benches tri_out2_dfg and tri_out2_gc in signoff, whose post script (rota/bench/figures.py) fails a run short of either level. tests/test_bench_runs.py runs the deck on the schematic of rota_out2_dfg at tt through 50 Ohm, which fails the check, and through no resistance, which passes. tests/test_figures.py has swings of 0.9899 and 0.0101. The tri_vgs rows of later cells wait for those cells.
    * - R2
      - rota_out24 keeps 7 NMOS and 15 PMOS fingers undriven on gc ties and had no tri-state row.
      - medium
@@ -30,7 +30,7 @@ First review (R1 to R8)
      - The ESD runs and the characterisation grid took 110 to 140 CPU minutes before DRC and LVS, against 120 core minutes in an hour on 2 cores, and ngspice 45 started two threads per run.
      - high
      - Fine step only over the ramp, a 3 by 4 grid with both edges in one transient, per-cell fault builds, one thread per run, and a measured 2-core run.
-     - rota/spice.py sets ``num_threads=1`` in every run folder. ``make cell CELL=NAME`` rebuilds one cell. The coarse-tail comparison and the timed 2-core run are still to come (row plan:budget:two_core_ci).
+     - rota/spice.py sets ``num_threads=1`` in every run folder, and signoff's own runs set it too. ``make cell CELL=NAME`` rebuilds one cell. The ESD decks hold a 0.05 ns step to 25 ns with breakpoints and 0.5 ns after, and ``make bench`` fails when the turn-on of rota_out2_dfg at tt differs by more than 1% from a run at 0.05 ns throughout (doc/esd.rst). The timed 2-core run is still to come (row plan:budget:two_core_ci).
    * - R4
      - The demonstrator would report a 66% driver area saving that the silicon does not have, since every output cell has the same drawn area.
      - medium
