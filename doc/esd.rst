@@ -143,8 +143,8 @@ What signoff does not judge
 
 - signoff runs a deck only when it instantiates one of the library's cells, and a command bench only when it reads the cell's netlist. The models bench sweeps two lone fingers, so the row ramp_below_breakdown stands in signoff/pending with a 'tool:' reason. ``make bench`` runs benches/models.sp at both corners and fails outside 0.7 to 0.9.
 - signoff will not judge a deck that never uses {vdd} unless its row gives a reason. An ESD stress powers no supply, and the locked rows carry no reason, so the four ESD rows of the pair stand in signoff/pending. Rows of our own in signoff/rota.toml (ps_turn_on_out2_dfg_unpowered and three more) hold the same figures to the same limits with that reason, and signoff judges those.
-- The planted fault mr_shorted (tests/faults/mr_shorted.patch) shorts MR1 of rota_out2_dfg in layout and schematic, so LVS still passes. signoff's faults check names the row ps_turn_on_out2_dfg_unpowered, because it sees the locked row failing without the fault too. With the fault the PS turn-on is 0 ns at both corners.
-- The kit's cell does not finish the ESD decks in ngspice 45. From about 0.5 ns into the ramp its time step falls to about 5e-14 s. We tried, each on all four decks, gear integration, chgtol and trtol (the settings that let the timing run finish the kit's rise), looser tolerances and rshunt, and none got past 7 ns in 240 s. So the kit's ESD figures are not beside ours (row plan:kit:esd).
+- The planted fault mr_shorted (tests/faults/mr_shorted.patch) shorts MR1 of rota_out2_dfg in layout and schematic, and signoff's drc and lvs both pass on a patched copy. signoff's faults check names the row ps_turn_on_out2_dfg_unpowered, because it sees the locked row failing without the fault too. With the fault the PS turn-on is 0 ns at both corners.
+- The kit's cell does not finish the ESD decks in ngspice 45. About 0.45 ns into the PS ramp at tt, the antenna diode (darea) on ngate in the kit's sg13g2_Clamp_N2N2D settles at about 78 mV of reverse bias, where its reverse current jumps from 0.23 pA to 35 pA, and the solver keeps rejecting steps across that jump. We ran all four decks with gear integration, with chgtol and trtol (the settings that let the timing run finish the kit's rise), with two sets of looser tolerances, rshunt, gmin, a 0.1 ns step ceiling, an operating point in place of uic, and a combination of these. None reached 7 ns in 240 s. Only an altermod of the kit's diode model (nbv=1, or tt=0) let the decks finish, and that changes the kit's physics, so we give no ESD figures for the kit's cell (row plan:kit:esd). These probes ran in a scratch folder outside the repository.
 
 Cross-checks
 ------------
