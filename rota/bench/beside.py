@@ -10,7 +10,7 @@ from rota.bench import decks, figures, measure
 
 REPOSITORY = netlist.REPOSITORY
 RUN_FOLDER = REPOSITORY / "build" / "bench"
-EXTRACTED = REPOSITORY / "build" / "extracted"
+EXTRACTED = timing.EXTRACTED
 
 # The kit's cell gets the tri-state and drive decks. ngspice 45 does not
 # finish the ESD decks on it (doc/esd.rst), so those are left out.
@@ -91,13 +91,6 @@ def drive_values(folder, output):
     return spice.require(spice.measures(output), ("iol_ma", "ioh_ma"))
 
 
-def extracted(cell, folder=EXTRACTED):
-    path = pathlib.Path(folder) / f"{cell}.spice"
-    if not path.is_file():
-        raise BesideError(f"{path} is missing; `signoff extract signoff/rota.toml {cell}` writes it")
-    return f".include {path}\n"
-
-
 def plan_jobs(found_corners, extracted_folder=EXTRACTED):
     finger = decks.template()["finger"]
     jobs = []
@@ -112,7 +105,7 @@ def plan_jobs(found_corners, extracted_folder=EXTRACTED):
 
     # our cell at tt, with the ESD tail at the fine step as well
     tt = found_corners["tt"]
-    ours = header(tt, spice.corner_lib_lines(tt.name) + extracted(FINE_CELL, extracted_folder))
+    ours = header(tt, spice.corner_lib_lines(tt.name) + timing.extracted(FINE_CELL, extracted_folder))
     for mode, (_, _, kind) in decks.MODES.items():
         for step, fine in (("coarse", False), ("fine", True)):
             deck_text = decks.esd_deck(FINE_CELL, mode, decks.OUR_GATES[kind], finger, fine_throughout=fine)
@@ -122,7 +115,7 @@ def plan_jobs(found_corners, extracted_folder=EXTRACTED):
     # drive against one finger and the square-law hand estimate
     slow = found_corners[DRIVE_CORNER]
     for cell in decks.output_cells():
-        text = header(slow, spice.corner_lib_lines(slow.name) + extracted(cell, extracted_folder))
+        text = header(slow, spice.corner_lib_lines(slow.name) + timing.extracted(cell, extracted_folder))
         jobs.append(deck_job(f"drive_{cell}_{slow.name}", decks.drive_deck(cell), text, drive_values))
     jobs.append(Job("finger", lambda folder: dict(zip(("nmos_ma", "pmos_ma"), sizing.finger_currents(finger, folder)))))
     jobs.append(Job("hand", lambda folder: sizing.hand_estimate(finger, folder)))

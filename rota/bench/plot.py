@@ -14,7 +14,7 @@ def runs(found_corners, extracted_folder):
     jobs = []
     for corner in found_corners.values():
         for cell in CELLS:
-            text = beside.header(corner, spice.corner_lib_lines(corner.name) + beside.extracted(cell, extracted_folder))
+            text = beside.header(corner, spice.corner_lib_lines(corner.name) + timing.extracted(cell, extracted_folder))
             jobs.append(beside.deck_job(f"ps_{cell}_{corner.name}", decks.esd_deck(cell, "ps", "ntie", finger), text,
                                         lambda folder, output: figures.esd(folder, "ps")))
     return jobs
@@ -46,7 +46,7 @@ def draw(found_corners, folder, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rota.bench.plot")
     parser.add_argument("--out", type=pathlib.Path, default=RUN_FOLDER)
-    parser.add_argument("--extracted", type=pathlib.Path, default=beside.EXTRACTED)
+    parser.add_argument("--extracted", type=pathlib.Path, default=timing.EXTRACTED)
     arguments = parser.parse_args(argv)
     try:
         found = timing.corners()
