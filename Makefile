@@ -7,7 +7,7 @@ CDL := $(CELLS:%=build/cdl/%.cdl)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := template.toml cells.toml rota/template.py rota/kitlef.py rota/netlist.py
 
-.PHONY: all cell decks views test pytest signoff timing bench doc clean
+.PHONY: all cell decks views test pytest signoff timing bench doc study clean
 
 all: $(GDS) $(CDL) build/lef/rota.lef $(EXTRACTED) timing bench
 
@@ -39,6 +39,10 @@ bench: $(EXTRACTED)
 # PS-mode gate waveforms of both 2 mA cells, for doc/esd.rst
 doc: $(EXTRACTED)
 	$(PYTHON) -m rota.bench.plot --out build/doc
+
+# turn-on and overdrive of rota_out2_dfg over the ramp range of the plan, outside CI
+study: build/extracted/rota_out2_dfg.spice
+	$(PYTHON) -m rota.study.ramp_family --out build/study/ramp_family
 
 # one cell's layout, schematic and extraction, as a planted fault needs
 cell:

@@ -180,7 +180,7 @@ end
 
 def upper_band(ring_top)
   lower = [["MR1a", "MR1b", "MR1c", "MR1d"], "MC2", *chain("MP", "NB").reverse, "MPLA", "MPLB", *chain("MP", "PB"), "MDP"]
-  upper = ["MDN", ["MR2a", "MR2b", "MR2c", "MR2d"], "MC1", *chain("MN", "NB").reverse, "MNLA", "MNLB", *chain("MN", "PB")]
+  upper = ["MDN", ["MR2a", "MR2b", "MR2c", "MR2d"], "MC1", "MK2", *chain("MN", "NB").reverse, "MNLA", "MNLB", *chain("MN", "PB")]
 
   # lower row, PMOS in an iovdd well over an ntap bus
   well_bottom = ring_top + Rota::NWELL_OVER + 0.1

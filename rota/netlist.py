@@ -144,6 +144,10 @@ def output_devices(cell, template):
             Device("MDP", "sg13_hv_pmos", "ptie", "phold", "iovdd", "iovdd", 5.0, HV_L),
             Device("MC1", "sg13_hv_nmos", "iovss", "nhold", "iovss", "iovss", 10.0, 10.0),
             Device("MC2", "sg13_hv_pmos", "iovdd", "phold", "iovdd", "iovdd", 10.0, 10.0),
+            # In ND mode iovss follows the pad down through the NMOS drains, so
+            # MK2 couples ptie down with it. Without it the undriven PMOS gates
+            # reach only 0.09 V past Vth on the 0.70 ramp (doc/esd.rst).
+            Device("MK2", "sg13_hv_nmos", "iovss", "ptie", "iovss", "iovss", 5.0, 5.0),
         ]
         devices += series("MR1", "sg13_hv_pmos", "iovdd", "nhold", "iovss", "iovdd")
         devices += series("MR2", "sg13_hv_nmos", "iovss", "phold", "iovdd", "iovss")

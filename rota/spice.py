@@ -5,6 +5,7 @@ import re
 import shutil
 import signal
 import subprocess
+import threading
 
 KIT = "ihp-sg13g2"
 DEFAULT_PDK_ROOT = "/opt/pdk"
@@ -12,6 +13,7 @@ NGSPICE = "ngspice"
 CORNER_LIBRARIES = ("cornerMOShv.lib", "cornerMOSlv.lib")
 DIODE_LIBRARY = "cornerDIO.lib"
 KIT_IO_NETLIST = "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
+CPU_FILE = "cpu_seconds.txt"
 
 # ngspice reports most faults on stdout and still exits 0, so the log is scanned
 ERROR_LINES = (
@@ -101,13 +103,25 @@ def run(deck_text, folder, timeout_s=600):
             stderr=subprocess.STDOUT,
             start_new_session=True,
         )
-        try:
-            code = process.wait(timeout=timeout_s)
-        except subprocess.TimeoutExpired:
-            # Kill the whole group, since a deck may have started shell commands
+        # wait4 gives the run's own CPU time, which the budget counts. The
+        # timer kills the whole group, since a deck may start shell commands.
+        expired = threading.Event()
+
+        def expire():
+            expired.set()
             os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise SpiceError(f"ngspice in {folder} timed out after {timeout_s} s")
+
+        timer = threading.Timer(timeout_s, expire)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        code = os.waitstatus_to_exitcode(status)
+        process.returncode = code
+    if expired.is_set():
+        raise SpiceError(f"ngspice in {folder} timed out after {timeout_s} s")
+    (folder / CPU_FILE).write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
     output = log_path.read_text(errors="replace")
 
     if code != 0:
@@ -116,6 +130,15 @@ def run(deck_text, folder, timeout_s=600):
     if errors:
         raise SpiceError(f"ngspice in {folder} reported errors:\n" + "\n".join(errors))
     return output
+
+
+# CPU seconds of the ngspice run in folder, user and system
+def cpu_seconds(folder):
+    path = pathlib.Path(folder) / CPU_FILE
+    try:
+        return float(path.read_text())
+    except (OSError, ValueError) as error:
+        raise SpiceError(f"no CPU time in {path}: {error}") from None
 
 
 def tail(text, count=20):

@@ -75,3 +75,43 @@ def test_threshold_finger_is_the_output_finger():
         assert f"{FINGER[kind + 'mos']} w={FINGER['w']:g}u l={FINGER['l']:g}u" in text
     # 100 nA times 10 / 0.6
     assert "when i(vvth_n_d)=-1.66667e-06" in text and "when i(vvth_p_d)=1.66667e-06" in text
+
+
+# ENDS OF THE RAMP RANGE
+
+@pytest.mark.parametrize("mode, sign", (("ps", 1), ("nd", -1)))
+@pytest.mark.parametrize("end", sorted(decks.RAMPS))
+def test_corner_ramp_is_set_in_the_run_from_both_breakdowns(mode, sign, end):
+    share, rise = decks.RAMPS[end]
+    body = lines(decks.esd_deck("rota_out2_dfg", mode, "ptie", FINGER, ramp=(share, rise)))
+    assert f"vpad pad 0 pwl(0 0 {rise:g}n 0 300n 0)" in body
+    for kind in "np":
+        assert any(line.startswith(f"xbv_{kind} bv_{kind}_d 0 0 0 ") for line in body)
+        assert f'set bv_{kind} = "$&bv_{kind}_ngspice"' in body
+    assert f"let height = {sign * share:g} * lowest" in body
+    assert f"alter @vpad[pwl] = [ 0 0 {rise:g}n $&height 300n $&height ]" in body
+    # the sweeps and the alter come before the transient
+    assert body.index(f"alter @vpad[pwl] = [ 0 0 {rise:g}n $&height 300n $&height ]") < body.index("tran 0.05n 300n 0 0.5n uic")
+    assert "wrdata esd.txt gate rail pad" in body
+
+
+def test_lowest_breakdown_is_the_lesser_in_both_orders():
+    body = lines(decks.esd_deck("rota_out2_dfg", "nd", "ptie", FINGER, ramp=decks.RAMPS["low"]))
+    formula = next(line for line in body if line.startswith("let lowest = "))
+    expression = formula.removeprefix("let lowest = ")
+    for bv_n, bv_p in ((10.02, -12.11), (12.11, -9.95)):
+        text = expression.replace("$bv_n", repr(bv_n)).replace("$bv_p", repr(bv_p))
+        assert eval(text, {"abs": abs}) == pytest.approx(min(abs(bv_n), abs(bv_p)))
+
+
+def test_dfg_runs_both_ends_and_gc_the_high_end():
+    names = {name for name, *_ in decks.esd_benches()}
+    assert {"pslow_out2_dfg", "ndlow_out2_dfg", "pshigh_out2_dfg", "ndhigh_out2_dfg", "pshigh_out2_gc", "ndhigh_out2_gc"} <= names
+    assert not {"pslow_out2_gc", "ndlow_out2_gc"} & names
+
+
+def test_every_esd_bench_reads_its_own_kind():
+    with open(netlist.REPOSITORY / "signoff" / "rota.toml", "rb") as file:
+        benches = {bench["name"]: bench for bench in tomllib.load(file)["bench"]}
+    for name, *_ in decks.esd_benches():
+        assert benches[name]["post"] == f"python3 -m rota.bench.figures {name.split('_')[0]}"

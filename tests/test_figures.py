@@ -69,6 +69,67 @@ def test_esd_missing_threshold_sweep_fails(tmp_path):
         figures.esd(tmp_path, "ps")
 
 
+# CORNER RAMPS
+
+SPEC = netlist.load(netlist.REPOSITORY / "signoff" / "rota.toml")["spec"]
+OVERDRIVE_MIN = next(row["min"] for row in SPEC if row["name"] == "ndlow_overdrive_out2_dfg")
+
+
+def breakdowns(folder, bv_n=10.0, bv_p=12.0):
+    waves.subthreshold(folder / "bv_n.txt", "i(vbv_n_d)", bv_n, 1e-9 * FINGER["w"], 1, 0.01, 15.0)
+    waves.subthreshold(folder / "bv_p.txt", "i(vbv_p_d)", bv_p, 1e-9 * FINGER["w"], -1, 0.01, 15.0)
+
+
+def corner_run(folder, mode, peak, height, bv_n=10.0, bv_p=12.0):
+    thresholds(folder)
+    breakdowns(folder, bv_n, bv_p)
+    waves.esd(folder / "esd.txt", waves.trapezoid(0, 10, 30, 20, peak, 300), mode, pad=waves.ramp(height, 10, mode))
+
+
+@pytest.mark.parametrize("excess, meets", ((0.2001, True), (0.1999, False)))
+def test_overdrive_just_either_side_of_its_row(tmp_path, excess, meets):
+    corner_run(tmp_path, "nd", VTH_P + excess, 7.0)
+    values = figures.esd(tmp_path, "nd", share=0.7)
+    assert values["overdrive_v"] == pytest.approx(excess, abs=1e-6)
+    assert (values["overdrive_v"] >= OVERDRIVE_MIN) == meets
+
+
+@pytest.mark.parametrize("first, second", ((0.9, 0.8), (0.8, 0.9)))
+def test_overdrive_of_two_peaks_in_both_orders(tmp_path, first, second):
+    thresholds(tmp_path)
+    drive = waves.added(waves.trapezoid(0, 10, 5, 5, first, 300), waves.trapezoid(40, 10, 5, 5, second, 300))
+    waves.esd(tmp_path / "esd.txt", drive, "ps")
+    assert figures.esd(tmp_path, "ps")["overdrive_v"] == pytest.approx(0.9 - VTH_N, abs=1e-6)
+
+
+@pytest.mark.parametrize("bv_n, bv_p", ((10.0, 12.0), (12.0, 10.0)))
+@pytest.mark.parametrize("error, passes", ((0.0019, True), (0.0021, False), (-0.0021, False)))
+def test_ramp_just_past_its_share_of_the_lower_bv_fails(tmp_path, bv_n, bv_p, error, passes):
+    corner_run(tmp_path, "ps", 2 * VTH_N, 0.7 * 10.0 * (1 + error), bv_n, bv_p)
+    if passes:
+        values = figures.esd(tmp_path, "ps", share=0.7)
+        assert values["ramp_to_bv"] == pytest.approx(0.7 * (1 + error), rel=1e-5)
+        assert values["ramp_v"] == pytest.approx(7.0 * (1 + error), rel=1e-6)
+    else:
+        with pytest.raises(figures.BenchError, match="of the lower BV, not 0.7"):
+            figures.esd(tmp_path, "ps", share=0.7)
+
+
+def test_corner_run_without_its_breakdown_sweep_fails(tmp_path):
+    corner_run(tmp_path, "nd", 1.0, 7.0)
+    (tmp_path / "bv_p.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="bv_p.txt"):
+        figures.esd(tmp_path, "nd", share=0.7)
+
+
+def test_corner_run_without_its_pad_fails(tmp_path):
+    thresholds(tmp_path)
+    breakdowns(tmp_path)
+    waves.esd(tmp_path / "esd.txt", waves.trapezoid(0, 10, 30, 20, 1.0, 300), "nd")
+    with pytest.raises(measure.MeasureError, match="no column pad"):
+        figures.esd(tmp_path, "nd", share=0.7)
+
+
 def test_unknown_mode_fails(tmp_path):
     with pytest.raises(figures.BenchError, match="mode"):
         figures.esd(tmp_path, "cdm")
@@ -153,5 +214,22 @@ def test_post_prints_every_figure(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert figures.main(["ps"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"vth_v", "peak_v", "peak_ns", "gate_ratio", "turn_on_ns", "on_at_end"}
+    assert set(printed) == {"vth_v", "peak_v", "peak_ns", "overdrive_v", "gate_ratio", "turn_on_ns", "on_at_end"}
     assert float(printed["turn_on_ns"]) == pytest.approx(45, rel=1e-5)
+
+
+@pytest.mark.parametrize("kind, share", (("pslow", 0.7), ("ndlow", 0.7), ("pshigh", 0.9), ("ndhigh", 0.9)))
+def test_post_of_a_corner_ramp_checks_its_share(monkeypatch, tmp_path, capsys, kind, share):
+    corner_run(tmp_path, kind[:2], 1.0, share * 10.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main([kind]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["ramp_to_bv"]) == pytest.approx(share, rel=1e-5)
+    assert {"bv_n", "bv_p", "ramp_v", "overdrive_v"} <= set(printed)
+
+
+def test_post_of_a_corner_ramp_at_the_other_share_fails(monkeypatch, tmp_path, capsys):
+    corner_run(tmp_path, "nd", 1.0, 0.7 * 10.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["ndhigh"]) == 1
+    assert "not 0.9" in capsys.readouterr().err

@@ -124,6 +124,16 @@ def test_peak_is_the_greater_in_both_orders(first, second, when):
     assert measure.peak(ts, vs) == (when, 1.2)
 
 
+@pytest.mark.parametrize("first, second", ((0.87, 0.75), (0.75, 0.87)))
+def test_overdrive_is_taken_at_the_greater_peak_in_both_orders(first, second):
+    ts = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert measure.overdrive(ts, [0.0, first, 0.0, second, 0.0], 0.665) == pytest.approx(0.205)
+
+
+def test_gate_short_of_vth_gives_a_negative_overdrive():
+    assert measure.overdrive([0.0, 1.0], [0.0, 0.6], 0.665) == pytest.approx(-0.065)
+
+
 # DEVICE QUANTITIES
 
 @pytest.mark.parametrize("sign", (1, -1))

@@ -53,11 +53,18 @@ def test_mr_is_four_devices_in_series():
         assert len({d["nets"][0] for d in chain}) == 4
 
 
+def test_dfg_couples_ptie_to_iovss_through_an_nmos_capacitor():
+    _, devices = parsed("rota_out2_dfg")
+    coupling = devices["MK2"]
+    assert coupling["nets"] == ["iovss", "ptie", "iovss", "iovss"]
+    assert coupling["model"] == "sg13_hv_nmos" and coupling["w"] == "5u" and coupling["l"] == "5u"
+
+
 def test_gc_ties_straight_and_has_no_network():
     _, devices = parsed("rota_out2_gc")
     assert devices["MDN"]["nets"][1] == "iovdd"
     assert devices["MDP"]["nets"][1] == "iovss"
-    assert not any(re.match(r"M(R|C)\d", name) for name in devices)
+    assert not any(re.match(r"M(R|C|K)\d", name) for name in devices)
 
 
 def test_finger_counts_follow_the_grade_table():

@@ -1,4 +1,5 @@
 import pathlib
+import resource
 import shutil
 import tomllib
 
@@ -213,6 +214,27 @@ def test_time_out_fails(tmp_path):
     deck = "* slow\nv1 a 0 1\nr1 a 0 1k\n.control\nshell sleep 30\n.endc\n.end\n"
     with pytest.raises(spice.SpiceError, match="timed out after 1 s"):
         spice.run(deck, tmp_path / "run", timeout_s=1)
+
+
+# A transient long enough to take a measurable share of a second. Children
+# of this process are reaped one at a time here, so RUSAGE_CHILDREN is a
+# second reading of the same run.
+def test_run_records_its_own_cpu_time(tmp_path):
+    deck = "* busy\nv1 a 0 sin(0 1 1meg)\nr1 a b 1k\nc1 b 0 1n\n.control\ntran 1n 400u\n.endc\n.end\n"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(deck, tmp_path / "run")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    reading = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    assert reading > 0.2
+    assert spice.cpu_seconds(tmp_path / "run") == pytest.approx(reading, rel=0.05, abs=0.01)
+
+
+@pytest.mark.parametrize("text", (None, "", "fast\n"))
+def test_missing_or_garbled_cpu_time_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / spice.CPU_FILE).write_text(text)
+    with pytest.raises(spice.SpiceError, match="no CPU time"):
+        spice.cpu_seconds(tmp_path)
 
 
 # SIMULATION AGAINST THE HAND ESTIMATE

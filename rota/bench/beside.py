@@ -56,6 +56,7 @@ def deck_job(key, deck_text, header, read, beside=False):
         output = spice.run(prepared(deck_text, header), folder)
         values = read(folder, output)
         values.update({name: value for name, value in spice.measures(output).items() if name.endswith("_ngspice")})
+        values["cpu_s"] = spice.cpu_seconds(folder)
         return values
     return Job(key, work, beside)
 
@@ -94,6 +95,15 @@ def drive_values(folder, output):
 def plan_jobs(found_corners, extracted_folder=EXTRACTED):
     finger = decks.template()["finger"]
     jobs = []
+    # our cell at tt, with the ESD tail at the fine step throughout, first
+    # because these are the longest runs
+    tt = found_corners["tt"]
+    ours = header(tt, spice.corner_lib_lines(tt.name) + timing.extracted(FINE_CELL, extracted_folder))
+    for mode, (_, _, kind) in decks.MODES.items():
+        deck_text = decks.esd_deck(FINE_CELL, mode, decks.OUR_GATES[kind], finger, fine_throughout=True)
+        jobs.append(deck_job(f"fine_{mode}_tt", deck_text, ours, lambda folder, output, mode=mode: figures.esd(folder, mode)))
+    jobs.append(deck_job("tri_tt", decks.tri_deck(FINE_CELL, decks.OUR_GATES, finger), ours, lambda folder, output: figures.tri(folder)))
+
     for corner in found_corners.values():
         models = spice.corner_lib_lines(corner.name)
         kit = header(corner, spice.kit_io_lines(corner.name))
@@ -103,14 +113,13 @@ def plan_jobs(found_corners, extracted_folder=EXTRACTED):
                              lambda folder, output: figures.tri(folder, tuple(KIT_OFF_GATES)), beside=True))
         jobs.append(deck_job(f"kit_drive_{corner.name}", decks.drive_deck(KIT_CELL), kit, drive_values, beside=True))
 
-    # our cell at tt, with the ESD tail at the fine step as well
-    tt = found_corners["tt"]
-    ours = header(tt, spice.corner_lib_lines(tt.name) + timing.extracted(FINE_CELL, extracted_folder))
-    for mode, (_, _, kind) in decks.MODES.items():
-        for step, fine in (("coarse", False), ("fine", True)):
-            deck_text = decks.esd_deck(FINE_CELL, mode, decks.OUR_GATES[kind], finger, fine_throughout=fine)
-            jobs.append(deck_job(f"{step}_{mode}_tt", deck_text, ours, lambda folder, output, mode=mode: figures.esd(folder, mode)))
-    jobs.append(deck_job("tri_tt", decks.tri_deck(FINE_CELL, decks.OUR_GATES, finger), ours, lambda folder, output: figures.tri(folder)))
+        # every ESD bench of signoff, for its CPU time, which signoff does not report
+        for bench, cell, mode, ramp in decks.esd_benches():
+            text = header(corner, models + timing.extracted(cell, extracted_folder))
+            deck_text = decks.esd_deck(cell, mode, decks.OUR_GATES[decks.MODES[mode][2]], finger, ramp=ramp)
+            share = ramp[0] if ramp else None
+            jobs.append(deck_job(f"esd_{bench}_{corner.name}", deck_text, text,
+                                 lambda folder, output, mode=mode, share=share: figures.esd(folder, mode, share=share)))
 
     # drive against one finger and the square-law hand estimate
     slow = found_corners[DRIVE_CORNER]
@@ -152,6 +161,21 @@ def value_lines(prefix, values):
     return lines
 
 
+# CPU time of signoff's ESD benches, the plain 8.0 V ramp apart from the
+# ends of the ramp range, as the plan's budget counts them
+def budget_lines(results, found_corners):
+    lines = []
+    totals = {"plain": [], "ramp_ends": []}
+    for bench, cell, mode, ramp in decks.esd_benches():
+        for corner in found_corners.values():
+            values = results[f"esd_{bench}_{corner.name}"]
+            lines += value_lines(f"esd.{bench}.{corner.name}", values)
+            totals["ramp_ends" if ramp else "plain"].append(values["cpu_s"])
+    for group, seconds in totals.items():
+        lines += [f"budget.esd_{group}.runs = {len(seconds)}", f"budget.esd_{group}.cpu_min = {sum(seconds) / 60:.3f}"]
+    return lines
+
+
 def cross_checks(results, found_corners):
     checks = []
     for corner in found_corners.values():
@@ -164,9 +188,14 @@ def cross_checks(results, found_corners):
             checks.append((f"{prefix}.vth_gm_{kind} over vth_{kind}", models[f"vth_gm_{kind}"], models[f"vth_{kind}"], VTH_AGREEMENT))
     tt = found_corners["tt"]
     for mode in decks.MODES:
-        coarse, fine = results[f"coarse_{mode}_tt"], results[f"fine_{mode}_tt"]
+        coarse, fine = results[f"esd_{mode}_{decks.short(FINE_CELL)}_tt"], results[f"fine_{mode}_tt"]
         checks.append((f"tail.{FINE_CELL}.{mode}.tt turn-on, coarse over fine", coarse["turn_on_ns"], fine["turn_on_ns"], FINE_AGREEMENT))
         checks.append((f"tail.{FINE_CELL}.{mode}.tt peak over ngspice's", coarse["peak_v"], coarse["drive_max_ngspice"], NGSPICE_AGREEMENT))
+    # overdrive against ngspice's peak less the models bench's Vth
+    for mode, (_, _, kind) in decks.MODES.items():
+        low = results[f"esd_{mode}low_{decks.short(FINE_CELL)}_tt"]
+        reading = low["drive_max_ngspice"] - results["models_tt"][f"vth_{kind}"]
+        checks.append((f"esd.{mode}low_{decks.short(FINE_CELL)}.tt overdrive over the hand reading", low["overdrive_v"], reading, NGSPICE_AGREEMENT))
     tri = results["tri_tt"]
     checks.append((f"tri.{FINE_CELL}.tt pad high over ngspice's", tri["pad_high"] * tt.vddio, tri["pad_max_ngspice"], NGSPICE_AGREEMENT))
     for kind in "np":
@@ -192,8 +221,9 @@ def report(results, found_corners):
         problems += judge_ramp(models["ramp_to_bv"], corner.name)
         for bench in KIT_BENCHES:
             lines += value_lines(f"kit.{KIT_CELL}.{bench}.{corner.name}", results[f"kit_{bench}_{corner.name}"])
-    for key in [f"{step}_{mode}_tt" for mode in decks.MODES for step in ("coarse", "fine")] + ["tri_tt"]:
+    for key in [f"fine_{mode}_tt" for mode in decks.MODES] + ["tri_tt"]:
         lines += value_lines(f"{FINE_CELL}.{key}", results[key])
+    lines += budget_lines(results, found_corners)
     for cell in decks.output_cells():
         lines += value_lines(f"drive.{cell}.{DRIVE_CORNER}", results[f"drive_{cell}_{DRIVE_CORNER}"])
     lines += value_lines(f"drive.finger.{DRIVE_CORNER}", results["finger"])

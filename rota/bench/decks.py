@@ -18,6 +18,11 @@ FINE_UNTIL_NS = 25.0
 COARSE_STEP_NS = 0.5
 FLOATING_OHMS = "1g"
 
+# The specification allows any ramp from 0.7 to 0.9 of the lowest BV, and
+# turn-on and overdrive are worst at opposite ends, so CI runs both ends.
+# Each is a share of the lowest BV and a rise time in ns.
+RAMPS = {"low": (0.70, 10.0), "high": (0.90, 2.0)}
+
 # NORMAL OPERATION AND DRIVE
 TRI_EDGE_NS = 2.0
 TRI_FLAT_NS = 20.0
@@ -80,6 +85,21 @@ def deck(title, body, control):
 
 # MODELS
 
+# A finger of kind off, with its drain swept to BV_DRAIN_END_V
+def breakdown_parts(kind, finger):
+    sign = 1 if kind == "n" else -1
+    netlist_lines = [
+        finger_line(f"xbv_{kind}", kind, f"bv_{kind}_d", "0", "0", finger),
+        f"vbv_{kind}_d bv_{kind}_d 0 0",
+    ]
+    control = [
+        f"dc vbv_{kind}_d 0 {sign * BV_DRAIN_END_V:g} {sign * BV_DRAIN_STEP_V:g}",
+        f"wrdata bv_{kind}.txt i(vbv_{kind}_d)",
+        f"meas dc bv_{kind}_ngspice when i(vbv_{kind}_d)={-sign * BV_CURRENT_A_PER_UM * finger['w']:.6g}",
+    ]
+    return netlist_lines, control
+
+
 def models_deck(finger):
     body, control = [], []
     for kind in "np":
@@ -87,33 +107,29 @@ def models_deck(finger):
         body += [f"* {kind.upper()}MOS THRESHOLD", *lines, ""]
         control += sweep
     for kind in "np":
-        sign = 1 if kind == "n" else -1
-        body += [
-            f"* {kind.upper()}MOS BREAKDOWN, GATE SOURCE AND BULK AT 0 V",
-            finger_line(f"xbv_{kind}", kind, f"bv_{kind}_d", "0", "0", finger),
-            f"vbv_{kind}_d bv_{kind}_d 0 0",
-            "",
-        ]
-        control += [
-            f"dc vbv_{kind}_d 0 {sign * BV_DRAIN_END_V:g} {sign * BV_DRAIN_STEP_V:g}",
-            f"wrdata bv_{kind}.txt i(vbv_{kind}_d)",
-            f"meas dc bv_{kind}_ngspice when i(vbv_{kind}_d)={-sign * BV_CURRENT_A_PER_UM * finger['w']:.6g}",
-        ]
+        lines, sweep = breakdown_parts(kind, finger)
+        body += [f"* {kind.upper()}MOS BREAKDOWN, GATE SOURCE AND BULK AT 0 V", *lines, ""]
+        control += sweep
     return deck("Vth and BV of the hv output fingers, for the ESD ramp of the plan", body[:-1], control)
 
 
 # ESD STRESS
 
-def esd_deck(cell, mode, gate, finger, fine_throughout=False):
+def esd_deck(cell, mode, gate, finger, fine_throughout=False, ramp=None):
     grounded, sign, kind = MODES[mode]
     floating = [port for port in ("vss", "vdd", "iovss", "iovdd", "c2p") if port != grounded]
-    ramp = sign * RAMP_V
+    if ramp is None:
+        rise_ns, height = RAMP_NS, f"{sign * RAMP_V:g}"
+    else:
+        # the height is set in the run, once both BV are known
+        share, rise_ns = ramp
+        height = "0"
     body = [
         instance(cell),
         "",
         "* STRESS",
         f"v{grounded} {grounded} 0 0",
-        f"vpad pad 0 pwl(0 0 {RAMP_NS:g}n {ramp:g} {RUN_NS:g}n {ramp:g})",
+        f"vpad pad 0 pwl(0 0 {rise_ns:g}n {height} {RUN_NS:g}n {height})",
         *(f"r{port} {port} 0 {FLOATING_OHMS}" for port in floating),
         "",
     ]
@@ -132,16 +148,33 @@ def esd_deck(cell, mode, gate, finger, fine_throughout=False):
         ]
     lines, sweep = threshold_parts(kind, finger)
     body += [f"* {kind.upper()}MOS THRESHOLD", *lines]
-    control = [
-        *sweep,
+    control = [*sweep]
+    columns = "gate rail"
+    if ramp is not None:
+        for each in "np":
+            lines, sweep = breakdown_parts(each, finger)
+            body += ["", f"* {each.upper()}MOS BREAKDOWN", *lines]
+            control += [*sweep, f'set bv_{each} = "$&bv_{each}_ngspice"']
+        control += [
+            "let lowest = (abs($bv_n) + abs($bv_p) - abs(abs($bv_n) - abs($bv_p))) / 2",
+            f"let height = {sign * share:g} * lowest",
+            f"alter @vpad[pwl] = [ 0 0 {rise_ns:g}n $&height {RUN_NS:g}n $&height ]",
+        ]
+        columns += " pad"
+    control += [
         f"tran {FINE_STEP_NS:g}n {RUN_NS:g}n 0 {step:g}n uic",
         f"let gate = v(xdut.{gate})",
         f"let rail = v({grounded})",
-        "wrdata esd.txt gate rail",
+        *(["let pad = v(pad)"] if ramp is not None else []),
+        f"wrdata esd.txt {columns}",
         "let drive = gate - rail" if kind == "n" else "let drive = rail - gate",
         "meas tran drive_max_ngspice max drive",
     ]
-    words = {"ps": f"pad ramped to +{RAMP_V:g} V over grounded iovss", "nd": f"pad ramped to -{RAMP_V:g} V under grounded iovdd"}
+    if ramp is None:
+        words = {"ps": f"pad ramped to +{RAMP_V:g} V over grounded iovss", "nd": f"pad ramped to -{RAMP_V:g} V under grounded iovdd"}
+    else:
+        direction = {"ps": "up over grounded iovss", "nd": "down under grounded iovdd"}[mode]
+        words = {mode: f"pad ramped {direction} to {share:g} of the lower BV in {rise_ns:g} ns"}
     return deck(f"{mode.upper()}-mode ESD stress of {cell}, {words[mode]}, other rails floating", body, control)
 
 
@@ -209,12 +242,33 @@ def short(cell):
     return cell.removeprefix("rota_")
 
 
+# A dfg cell runs both ends of the ramp range, for turn-on and overdrive,
+# and a gc cell the high end, where its gate couples hardest
+def ramps_of(cell, cells=None):
+    cells = cells or netlist.load(REPOSITORY / "cells.toml")
+    tie = netlist.find_cell(cells, cell).get("tie")
+    return {"dfg": ("low", "high"), "gc": ("high",)}.get(tie, ())
+
+
+# Bench name, cell, mode and ramp of every ESD bench, the ramp None for the
+# plan's 8.0 V ramp
+def esd_benches(cells=None):
+    cells = cells or netlist.load(REPOSITORY / "cells.toml")
+    found = []
+    for cell in output_cells(cells):
+        for mode in MODES:
+            found.append((f"{mode}_{short(cell)}", cell, mode, None))
+            found += [(f"{mode}{end}_{short(cell)}", cell, mode, RAMPS[end]) for end in ramps_of(cell, cells)]
+    return found
+
+
 def bench_decks(cells=None):
+    cells = cells or netlist.load(REPOSITORY / "cells.toml")
     finger = template()["finger"]
     decks = {"models.sp": models_deck(finger)}
+    for name, cell, mode, ramp in esd_benches(cells):
+        decks[f"{name}.sp"] = esd_deck(cell, mode, OUR_GATES[MODES[mode][2]], finger, ramp=ramp)
     for cell in output_cells(cells):
-        for mode, (_, _, kind) in MODES.items():
-            decks[f"{mode}_{short(cell)}.sp"] = esd_deck(cell, mode, OUR_GATES[kind], finger)
         decks[f"tri_{short(cell)}.sp"] = tri_deck(cell, OUR_GATES, finger)
         decks[f"drive_{short(cell)}.sp"] = drive_deck(cell)
     return decks

@@ -1,3 +1,4 @@
+import functools
 import os
 import pathlib
 import sys
@@ -7,6 +8,10 @@ from rota.bench import decks, measure
 
 # The tri-state run must carry the pad this close to both rails
 SWING = 0.99
+
+# ngspice sets a corner ramp from its own BV reading, which must agree with
+# ours this closely
+RAMP_AGREEMENT = 0.002
 
 
 class BenchError(Exception):
@@ -42,25 +47,44 @@ def models(folder, fingers=None, ramp_v=decks.RAMP_V):
 # ESD STRESS
 
 # Gate drive is the undriven gate over iovss in PS mode and iovdd over it in
-# ND mode, so that both count positive toward turn-on
-def esd(folder, mode, fingers=None):
+# ND mode, so that both count positive toward turn-on. share is the corner
+# ramp's share of the lower BV, which the run must have applied.
+def esd(folder, mode, fingers=None, share=None):
     fingers = fingers or finger()
     if mode not in decks.MODES:
         raise BenchError(f"mode {mode!r} is not one of " + ", ".join(decks.MODES))
     kind = decks.MODES[mode][2]
     folder = pathlib.Path(folder)
     vth = threshold(folder, kind, fingers)
-    times, (gate, rail) = measure.read(folder / "esd.txt", ["gate", "rail"])
+    names = ["gate", "rail"] + (["pad"] if share is not None else [])
+    times, columns = measure.read(folder / "esd.txt", names)
+    gate, rail = columns[:2]
     drive = [g - r if kind == "n" else r - g for g, r in zip(gate, rail)]
     peak_time, peak_v = measure.peak(times, drive)
-    return {
+    values = {
         "vth_v": vth,
         "peak_v": peak_v,
         "peak_ns": peak_time * 1e9,
+        "overdrive_v": measure.overdrive(times, drive, vth),
         "gate_ratio": peak_v / vth,
         "turn_on_ns": measure.time_above(times, drive, vth) * 1e9,
         "on_at_end": int(drive[-1] > vth),
     }
+    if share is not None:
+        values.update(ramp(folder, columns[2], share, fingers))
+    return values
+
+
+def ramp(folder, pad, share, fingers):
+    values = {}
+    for kind in "np":
+        drain, (current,) = measure.read(folder / f"bv_{kind}.txt", [f"i(vbv_{kind}_d)"])
+        values[f"bv_{kind}"] = measure.breakdown(drain, current, fingers["w"])
+    values["ramp_v"] = max(abs(v) for v in pad)
+    values["ramp_to_bv"] = values["ramp_v"] / min(values["bv_n"], values["bv_p"])
+    if abs(values["ramp_to_bv"] / share - 1) > RAMP_AGREEMENT:
+        raise BenchError(f"the pad ramp reached {values['ramp_to_bv']:.4f} of the lower BV, not {share:g}")
+    return values
 
 
 # NORMAL OPERATION
@@ -94,7 +118,16 @@ def tri(folder, gates=("n", "p"), fingers=None, swing=SWING):
 
 # SIGNOFF POST SCRIPT
 
-KINDS = {"models": models, "ps": lambda folder: esd(folder, "ps"), "nd": lambda folder: esd(folder, "nd"), "tri": tri}
+def kinds():
+    found = {"models": models, "tri": tri}
+    for mode in decks.MODES:
+        found[mode] = functools.partial(esd, mode=mode)
+        for end, (share, _) in decks.RAMPS.items():
+            found[mode + end] = functools.partial(esd, mode=mode, share=share)
+    return found
+
+
+KINDS = kinds()
 
 
 def main(argv=None):

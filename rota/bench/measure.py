@@ -89,6 +89,11 @@ def peak(ts, ys):
     return ts[index], ys[index]
 
 
+# How far the greatest gate drive goes past Vth; negative if it never gets there
+def overdrive(ts, drive, vth):
+    return peak(ts, drive)[1] - vth
+
+
 # DEVICE QUANTITIES
 
 # Gate voltage at which the drain current reaches 100 nA times W/L, from a

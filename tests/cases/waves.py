@@ -35,10 +35,22 @@ def trapezoid(start, rise, flat, fall, top, end, step=0.05):
     return points
 
 
-def esd(path, drive, mode="ps", rail_v=0.0):
+def esd(path, drive, mode="ps", rail_v=0.0, pad=None):
     # PS measures gate over rail and ND rail over gate
     rows = [(t, rail_v + v if mode == "ps" else rail_v - v, rail_v) for t, v in drive]
-    return write(path, ["time", "gate", "rail"], rows)
+    if pad is None:
+        return write(path, ["time", "gate", "rail"], rows)
+    return write(path, ["time", "gate", "rail", "pad"], [row + (pad(row[0]),) for row in rows])
+
+
+# A pad ramp to height in rise ns, negative in ND mode, as a function of time
+def ramp(height, rise, mode="ps"):
+    sign = 1 if mode == "ps" else -1
+    return lambda t: sign * height * min(t * 1e9 / rise, 1.0)
+
+
+def added(*pulses):
+    return [(points[0][0], sum(point[1] for point in points)) for points in zip(*pulses)]
 
 
 # The pad rises from 5 to 7 ns and falls from 27 to 29 ns, the NMOS gate

@@ -1,0 +1,56 @@
+* PS-mode ESD stress of rota_out2_gc, pad ramped up over grounded iovss to 0.9 of the lower BV in 2 ns, other rails floating
+* written by rota/bench/decks.py from template.toml and cells.toml; do not edit
+
+xdut vss vdd iovss iovdd c2p pad rota_out2_gc
+
+* STRESS
+viovss iovss 0 0
+vpad pad 0 pwl(0 0 2n 0 300n 0)
+rvss vss 0 1g
+rvdd vdd 0 1g
+riovdd iovdd 0 1g
+rc2p c2p 0 1g
+
+* STEP CEILING OF 0.05 NS TO 25 NS
+vfine fine 0 pulse(0 1 0 0.05n 0.05n 0.05n 0.15n 167)
+rfine fine 0 1k
+
+* NMOS THRESHOLD
+xvth_n vth_n_d vth_n_g 0 0 sg13_hv_nmos w=10u l=0.6u ng=1 m=1
+vvth_n_d vth_n_d 0 0.1
+vvth_n_g vth_n_g 0 0
+
+* NMOS BREAKDOWN
+xbv_n bv_n_d 0 0 0 sg13_hv_nmos w=10u l=0.6u ng=1 m=1
+vbv_n_d bv_n_d 0 0
+
+* PMOS BREAKDOWN
+xbv_p bv_p_d 0 0 0 sg13_hv_pmos w=10u l=0.6u ng=1 m=1
+vbv_p_d bv_p_d 0 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vvth_n_g 0 2 0.005
+wrdata vth_n.txt i(vvth_n_d)
+meas dc vth_n_ngspice when i(vvth_n_d)=-1.66667e-06
+dc vbv_n_d 0 15 0.01
+wrdata bv_n.txt i(vbv_n_d)
+meas dc bv_n_ngspice when i(vbv_n_d)=-1e-08
+set bv_n = "$&bv_n_ngspice"
+dc vbv_p_d 0 -15 -0.01
+wrdata bv_p.txt i(vbv_p_d)
+meas dc bv_p_ngspice when i(vbv_p_d)=1e-08
+set bv_p = "$&bv_p_ngspice"
+let lowest = (abs($bv_n) + abs($bv_p) - abs(abs($bv_n) - abs($bv_p))) / 2
+let height = 0.9 * lowest
+alter @vpad[pwl] = [ 0 0 2n $&height 300n $&height ]
+tran 0.05n 300n 0 0.5n uic
+let gate = v(xdut.ntie)
+let rail = v(iovss)
+let pad = v(pad)
+wrdata esd.txt gate rail pad
+let drive = gate - rail
+meas tran drive_max_ngspice max drive
+.endc
+.end

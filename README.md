@@ -26,8 +26,9 @@ On a fresh machine, from the repository's root:
 
 `make` does not write Liberty yet, because the characteriser is not written (see signoff/pending).
 `make timing` runs `python3 -m rota.timing`, which simulates the schematic and the extracted cells at tt and ss beside sg13g2_IOPadOut4mA, writes build/timing/report.txt, and fails when the delay target or a shifter flip is missed.
-`make bench` runs `python3 -m rota.bench.beside`, which puts the kit's sg13g2_IOPadOut4mA through the same bench decks, runs the models deck and the cross-checks of doc/esd.rst, writes build/bench/report.txt, and fails when a cross-check or the ramp range is missed.
+`make bench` runs `python3 -m rota.bench.beside`, which puts the kit's sg13g2_IOPadOut4mA through the same bench decks, runs the models deck and the cross-checks of doc/esd.rst, times every ESD deck of signoff at tt and ss for the CPU budget, writes build/bench/report.txt, and fails when a cross-check or the ramp range is missed.
 `make doc` draws the PS-mode gate of both 2 mA cells into build/doc/esd_ps_ntie.png.
+`make study` runs the ramp-family study (`python3 -m rota.study.ramp_family`), 60 ESD runs of rota_out2_dfg over the ramp range of the plan, outside CI. It writes build/study/ramp_family/table.rst and fails when a run fails or an inner point of the range is worse than both ends (doc/esd.rst).
 `make cell CELL=rota_out2_dfg` rebuilds one cell's layout, schematic and extraction.
 `make views` copies the rebuilt CDL, LEF and bench decks over the committed ones after a change.
 `python3 -m rota.arrays build/gds/*.gds` prints each cell's guard-ring ties, contact-to-gate spacings and drain-line widths, and fails below the limits in template.toml.
@@ -50,6 +51,7 @@ Every ngspice run sets PDK=ihp-sg13g2, because the machine's default PDK names a
 | template.toml, cells.toml | template and grade table |
 | rota/ | kit LEF reader, sizing run, netlist and LEF writers, output array and guard-ring measure, pre-driver timing run, ngspice runner, supply-order study |
 | rota/bench/ | bench deck writer, waveform measures, the figures that signoff's benches print, and the bench run beside the kit |
+| rota/study/ | studies whose results go into doc/, so far the ramp-family study |
 | benches/ | ngspice decks of the signoff benches, written by rota/bench/decks.py |
 | layout/ | KLayout Ruby macros, run as `klayout -b -r layout/rota.rb -rd cell=NAME -rd out=build/gds/NAME.gds` |
 | cdl/, lef/ | committed views, each generated and saying so |
