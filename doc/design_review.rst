@@ -207,6 +207,60 @@ A strap shared by two rings of one net counts for both, as the NMOS outer ring's
 As a second figure, the cut-grid arithmetic of layout/devices.rb (0.19 um cuts at 0.48 um pitch, 0.05 um enclosure) over the NMOS outer ring's drawn straps gives 6 columns by 38 rows of Via1 on the 2.79 um right strap and 9 by 7 on the 4.33 um left strap. That is 291 Via1 and 7.12 um, as the run reports.
 The same run gives drain contacts 0.510 um and source contacts 0.240 um from the gate and drain lines 1.600 um wide on all 15 NMOS and 37 PMOS drain strips.
 
+Review of the repaired 2 mA pair (E1 to E7)
+-------------------------------------------
+
+The review measured the repaired pair at the ends of the ramp range, drew mutations of its layout and counted the energy of its pre-driver.
+We added the benches at both ends of the range, re-sized the ND side of rota_out2_dfg, and wrote the ramp-family study (doc/esd.rst).
+E2 and E3 come with the pre-driver work that is still to come, and the review withdrew E5 and E6 itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - what we did
+     - covered by, or the row that waits for it
+   * - E1
+     - Extracted rota_out2_dfg at tt with an ND ramp near 0.70 of BV: ptie reaches 0.08 V past Vth_p and the turn-on is 3.7 to 7.3 ns against 10 ns.
+     - high
+     - Our ndlow bench gave 6.6 ns and 0.086 V at tt, and 44.6 ns and 0.118 V at ss, on the cell extracted from 6748517. We added MK2, a 5/5 um hv NMOS capacitor from ptie to iovss, which follows the pad down in ND mode. The CI run of 85673fc gives 47.9 ns and 0.470 V at tt, and 67.1 ns and 0.497 V at ss.
+     - The rows ndlow_turn_on_out2_dfg and ndlow_overdrive_out2_dfg and the other five ramp-end rows of rota_out2_dfg in signoff/rota.toml. tests/test_netlist.py checks MK2's nets and size, and that the gc cell has no such device.
+   * - E2
+     - A drain line cut by a 2 um hole and single missing contacts or Via1 in the output arrays pass every check.
+     - medium
+     - Not done here. The array measure will count the cuts of every strip and drain line and check each drain line in one piece.
+     - Rows plan:mutation:missing_cont and plan:mutation:missing_via1.
+   * - E3
+     - rota_out2_dfg switches the middle stages of rota_out24's buffer chains, 20.9 pJ per cycle from IOVDD against 4.86 pJ for the kit's 4 mA cell.
+     - medium
+     - Not done here. The chains will be sized per grade and the energy reported split into pad and pre-driver.
+     - The pre-driver work that is still to come. doc/predriver.rst does not yet report energy.
+   * - E4
+     - A single worst point per mode chosen by turn-on misses a cell whose overdrive is small. With 0.3 pF more on ptie both 0.70 points of the review's stand-in gave 0 ns.
+     - high
+     - Two fixed ends per mode, and an overdrive row at the low end besides the turn-on rows. With 0.3 pF more from ptie to iovdd, a probe of the extracted rota_out2_dfg with MK2 kept an ndlow overdrive of 0.262 V at tt and 0.289 V at ss, and turn-ons of 42 ns or more.
+     - The pslow, ndlow, pshigh and ndhigh benches in signoff. tests/test_figures.py has overdrives just either side of 0.2 V, two peaks in both orders, and ramps just past 0.2% of their share. The ramp-family study (``make study``) checks that no inner point is worse than both ends (see below).
+   * - E5
+     - Continuing the kit's tap lines through ROTA cells would tie vss to iovss.
+     - high
+     - Withdrawn by the review. Each kit cell ties its own piece of each tap line, and our cells keep the edge keep-out.
+     - None needed.
+   * - E6
+     - The filler's tap-line extent is wrong, and pSD at the boundary breaks pSD.c1.
+     - medium
+     - Withdrawn with E5.
+     - None needed.
+   * - E7
+     - 40 more ESD runs at about 8 CPU s each put the CI budget at about 126 CPU minutes against 120.
+     - medium
+     - The ramp-family study runs outside CI. ``make bench`` times every ESD deck of signoff on the same extracted cells, since signoff reports no CPU time. In the CI run of 85673fc the 12 runs at the ends of the range took 4.62 CPU minutes, 23 CPU s each, and the 8 runs of the 8.0 V ramp 1.75 minutes. That is about three times the plan's 8 s per run, so the plan's 6 CPU minutes for 44 runs would be about 17 for the full library.
+     - doc/esd.rst (CPU time of the ESD benches). The enable arcs at 2 loads come with the characterisation, and the timed 2-core run is still to come (row plan:budget:two_core_ci).
+
+The ramp-family study found two inner points worse than both ends, by 0.26 mV of overdrive in PS mode at ss (row plan:study:ramp_family_inner, doc/esd.rst).
+
 Found while building
 --------------------
 

@@ -3,6 +3,7 @@ ESD, tri-state and drive benches
 
 The undriven fingers of rota_out2_dfg must conduct during an ESD event and stay off in normal operation, and those of rota_out2_gc must stay off in both.
 We put the extracted 2 mA pair through the plan's ESD-mode, normal-operation and drive benches at tt and ss, and the kit's sg13g2_IOPadOut4mA through the same decks where ngspice can run it.
+Besides the plan's 8.0 V ramp, the ESD benches stress the pair at both ends of the ramp range that the specification allows, where turn-on and overdrive are worst.
 
 Benches
 -------
@@ -18,10 +19,16 @@ Benches
      - vth_n, vth_p, bv_n, bv_p, ramp_to_bv
    * - ps_CELL
      - Grounds iovss and ramps pad from 0 to +8 V in 10 ns, then holds it to 300 ns. iovdd, vdd, vss and c2p float through 1 GOhm. Every node starts at 0 V.
-     - turn_on_ns and gate_ratio of ntie over iovss
+     - turn_on_ns, overdrive_v and gate_ratio of ntie over iovss
    * - nd_CELL
      - Grounds iovdd and ramps pad to -8 V, with the other rails floating.
-     - turn_on_ns and gate_ratio of iovdd over ptie
+     - turn_on_ns, overdrive_v and gate_ratio of iovdd over ptie
+   * - pslow_CELL, ndlow_CELL
+     - As ps_CELL and nd_CELL, with the pad ramped to 0.70 of the lower BV in 10 ns. Only the dfg cells run them.
+     - turn_on_ns, overdrive_v, ramp_v, ramp_to_bv
+   * - pshigh_CELL, ndhigh_CELL
+     - The same at 0.90 of the lower BV in 2 ns. The gc cells run them too, for their gate ratio.
+     - turn_on_ns, overdrive_v, gate_ratio, ramp_v, ramp_to_bv
    * - tri_CELL
      - Powers the cell at the corner, holds c2p low and drives pad from an ideal source, 0 to IOVDD with 2 ns edges.
      - pad_high, pad_low, vgs_ratio
@@ -34,11 +41,13 @@ Benches
 - rota/bench/figures.py runs after each deck. It reads the sweep and the waveform that the deck wrote, and prints the figures. A missing or garbled file, a sweep that never reaches its current and a pad that misses 0.99 or 0.01 of IOVDD each end it with an error, so signoff gets no figure.
 - Turn-on is the total time the gate drive lies beyond Vth, with each crossing placed by linear interpolation. A run that ends with the gate still on counts to its end and prints on_at_end = 1.
 - The ESD decks hold the step to 0.05 ns up to 25 ns and to 0.5 ns after. ngspice keeps one step ceiling per run, so a source with a breakpoint every 0.05 ns up to 25 ns holds the fine step.
+- A deck at an end of the ramp range also sweeps both fingers for BV, and sets the pad's ramp with ``alter`` to its share of the lower BV before the transient. The height is never typed into a deck, and each corner gets its own. The post script reads BV from the same sweeps and fails when the pad's peak lies more than 0.2% from the share.
+- Overdrive is the peak gate drive less Vth, the drive counted as for turn-on.
 
 Results
 -------
 
-All figures below come from the CI run of ``.ci/run`` on a clean clone of 7d47561.
+All figures below come from the CI run of ``.ci/run`` on a clean clone of 85673fc, the commit that added MK2 (see below).
 Our cells' ESD, tri-state and drive figures are those that signoff printed for its benches.
 The models and the kit's figures are from ``make bench`` in the same run.
 
@@ -55,40 +64,40 @@ The models and the kit's figures are from ``make bench`` in the same run.
      - sg13g2_IOPadOut4mA ss
    * - PS turn-on, ns
      - dfg at least 10
-     - 68.6
-     - 96.7
+     - 65.5
+     - 90.9
      - 0
      - 0
      - not run
      - not run
    * - PS gate ratio
      - gc at most 1
-     - 1.92
-     - 1.99
+     - 1.93
+     - 2.00
      - 0.348
      - 0.358
      - not run
      - not run
    * - ND turn-on, ns
      - dfg at least 10
-     - 24.0
-     - 44.9
+     - 49.0
+     - 65.5
      - 0
      - 0
      - not run
      - not run
    * - ND gate ratio
      - gc at most 1
-     - 1.23
-     - 1.33
+     - 1.97
+     - 2.25
      - 0.264
      - 0.327
      - not run
      - not run
    * - tri-state vgs ratio
      - at most 1
-     - 0.154
-     - 0.211
+     - 0.148
+     - 0.197
      - 0.154
      - 0.210
      - 0.015
@@ -133,16 +142,349 @@ The models and the kit's figures are from ``make bench`` in the same run.
      - 0.804
 
 - Every row of the 2 mA pair is met at both corners, the ramp sits at 0.80 of the lower BV, inside 0.7 to 0.9, and both dfg turn-ons are more than twice the limit.
-- The dfg network holds ntie above Vth for 69 ns at tt. The gc gate peaks at 0.22 V 1.5 ns into the ramp and falls straight back. ``make doc`` draws both into build/doc/esd_ps_ntie.png, which is not committed. ND turn-on is the shorter, as the plan's first schematic runs found.
+- The dfg network holds ntie above Vth for 66 ns at tt. The gc gate peaks at 0.22 V 1.5 ns into the ramp and falls straight back. ``make doc`` draws both into build/doc/esd_ps_ntie.png, which is not committed. ND turn-on is the shorter, as the plan's first schematic runs found.
 - With c2p low the kit's ngate is driven high, so its tri-state figure is the peak of its off PMOS gate, pgate, over Vth_p. The kit's pre-driver holds that gate, where our undriven gates hang on Mdn and Mdp. Ours reach 0.15 to 0.21 of Vth, about ten times the kit's.
 - The pad reached 1.000 and 0.000 of IOVDD in every tri-state run, as the ideal source must give. tests/test_bench_runs.py shows the check at work. Through 50 Ohm the driven fingers of the rota_out2_dfg schematic hold the pad short of IOVDD at tt and the run fails.
 - Two driven NMOS fingers sink 2.36 mA at ss, where the kit's 4 mA cell sinks 1.02 mA. Its name counts the current at the opposite rail (doc/sizing.rst).
+
+Ends of the ramp range
+----------------------
+
+The figures below are those that signoff printed for its benches in the same CI run.
+The ramp is 7.02 V at tt and 6.96 V at ss at the low end, and 9.02 V and 8.95 V at the high end, each within 0.003% of its share of the lower BV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - row and limit
+     - tt
+     - ss
+   * - pslow_out2_dfg
+     - turn-on at least 10 ns
+     - 82.1
+     - 118.4
+   * - pslow_out2_dfg
+     - overdrive at least 0.2 V
+     - 0.462
+     - 0.483
+   * - ndlow_out2_dfg
+     - turn-on at least 10 ns
+     - 47.9
+     - 67.1
+   * - ndlow_out2_dfg
+     - overdrive at least 0.2 V
+     - 0.470
+     - 0.497
+   * - pshigh_out2_dfg
+     - turn-on at least 10 ns
+     - 56.0
+     - 78.2
+   * - ndhigh_out2_dfg
+     - turn-on at least 10 ns
+     - 45.2
+     - 60.1
+   * - pshigh_out2_gc
+     - gate ratio at most 1
+     - 0.482
+     - 0.529
+   * - ndhigh_out2_gc
+     - gate ratio at most 1
+     - 0.599
+     - 0.851
+
+- Every row is met at both corners. The turn-on is shortest at the high end, as the plan expects, and the overdrive is least at the low end.
+- The gc gate couples hardest in ND mode at ss with the 2 ns ramp, at 0.85 of Vth_p. That is the smallest margin of the pair.
+- The overdrive rows leave the dfg gates 0.26 V or more past the 0.2 V limit.
+
+The ND side of rota_out2_dfg
+----------------------------
+
+Before the change below, the low ND ramp missed both of its rows.
+A probe of that run at tt shows ptie coupling down with about 0.107 of the pad's swing, through the gate-drain capacitance of the 68 undriven PMOS fingers, to 0.086 V past Vth_p at the end of the ramp.
+It then falls back to a plateau 0.025 V short of Vth_p, and decays once phold has drifted to Mdp's threshold, after about 30 ns.
+We read the fall as the fingers' channels forming and drawing their charge from the floating gate.
+MR2 and MC2 set when Mdp turns on, not how far ptie couples, so re-sizing them would not help.
+
+In ND mode iovss follows the pad down through the drain junctions of the NMOS fingers, while in normal operation it is a quiet rail.
+We therefore added MK2 to the dfg tie network, an sg13_hv_nmos of 5/5 um with its gate on ptie and its source, drain and bulk on iovss.
+It pulls ptie down with iovss during an ND stress and adds nothing to the pad.
+In the tri-state bench it holds ptie a little closer to iovdd, since iovss stays put there.
+rota_out2_gc keeps its straight ties.
+
+We chose the size in probe runs on the extracted cell, in a scratch folder that is not committed.
+Ideal capacitors of 50, 100, 200 and 400 fF from ptie to iovss gave an ndlow overdrive of 0.32, 0.52, 0.88 and 1.46 V at tt.
+The same capacitors from ptie to the pad gave a little more overdrive, but raised the tri-state ratio to 0.28 to 1.05 at tt, so the coupling goes to iovss.
+MOS capacitors of 3/3, 4/4, 5/5 and 10/5 um added to the extracted netlist gave 0.26, 0.38, 0.53 and 0.88 V at tt, and we took 5/5 um for about 0.3 V over the row at both corners.
+
+.. list-table:: rota_out2_dfg before and after MK2
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - before, tt
+     - before, ss
+     - after, tt
+     - after, ss
+   * - pslow
+     - turn-on, ns
+     - 78.4
+     - 112.7
+     - 82.1
+     - 118.4
+   * - pslow
+     - overdrive, V
+     - 0.455
+     - 0.476
+     - 0.462
+     - 0.483
+   * - ndlow
+     - turn-on, ns
+     - 6.6
+     - 44.6
+     - 47.9
+     - 67.1
+   * - ndlow
+     - overdrive, V
+     - 0.086
+     - 0.118
+     - 0.470
+     - 0.497
+   * - pshigh
+     - turn-on, ns
+     - 60.4
+     - 83.6
+     - 56.0
+     - 78.2
+   * - pshigh
+     - overdrive, V
+     - 0.669
+     - 0.696
+     - 0.669
+     - 0.664
+   * - ndhigh
+     - turn-on, ns
+     - 32.3
+     - 43.7
+     - 45.2
+     - 60.1
+   * - ndhigh
+     - overdrive, V
+     - 0.224
+     - 0.268
+     - 0.910
+     - 0.911
+   * - tri
+     - vgs ratio
+     - 0.154
+     - 0.211
+     - 0.148
+     - 0.197
+
+- The before figures come from our own runs of the same decks (rota/spice.py, the kit's .spiceinit) on the cell extracted from 6748517, in a scratch folder. The after figures are signoff's in the CI run of 85673fc.
+- The PS figures moved by up to 6 ns, although they watch ntie, which MK2 does not touch. The devices after MK2 in the upper band shifted to make room for it, and we did not trace which wiring moved the figures.
+- With 0.3 pF more from ptie to iovdd, the load of design review case E4, a probe on the extracted cell with MK2 gave an ndlow overdrive of 0.262 V at tt and 0.289 V at ss, and turn-ons of 42 ns or more at both ends.
+- The change moved the extracted rota_out2_dfg's delays by up to 36 ps (doc/predriver.rst).
+
+Ramp-family study
+-----------------
+
+``make study`` runs rota_out2_dfg in both modes at tt and ss over heights of 0.70 to 0.90 of the lower BV in steps of 0.05 and rises of 2, 5 and 10 ns, 60 runs of the ESD deck on the extracted cell.
+The table comes from ``make study`` in the clone of 85673fc, after its CI run, and took 26.3 CPU minutes.
+Each cell gives turn-on in ns and overdrive in V. The CI ends are 0.70 with a 10 ns rise and 0.90 with a 2 ns rise.
+
+.. list-table:: Turn-on in ns and overdrive in V of rota_out2_dfg over the ramp range
+   :header-rows: 1
+
+   * - mode
+     - corner
+     - share of BV
+     - ramp, V
+     - 2 ns rise
+     - 5 ns rise
+     - 10 ns rise
+   * - PS
+     - tt
+     - 0.70
+     - 7.02
+     - 78.9 / 0.4617
+     - 80.3 / 0.4617
+     - 82.1 / 0.4615
+   * - PS
+     - tt
+     - 0.75
+     - 7.52
+     - 74.0 / 0.5205
+     - 75.4 / 0.5204
+     - 77.3 / 0.5202
+   * - PS
+     - tt
+     - 0.80
+     - 8.02
+     - 61.9 / 0.5889
+     - 63.3 / 0.5888
+     - 65.3 / 0.5888
+   * - PS
+     - tt
+     - 0.85
+     - 8.52
+     - 58.3 / 0.6310
+     - 59.7 / 0.6314
+     - 61.8 / 0.6310
+   * - PS
+     - tt
+     - 0.90
+     - 9.02
+     - 56.0 / 0.6691
+     - 57.5 / 0.6703
+     - 59.6 / 0.6627
+   * - PS
+     - ss
+     - 0.70
+     - 6.96
+     - 115.0 / 0.4827
+     - 116.6 / 0.4829
+     - 118.4 / 0.4830
+   * - PS
+     - ss
+     - 0.75
+     - 7.46
+     - 100.0 / 0.5361
+     - 101.6 / 0.5361
+     - 103.7 / 0.5362
+   * - PS
+     - ss
+     - 0.80
+     - 7.96
+     - 87.7 / 0.5936
+     - 89.4 / 0.5938
+     - 91.5 / 0.5945
+   * - PS
+     - ss
+     - 0.85
+     - 8.45
+     - 82.2 / 0.6452
+     - 83.9 / 0.6554
+     - 86.1 / 0.6571
+   * - PS
+     - ss
+     - 0.90
+     - 8.95
+     - 78.2 / 0.6638
+     - 79.9 / 0.6936
+     - 82.2 / 0.6849
+   * - ND
+     - tt
+     - 0.70
+     - 7.02
+     - 46.5 / 0.4995
+     - 47.1 / 0.4731
+     - 47.9 / 0.4698
+   * - ND
+     - tt
+     - 0.75
+     - 7.52
+     - 45.4 / 0.5698
+     - 46.1 / 0.5328
+     - 47.0 / 0.5320
+   * - ND
+     - tt
+     - 0.80
+     - 8.02
+     - 47.3 / 0.6623
+     - 48.0 / 0.6596
+     - 48.9 / 0.6541
+   * - ND
+     - tt
+     - 0.85
+     - 8.52
+     - 45.9 / 0.7847
+     - 46.6 / 0.7839
+     - 47.6 / 0.7822
+   * - ND
+     - tt
+     - 0.90
+     - 9.02
+     - 45.2 / 0.9098
+     - 45.9 / 0.9094
+     - 47.0 / 0.9086
+   * - ND
+     - ss
+     - 0.70
+     - 6.96
+     - 65.5 / 0.5522
+     - 66.1 / 0.5446
+     - 67.1 / 0.4967
+   * - ND
+     - ss
+     - 0.75
+     - 7.46
+     - 65.5 / 0.6244
+     - 66.3 / 0.6114
+     - 67.4 / 0.5593
+   * - ND
+     - ss
+     - 0.80
+     - 7.96
+     - 63.7 / 0.7408
+     - 64.6 / 0.7403
+     - 65.8 / 0.7388
+   * - ND
+     - ss
+     - 0.85
+     - 8.45
+     - 61.6 / 0.8238
+     - 62.5 / 0.8236
+     - 63.8 / 0.8233
+   * - ND
+     - ss
+     - 0.90
+     - 8.95
+     - 60.1 / 0.9113
+     - 61.0 / 0.9110
+     - 62.3 / 0.9107
+
+- No inner point has a shorter turn-on than the shorter of the two ends, in either mode or corner.
+- In PS mode at ss the 0.70 ramps with 2 and 5 ns rises give 0.48273 and 0.48285 V of overdrive, under the 0.48299 V of the low end, so the study ends with a failure and the row plan:study:ramp_family_inner stands in signoff/pending.
+- The gap is 0.26 mV, and most of it comes from the 0.5 ns step after 25 ns, where these peaks fall. Runs at 0.05 ns throughout, in a scratch folder, gave 0.48272, 0.48274 and 0.48276 V for rises of 2, 5 and 10 ns, so the order holds at 0.04 mV. At 0.70 of BV the PS overdrive at ss barely depends on the rise, and the 0.2 V row is met with 0.28 V to spare at every rise.
+- The ND overdrive at the low share grows as the rise shortens, by 0.03 V at tt and 0.06 V at ss from 10 to 2 ns.
+
+CPU time of the ESD benches
+---------------------------
+
+signoff reports no CPU time per bench, so ``make bench`` runs every ESD deck of signoff on the same extracted cells at tt and ss, and reads each run's user and system time from the kernel when ngspice exits.
+These are our own runs of the same decks, with the kit's .spiceinit and one thread, and they repeat signoff's ESD runs inside .ci/run.
+The figures come from the CI run of 85673fc on this 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ESD benches
+     - runs
+     - CPU min, measured
+     - CPU s per run
+     - plan's budget row
+   * - 8.0 V ramp, ps and nd of both cells
+     - 8
+     - 1.75
+     - 13
+     - part of 8 CPU min for about 60 runs of all benches
+   * - ends of the ramp range, 4 of rota_out2_dfg and 2 of rota_out2_gc
+     - 12
+     - 4.62
+     - 23
+     - 6 CPU min for 44 runs of the full library
+
+- A run at an end of the range costs about three times the plan's 8 CPU s, because the extracted cell is larger than the schematic stand-in the budget was drawn from. At 23 CPU s the 44 runs of the full library would take about 17 CPU minutes.
+- The doubled ESD runs add the same 6.4 CPU minutes again to CI. The timed 2-core run that decides whether the budget holds is still to come (row plan:budget:two_core_ci).
+- The ramp-family study stays outside CI, at 26.3 CPU minutes.
 
 What signoff does not judge
 ---------------------------
 
 - signoff runs a deck only when it instantiates one of the library's cells, and a command bench only when it reads the cell's netlist. The models bench sweeps two lone fingers, so the row ramp_below_breakdown stands in signoff/pending with a 'tool:' reason. ``make bench`` runs benches/models.sp at both corners and fails outside 0.7 to 0.9.
 - signoff will not judge a deck that never uses {vdd} unless its row gives a reason. An ESD stress powers no supply, and the locked rows carry no reason, so the four ESD rows of the pair stand in signoff/pending. Rows of our own in signoff/rota.toml (ps_turn_on_out2_dfg_unpowered and three more) hold the same figures to the same limits with that reason, and signoff judges those.
+- The rows at the ends of the ramp range are our own from the start, so each carries that reason and signoff judges them.
 - The planted fault mr_shorted (tests/faults/mr_shorted.patch) shorts MR1 of rota_out2_dfg in layout and schematic, and signoff's drc and lvs both pass on a patched copy. signoff's faults check names the row ps_turn_on_out2_dfg_unpowered, because it sees the locked row failing without the fault too. With the fault the PS turn-on is 0 ns at both corners.
 - The kit's cell does not finish the ESD decks in ngspice 45. About 0.45 ns into the PS ramp at tt, the antenna diode (darea) on ngate in the kit's sg13g2_Clamp_N2N2D settles at about 78 mV of reverse bias, where its reverse current jumps from 0.23 pA to 35 pA, and the solver keeps rejecting steps across that jump. We ran all four decks with gear integration, with chgtol and trtol (the settings that let the timing run finish the kit's rise), with two sets of looser tolerances, rshunt, gmin, a 0.1 ns step ceiling, an operating point in place of uic, and a combination of these. None reached 7 ns in 240 s. Only an altermod of the kit's diode model (nbv=1, or tt=0) let the decks finish, and that changes the kit's physics, so we give no ESD figures for the kit's cell (row plan:kit:esd). These probes ran in a scratch folder outside the repository.
 
@@ -150,6 +492,7 @@ Cross-checks
 ------------
 
 ``make bench`` (``python3 -m rota.bench.beside``) runs each check once and fails when one is missed.
+The results are those of the CI run of 85673fc.
 
 .. list-table::
    :header-rows: 1
@@ -177,12 +520,17 @@ Cross-checks
    * - PS and ND turn-on of rota_out2_dfg, coarse tail
      - a run at 0.05 ns throughout
      - 1% (design review R3)
-     - 1.0004 (PS), 0.9998 (ND)
+     - 1.0000 (PS), 0.9997 (ND)
      - not run
    * - ESD and tri-state gate peaks
      - ngspice's own maximum of the same waveform
      - 1%
      - 1.0000
+     - not run
+   * - overdrive at the low end, pslow_out2_dfg and ndlow_out2_dfg
+     - ngspice's own maximum of the same gate drive, less Vth from the models bench at the same corner
+     - 1%
+     - 1.0000, 1.0000
      - not run
    * - sink and source of both cells
      - driven fingers times one finger's current
@@ -197,3 +545,4 @@ Cross-checks
 
 - The gm-maximum Vth of the NMOS lies 0.09 V above the constant-current one at both corners. The two rules differ by definition, and the check is there to catch a factor of 2 or a swapped device, not to make them agree.
 - The extraction carries capacitance only, so the drive of the extracted cell equals its driven fingers' to five digits.
+- The overdrive check reads the peak and Vth each a second way, so it catches a factor of 2 or a drive counted from the wrong rail, but not a fault shared by both readings of the same waveform.

@@ -59,7 +59,8 @@ Every ngspice run has its own folder under build/timing, one thread, and the kit
 Results
 -------
 
-Figures from ``python3 -m rota.timing`` on the layout and CDL of the commit that adds this note. The run inside .ci/run on a clean clone of that commit printed the same figures.
+Figures from ``python3 -m rota.timing`` on the layout and CDL of the commit that added this note. The run inside .ci/run on a clean clone of that commit printed the same figures.
+The extracted rota_out2_dfg row and the 10 pF check below come from the run inside .ci/run on a clean clone of 85673fc, which added MK2 to its tie network (doc/esd.rst). The other rows did not change in that run.
 
 .. list-table:: c2p to pad delay with 1 pF, ns
    :header-rows: 1
@@ -70,10 +71,10 @@ Figures from ``python3 -m rota.timing`` on the layout and CDL of the commit that
      - ss rise
      - ss fall
    * - rota_out2_dfg, extracted
-     - 1.067
-     - 1.020
-     - 1.719
-     - 1.767
+     - 1.087
+     - 1.035
+     - 1.755
+     - 1.786
    * - rota_out2_gc, extracted
      - 1.041
      - 1.007
@@ -95,7 +96,7 @@ Figures from ``python3 -m rota.timing`` on the layout and CDL of the commit that
      - 2.345
      - not measured
 
-- The target holds at tt with 11% to spare on the slower edge of rota_out2_dfg, and its edges lie 5% apart.
+- The target holds at tt with 9% to spare on the slower edge of rota_out2_dfg, and its edges lie 5% apart.
 - lsa and lsb end every half within 1 mV of their rails, at both corners, in every run of ours above.
 - The shifter draws 2.4 pA from IOVDD with c2p high and 1.1 pA with c2p low at tt, and 221 pA and 121 pA at ss (schematic, through its own source).
 - Every stage's fan-out lies between 3.87 and 3.91, apart from the stage before the last of the 2 mA cells (0.43 and 0.58), which drives a last stage sized for fewer fingers.
@@ -163,7 +164,7 @@ The first drawn pair, run through the same bench from its extracted netlists (``
 Check at 10 pF
 --------------
 
-The extracted rota_out2_dfg takes 3.148 ns to rise and 2.691 ns to fall with 10 pF.
+The extracted rota_out2_dfg takes 3.168 ns to rise and 2.707 ns to fall with 10 pF.
 Over the half swing the pad sources 7.143 mA on average with c2p high and sinks 8.901 mA with c2p low.
 The 1 pF run already holds the pre-driver and the pad's own capacitance, so the 9 pF added should cost 9 pF times 1.65 V over the mean current.
 

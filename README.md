@@ -8,8 +8,8 @@ The gc cells tie it straight to the opposite rail.
 
 | cell | grade | undriven fingers tied by | state |
 | --- | --- | --- | --- |
-| rota_out2_dfg | 2 mA | dfg network | drawn, DRC and LVS clean, ESD, tri-state and drive benches met |
-| rota_out2_gc | 2 mA | gc tie | drawn, DRC and LVS clean, ESD, tri-state and drive benches met |
+| rota_out2_dfg | 2 mA | dfg network, with MK2 on the PMOS side | drawn, DRC and LVS clean, ESD benches at 8.0 V and at both ends of the ramp range, tri-state and drive benches met |
+| rota_out2_gc | 2 mA | gc tie | drawn, DRC and LVS clean, ESD benches at 8.0 V and at the high end of the ramp range, tri-state and drive benches met |
 
 The drawn pair follows the plan's layout rules for guard-ring ties, drain ballast, drain-line width, LEF obstructions and the c2p pin, and its pre-driver timing target (doc/predriver.rst).
 Its ESD-mode, tri-state and drive figures stand beside the kit's sg13g2_IOPadOut4mA in doc/esd.rst.
