@@ -109,7 +109,10 @@ def run(deck_text, folder, timeout_s=600):
 
         def expire():
             expired.set()
-            os.killpg(process.pid, signal.SIGKILL)
+            try:
+                os.killpg(process.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
 
         timer = threading.Timer(timeout_s, expire)
         timer.start()
@@ -119,7 +122,7 @@ def run(deck_text, folder, timeout_s=600):
             timer.cancel()
         code = os.waitstatus_to_exitcode(status)
         process.returncode = code
-    if expired.is_set():
+    if expired.is_set() and code == -signal.SIGKILL:
         raise SpiceError(f"ngspice in {folder} timed out after {timeout_s} s")
     (folder / CPU_FILE).write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
     output = log_path.read_text(errors="replace")
