@@ -227,7 +227,7 @@ E2 and E3 come with the pre-driver work that is still to come, and the review wi
      - Extracted rota_out2_dfg at tt with an ND ramp near 0.70 of BV: ptie reaches 0.08 V past Vth_p and the turn-on is 3.7 to 7.3 ns against 10 ns.
      - high
      - Our ndlow bench gave 6.6 ns and 0.086 V at tt, and 44.6 ns and 0.118 V at ss, on the cell extracted from 6748517. We added MK2, a 5/5 um hv NMOS capacitor from ptie to iovss, which follows the pad down in ND mode. The CI run of 85673fc gives 47.9 ns and 0.470 V at tt, and 67.1 ns and 0.497 V at ss.
-     - The rows ndlow_turn_on_out2_dfg and ndlow_overdrive_out2_dfg and the other five ramp-end rows of rota_out2_dfg in signoff/rota.toml. tests/test_netlist.py checks MK2's nets and size, and that the gc cell has no such device.
+     - The rows ndlow_turn_on_out2_dfg and ndlow_overdrive_out2_dfg and the other four ramp-end rows of rota_out2_dfg in signoff/rota.toml. tests/test_netlist.py checks MK2's nets and size, and that the gc cell has no such device.
    * - E2
      - A drain line cut by a 2 um hole and single missing contacts or Via1 in the output arrays pass every check.
      - medium

@@ -27,6 +27,11 @@ def threshold(folder, kind, fingers):
     return measure.threshold(gate, current, fingers["w"], fingers["l"])
 
 
+def breakdown(folder, kind, fingers):
+    drain, (current,) = measure.read(pathlib.Path(folder) / f"bv_{kind}.txt", [f"i(vbv_{kind}_d)"])
+    return measure.breakdown(drain, current, fingers["w"])
+
+
 # MODELS
 
 def models(folder, fingers=None, ramp_v=decks.RAMP_V):
@@ -37,8 +42,7 @@ def models(folder, fingers=None, ramp_v=decks.RAMP_V):
         gate, (current,) = measure.read(folder / f"vth_{kind}.txt", [f"i(vvth_{kind}_d)"])
         values[f"vth_{kind}"] = measure.threshold(gate, current, fingers["w"], fingers["l"])
         values[f"vth_gm_{kind}"] = measure.threshold_gm(gate, current, decks.VTH_DRAIN_V)
-        drain, (current,) = measure.read(folder / f"bv_{kind}.txt", [f"i(vbv_{kind}_d)"])
-        values[f"bv_{kind}"] = measure.breakdown(drain, current, fingers["w"])
+        values[f"bv_{kind}"] = breakdown(folder, kind, fingers)
     values["ramp_v"] = ramp_v
     values["ramp_to_bv"] = ramp_v / min(values["bv_n"], values["bv_p"])
     return values
@@ -76,10 +80,7 @@ def esd(folder, mode, fingers=None, share=None):
 
 
 def ramp(folder, pad, share, fingers):
-    values = {}
-    for kind in "np":
-        drain, (current,) = measure.read(folder / f"bv_{kind}.txt", [f"i(vbv_{kind}_d)"])
-        values[f"bv_{kind}"] = measure.breakdown(drain, current, fingers["w"])
+    values = {f"bv_{kind}": breakdown(folder, kind, fingers) for kind in "np"}
     values["ramp_v"] = max(abs(v) for v in pad)
     values["ramp_to_bv"] = values["ramp_v"] / min(values["bv_n"], values["bv_p"])
     if abs(values["ramp_to_bv"] / share - 1) > RAMP_AGREEMENT:
