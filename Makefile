@@ -7,7 +7,7 @@ CDL := $(CELLS:%=build/cdl/%.cdl)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := template.toml cells.toml rota/template.py rota/kitlef.py rota/netlist.py
 
-.PHONY: all cell decks views test pytest signoff timing bench doc study clean
+.PHONY: all cell decks views test pytest signoff qa timing bench doc study clean
 
 all: $(GDS) $(CDL) build/lef/rota.lef $(EXTRACTED) timing bench
 
@@ -27,6 +27,12 @@ build/extracted/%.spice: build/gds/%.gds cdl/%.cdl signoff/rota.toml
 # bench decks for signoff, written again from the template and grade table
 decks:
 	$(PYTHON) -m rota.bench.decks --out build/benches
+
+# undriven finger gates and the double guard rings of every output cell
+qa: $(GDS)
+	@status=0; for cell in $(CELLS); do \
+	  klayout -b -r qa/rota_qa.drc -rd input=build/gds/$$cell.gds -rd report=build/qa/$$cell.lyrdb || status=1; \
+	done; exit $$status
 
 # pre-driver delays and shifter flips, schematic and extracted, beside the kit's cell
 timing: $(EXTRACTED)
@@ -65,6 +71,7 @@ signoff: $(GDS) $(CDL) build/lef/rota.lef decks
 test: pytest
 	rm -rf build/gds build/cdl build/lef build/extracted build/benches
 	$(MAKE) signoff
+	$(MAKE) qa
 	$(MAKE) timing
 	$(MAKE) bench
 

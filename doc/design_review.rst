@@ -132,8 +132,8 @@ C4 and C5 wait for cells not drawn yet.
    * - D6
      - One missing Cont or Via1 in a strap, a 2 um cut in a ring and a deleted outer ring passed drc, lvs, lef and original.
      - medium
-     - Rings cut open or deleted fail rota/arrays.py. A single missing cut in a wide strap is listed and not chased.
-     - Probes on copies of the repaired rota_out2_dfg: the NMOS outer ring deleted and the ring cut pass signoff's drc and lvs and fail rota/arrays.py. With the PMOS outer ring deleted lvs passes and drc sees only the Metal1 left under a band Via1. One Cont missing from a drain strip and one Via1 from a source strap pass drc and lvs. Rows plan:mutation:* stand until the QA deck's closed-ring rule makes the ring cases signoff faults.
+     - Rings cut open or deleted fail rota/arrays.py and the QA deck (doc/qa.rst), which ``make test`` runs on both cells. The NMOS outer ring deleted is the planted fault ring_deleted, and an undriven gate wired to iovss is gate_to_iovss. A single missing cut in a wide strap is left to E2.
+     - Probes on copies of the repaired rota_out2_dfg: the NMOS outer ring deleted and the ring cut pass signoff's drc and lvs and fail rota/arrays.py. With the PMOS outer ring deleted lvs passes and drc sees only the Metal1 left under a band Via1. signoff's faults check catches gate_to_iovss and ring_deleted through the deck, and tests/test_qa.py fails a 2 um cut in the NMOS inner ring and the PMOS outer ring deleted on the drawn cell. One Cont missing from a drain strip and one Via1 from a source strap pass drc and lvs (rows plan:mutation:missing_cont and plan:mutation:missing_via1).
    * - C1
      - OBS over the whole cell would cover the only open c2p shape, Metal3 at y 179.71 to 180.
      - high
@@ -266,3 +266,4 @@ Found while building
 
 - The plan's first finger table gave an NMOS total of 30, which its own rule does not give. The sizing run (``python3 -m rota.sizing``, doc/sizing.rst) gives 1.18 mA per NMOS finger and 0.459 mA per PMOS finger at ss, so the 24 mA grade drives 23 and 58 fingers and the totals with 25% headroom are 29 and 73. template.toml and the plan now hold 29 and 73.
 - On the same bench the kit's sg13g2_IOPadOut4mA sinks 1.02 mA at VOL 0.4 V and sources 1.23 mA at VOH 2.4 V at ss, because the kit names its grades by the current at the opposite rail (doc/sizing.rst).
+- The QA deck fails the kit's sg13g2_IOPadOut4mA on nmos_outer_ring. The ntap ring round its NMOS clamp carries only the guard label of sg13g2_DCNDiode and has no Via1, so inside the cell it reaches no iovdd label (doc/qa.rst). Our cells tie that ring to iovdd on both sides of the pad bus (D1).

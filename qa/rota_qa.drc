@@ -1,0 +1,207 @@
+require "fileutils"
+
+RAILS = %w[iovss iovdd vss vdd]
+PAD = "pad"
+
+$failures = []
+$cell_name = "unread"
+
+def flag(rule, message, box = nil)
+  $failures << [rule, message, box]
+end
+
+def place(box)
+  return "" unless box
+  format(" at (%.3f, %.3f)", box.center.x, box.center.y)
+end
+
+# REPORT
+
+# The report is written before the deck exits, whatever stopped it, so a run
+# that could not read its input still leaves the reason in the report.
+def finish
+  if $report
+    database = RBA::ReportDatabase.new("rota_qa")
+    database.generator = "qa/rota_qa.drc"
+    database.original_file = $input.to_s
+    database.top_cell_name = $cell_name
+    cell = database.create_cell($cell_name)
+    $failures.each do |rule, message, box|
+      category = database.category_by_path(rule) || database.create_category(rule)
+      item = database.create_item(cell.rdb_id, category.rdb_id)
+      item.add_value(box) if box
+      item.add_value(message)
+    end
+    FileUtils.mkdir_p(File.dirname($report))
+    database.save($report)
+  end
+
+  $failures.each do |rule, message, box|
+    puts "rota_qa: FAIL #{rule} in #{$cell_name}#{place(box)}: #{message}"
+  end
+  if $failures.empty?
+    puts "rota_qa: PASS #{$cell_name}"
+    exit 0
+  end
+  puts "rota_qa: FAIL #{$cell_name}, #{$failures.size} item(s)"
+  exit 1
+end
+
+# INPUT
+
+flag("input", "no report file given (-rd report=FILE)") unless $report
+if !$input
+  flag("input", "no input given (-rd input=GDS)")
+elsif !File.file?($input)
+  flag("input", "input #{$input} does not exist")
+else
+  layout = RBA::Layout.new
+  begin
+    layout.read($input)
+    tops = layout.top_cells
+    if $cell
+      $cell_name = $cell
+      flag("input", "input #{$input} has no cell #{$cell}") unless layout.has_cell?($cell)
+    elsif tops.size == 1
+      $cell_name = tops.first.name
+    else
+      flag("input", "input #{$input} has #{tops.size} top cells, and no -rd cell=NAME picks one")
+    end
+  rescue => error
+    flag("input", "input #{$input} is not a readable layout: #{error.message.lines.first.strip}")
+  end
+end
+finish unless $failures.empty?
+
+source($input, $cell_name)
+
+# LAYERS
+
+activ = input(1, 0)
+gatpoly = input(5, 0)
+cont = input(6, 0)
+psd_drawn = input(14, 0)
+nwell = input(31, 0)
+thick_oxide = input(44, 0)
+metals = [[8, 19], [10, 29], [30, 49], [50, 66], [67, 125], [126, 133], [134, nil]].map do |metal, via|
+  [input(metal, 0), labels(metal, 25), via && input(via, 0)]
+end
+
+# DEVICE LAYERS
+
+# As the kit's LVS deck derives them, less its resistor, diode and RF markers,
+# which no output cell draws
+
+nactiv = activ - psd_drawn
+pactiv = activ & psd_drawn
+gate = gatpoly & activ
+ngate = nactiv & gate
+pgate = pactiv & gate
+nsd = (nactiv - nwell).interacting(ngate) - ngate
+psd = (pactiv & nwell).interacting(pgate) - pgate
+ntap = (nactiv & nwell) - gatpoly
+ptap = (pactiv - nwell) - gatpoly
+
+# NETLIST
+
+# Taps join their metal only and the devices have no bulk terminal, so a ring
+# takes the net of its own straps and the substrate does not join iovss to vss.
+[gatpoly, nsd, psd, ntap, ptap].each { |layer| connect(layer, cont) }
+connect(cont, metals[0][0])
+metals.each_with_index do |(metal, text, via), level|
+  connect(metal, text)
+  next unless via
+  connect(metal, via)
+  connect(via, metals[level + 1][0])
+end
+
+{ "sg13_lv_nmos" => [ngate - thick_oxide, nsd], "sg13_hv_nmos" => [ngate & thick_oxide, nsd],
+  "sg13_lv_pmos" => [pgate - thick_oxide, psd], "sg13_hv_pmos" => [pgate & thick_oxide, psd] }.each do |name, (channel, diffusion)|
+  extract_devices(mos3(name), { "SD" => diffusion, "G" => channel, "tS" => diffusion, "tD" => diffusion, "tG" => gatpoly })
+end
+
+circuit = netlist.circuit_by_name($cell_name)
+extraction = l2n_data
+
+def names(net)
+  net ? net.name.to_s.split(",").map(&:strip) : []
+end
+
+def nets_named(circuit, name)
+  circuit ? circuit.each_net.select { |net| names(net).include?(name) } : []
+end
+
+def shapes(extraction, nets, layer)
+  region = RBA::Region.new
+  nets.each { |net| region += extraction.shapes_of_net(net, layer.data, true) }
+  region.merged
+end
+
+pads = nets_named(circuit, PAD)
+if pads.empty?
+  flag("pad_label", "no net carries the #{PAD} label")
+  finish
+end
+pad_ids = pads.map(&:cluster_id)
+
+# UNDRIVEN GATES
+
+# A gate on a rail with its finger on the pad is exactly the tie that the dfg
+# network replaces, so it fails whatever kind of MOS carries it.
+fingers = Hash.new(0)
+circuit.each_device do |device|
+  next unless device.device_class.name =~ /_(n|p)mos$/
+  sides = %w[S D].map { |terminal| device.net_for_terminal(terminal) }
+  next unless sides.any? { |net| net && pad_ids.include?(net.cluster_id) }
+  gate_names = names(device.net_for_terminal("G"))
+  fingers["#{device.device_class.name} #{gate_names.empty? ? 'unnamed' : gate_names.join(',')}"] += 1
+  rail = gate_names & RAILS
+  next if rail.empty?
+  at = device.trans.disp
+  flag("gate_on_rail", "gate of an output #{device.device_class.name} is on #{rail.join(', ')}",
+       RBA::DBox.new(at.x - 0.3, at.y - 0.3, at.x + 0.3, at.y + 0.3))
+end
+
+counts = fingers.sort.map { |key, count| "#{count} #{key}" }
+puts "rota_qa: #{$cell_name} fingers on #{PAD} by kind and gate net: #{counts.empty? ? 'none' : counts.join(', ')}"
+
+# OUTPUT ARRAYS AND THEIR RINGS
+
+def holes(polygon)
+  RBA::Region.new(polygon).holes
+end
+
+def enclosing(rings, shape)
+  rings.each.select { |ring| (shape - holes(ring)).is_empty? }
+end
+
+def dbox(box)
+  box.to_dtype(dbu)
+end
+
+TAP_NETS = { "ptap" => "iovss", "ntap" => "iovdd" }
+taps = { "ptap" => shapes(extraction, nets_named(circuit, "iovss"), ptap),
+         "ntap" => shapes(extraction, nets_named(circuit, "iovdd"), ntap) }
+arrays = { "NMOS" => [(nactiv - nwell).data, shapes(extraction, pads, nsd), %w[ptap ntap]],
+           "PMOS" => [(pactiv & nwell).data, shapes(extraction, pads, psd), %w[ntap ptap]] }
+
+arrays.each do |kind, (diffusion, on_pad, (inner, outer))|
+  found = diffusion.interacting(on_pad)
+  flag("output_array", "no #{kind} output array: no #{kind} source or drain on #{PAD}") if found.is_empty?
+  inner_ring = "a closed #{inner} ring on #{TAP_NETS[inner]}"
+  outer_ring = "a closed #{outer} ring on #{TAP_NETS[outer]}"
+
+  found.each do |array|
+    box = dbox(array.bbox)
+    rings = enclosing(taps[inner], RBA::Region.new(array))
+    if rings.empty?
+      flag("#{kind.downcase}_inner_ring", "#{kind} output array is not inside #{inner_ring}", box)
+    elsif rings.none? { |ring| enclosing(taps[outer], RBA::Region.new(ring).hulls).any? }
+      flag("#{kind.downcase}_outer_ring", "#{kind} output array's #{inner} ring is not inside #{outer_ring}", box)
+    else
+      puts "rota_qa: #{$cell_name} #{kind} array#{place(box)} is inside #{inner_ring} inside #{outer_ring}"
+    end
+  end
+end
+
+finish

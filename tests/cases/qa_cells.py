@@ -1,0 +1,177 @@
+import dataclasses
+
+import klayout.db as db
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.text": (8, 25),
+    "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+}
+
+FINGER = 2.0
+GATE = 0.6
+SOURCE = 0.64
+DRAIN = 1.18
+CONT = 0.16
+RING = 0.6
+INNER_GAP = 0.8
+RING_GAP = 1.5
+WELL_OVER = 0.62
+SD_OVER = 0.1
+GRID = 0.005
+
+NETS = {"ptap": "iovss", "ntap": "iovdd"}
+ARRAYS = {"nmos": (10.0, 10.0), "pmos": (10.0, 30.0)}
+SOURCES = {"nmos": "iovss", "pmos": "iovdd"}
+GATES = {"nmos": "ntie", "pmos": "ptie"}
+
+
+# One output stage of two fingers per array, each inside two rings. Every
+# field but the defaults changes one thing from the clean stage.
+@dataclasses.dataclass(frozen=True)
+class Case:
+    nmos_rings: tuple = ("ptap", "ntap")
+    pmos_rings: tuple = ("ntap", "ptap")
+    # ring ("nmos" or "pmos", 0 inner or 1 outer) and the width of a cut through its top side
+    gap: tuple = ()
+    # label on one array's gate bar, or None to join that bar to its source strip
+    gate_labels: tuple = (("nmos", "ntie"), ("pmos", "ptie"))
+    pad_label: bool = True
+    gates: bool = True
+
+
+def dbu(value):
+    return round(value * 1000)
+
+
+def box(cell, layout, name, x0, y0, x1, y1):
+    index = layout.layer(*LAYERS[name])
+    cell.shapes(index).insert(db.Box(dbu(min(x0, x1)), dbu(min(y0, y1)), dbu(max(x0, x1)), dbu(max(y0, y1))))
+
+
+def label(cell, layout, text, x, y):
+    cell.shapes(layout.layer(*LAYERS["Metal1.text"])).insert(db.Text(text, dbu(x), dbu(y)))
+
+
+def contact(cell, layout, x, y):
+    box(cell, layout, "Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+
+
+# FINGERS
+
+def fingers(cell, layout, kind, case):
+    x0, y0 = ARRAYS[kind]
+    strips = [SOURCE, DRAIN, SOURCE]
+    width = sum(strips) + 2 * GATE
+    box(cell, layout, "Activ", x0, y0, x0 + width, y0 + FINGER)
+    box(cell, layout, "ThickGateOx", x0 - 0.5, y0 - 0.5, x0 + width + 0.5, y0 + FINGER + 0.5)
+    if kind == "pmos":
+        box(cell, layout, "pSD", x0 - SD_OVER, y0 - SD_OVER, x0 + width + SD_OVER, y0 + FINGER + SD_OVER)
+
+    edge = x0
+    centres, gates = [], []
+    for index, strip in enumerate(strips):
+        centres.append(edge + strip / 2)
+        edge += strip
+        if index < 2:
+            gates.append(edge + GATE / 2)
+            edge += GATE
+
+    for index, centre in enumerate(centres):
+        net = "pad" if index == 1 else SOURCES[kind]
+        contact(cell, layout, centre, y0 + FINGER / 2)
+        box(cell, layout, "Metal1", centre - 0.13, y0 + 0.1, centre + 0.13, y0 + FINGER - 0.1)
+        if net != "pad" or case.pad_label:
+            label(cell, layout, net, centre, y0 + FINGER / 2)
+
+    if not case.gates:
+        return
+    head = y0 + FINGER + 0.6
+    for gate in gates:
+        box(cell, layout, "GatPoly", gate - GATE / 2, y0 - 0.18, gate + GATE / 2, head + 0.15)
+        contact(cell, layout, gate, head)
+    box(cell, layout, "Metal1", gates[0] - 0.13, head - 0.13, gates[-1] + 0.13, head + 0.13)
+    gate_label = dict(case.gate_labels).get(kind, GATES[kind])
+    if gate_label is None:
+        box(cell, layout, "Metal1", centres[0] - 0.13, y0 + FINGER - 0.1, centres[0] + 0.13, head + 0.13)
+        box(cell, layout, "Metal1", centres[0] - 0.13, head - 0.13, gates[0], head + 0.13)
+    else:
+        label(cell, layout, gate_label, gates[0], head)
+
+
+# RINGS
+
+def ring(cell, layout, kind, x0, y0, x1, y1, gap):
+    middle = (x0 + x1) / 2
+    sides = [(x0, y0, x1, y0 + RING), (x0, y0 + RING, x0 + RING, y1 - RING), (x1 - RING, y0 + RING, x1, y1 - RING)]
+    if gap:
+        sides += [(x0, y1 - RING, middle - gap / 2, y1), (middle + gap / 2, y1 - RING, x1, y1)]
+    else:
+        sides.append((x0, y1 - RING, x1, y1))
+    for side in sides:
+        box(cell, layout, "Activ", *side)
+        box(cell, layout, "Metal1", *side)
+        over = SD_OVER if kind == "ptap" else WELL_OVER
+        box(cell, layout, "pSD" if kind == "ptap" else "NWell", side[0] - over, side[1] - over, side[2] + over, side[3] + over)
+    contact(cell, layout, middle, y0 + RING / 2)
+    contact(cell, layout, x0 + RING / 2, (y0 + y1) / 2)
+    label(cell, layout, NETS[kind], middle, y0 + RING / 2)
+
+
+def rings(cell, layout, kind, kinds, case):
+    x0, y0 = ARRAYS[kind]
+    x1, y1 = x0 + 2 * SOURCE + DRAIN + 2 * GATE, y0 + FINGER
+    edges = [x0 - 1.0, y0 - 1.0, x1 + 1.0, y1 + 1.2]
+    for index, ring_kind in enumerate(kinds):
+        step = INNER_GAP + RING if index == 0 else RING_GAP + RING
+        edges = [edges[0] - step, edges[1] - step, edges[2] + step, edges[3] + step]
+        gap = case.gap[1] if case.gap and case.gap[0] == (kind, index) else 0.0
+        ring(cell, layout, ring_kind, *edges, gap)
+        if kind == "pmos" and index == 0:
+            inside = edges if ring_kind == "ntap" else [x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5]
+            box(cell, layout, "NWell", *inside)
+
+
+def write(path, case):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("qa_case")
+    for kind in ("nmos", "pmos"):
+        fingers(cell, layout, kind, case)
+        rings(cell, layout, kind, getattr(case, f"{kind}_rings"), case)
+    layout.write(str(path))
+    return path
+
+
+# MUTATIONS OF A DRAWN CELL
+
+def rings_around(layout, cell, x, y):
+    activ = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))).merged()
+    point = db.Point(dbu(x), dbu(y))
+    found = [polygon for polygon in activ.each() if polygon.holes() and polygon.bbox().contains(point)]
+    return sorted(found, key=lambda polygon: polygon.bbox().width())
+
+
+def erase(layout, cell, region, names):
+    for name in names:
+        shapes = cell.shapes(layout.layer(*LAYERS[name]))
+        kept = db.Region(shapes) - region
+        shapes.clear()
+        shapes.insert(kept)
+
+
+# Cuts the ring through all its layers on its left side, or with cut None
+# removes its Activ and contacts and leaves the Metal1, as a deleted ring would
+def mutate(source, path, x, y, ring, cut=None):
+    layout = db.Layout()
+    layout.read(str(source))
+    cell = layout.top_cell()
+    polygon = rings_around(layout, cell, x, y)[ring]
+    box = polygon.bbox()
+    if cut is None:
+        erase(layout, cell, db.Region(polygon), ("Activ", "Cont"))
+    else:
+        middle = box.center().y
+        gap = db.Region(db.Box(box.left - dbu(1.0), middle - dbu(cut / 2), box.left + dbu(RING + 0.5), middle + dbu(cut / 2)))
+        erase(layout, cell, gap, ("Activ", "pSD", "Cont", "Metal1"))
+    layout.write(str(path))
+    return path

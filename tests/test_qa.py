@@ -1,0 +1,286 @@
+import concurrent.futures
+import importlib.util
+import os
+import pathlib
+import re
+import subprocess
+import xml.etree.ElementTree as ElementTree
+
+import klayout.db as db
+import pytest
+
+from rota import netlist
+
+ROOT = netlist.REPOSITORY
+DECK = ROOT / "qa" / "rota_qa.drc"
+
+spec = importlib.util.spec_from_file_location("qa_cells", ROOT / "tests" / "cases" / "qa_cells.py")
+qa_cells = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(qa_cells)
+
+
+def deck(folder, gds=None, report=True, cell=None):
+    command = ["klayout", "-b", "-r", str(DECK)]
+    if gds is not None:
+        command += ["-rd", f"input={gds}"]
+    if cell is not None:
+        command += ["-rd", f"cell={cell}"]
+    if report:
+        command += ["-rd", f"report={folder / 'qa.lyrdb'}"]
+    run = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    return run.returncode, run.stdout + run.stderr
+
+
+RING_RULES = {("nmos", 0): "nmos_inner_ring", ("nmos", 1): "nmos_outer_ring",
+              ("pmos", 0): "pmos_inner_ring", ("pmos", 1): "pmos_outer_ring"}
+RAILS = ["iovss", "iovdd", "vss", "vdd"]
+
+CASES = {
+    "clean": {},
+    "nmos_gate_joined": {"gate_labels": (("nmos", None),)},
+    "pmos_gate_joined": {"gate_labels": (("pmos", None),)},
+    "signal_gates": {"gate_labels": (("nmos", "ngate"), ("pmos", "pgate"))},
+    "nmos_swapped": {"nmos_rings": ("ntap", "ptap")},
+    "pmos_swapped": {"pmos_rings": ("ptap", "ntap")},
+    "two_ptap": {"nmos_rings": ("ptap", "ptap")},
+    "unlabelled_pad": {"pad_label": False},
+    "no_gates": {"gates": False},
+}
+CASES.update({f"gate_{rail}": {"gate_labels": (("nmos", rail),)} for rail in RAILS})
+CASES.update({f"cut_{kind}_{index}": {"gap": ((kind, index), qa_cells.GRID)} for kind, index in RING_RULES})
+CASES.update({f"closed_{kind}_{index}": {"gap": ((kind, index), 0.0)} for kind, index in RING_RULES})
+
+
+def run_case(folder, name):
+    folder.mkdir()
+    if name == "missing":
+        return deck(folder, folder / "absent.gds")
+    if name == "garbled":
+        garbled = folder / "garbled.gds"
+        garbled.write_text("not a layout\n")
+        return deck(folder, garbled)
+    if name == "no_input":
+        return deck(folder)
+    if name == "two_tops":
+        layout = db.Layout()
+        layout.read(str(qa_cells.write(folder / "case.gds", qa_cells.Case())))
+        layout.create_cell("spare")
+        layout.write(str(folder / "two.gds"))
+        return deck(folder, folder / "two.gds")
+    if name == "absent_cell":
+        return deck(folder, qa_cells.write(folder / "case.gds", qa_cells.Case()), cell="absent")
+    gds = qa_cells.write(folder / "case.gds", qa_cells.Case(**CASES.get(name, {})))
+    return deck(folder, gds, report=name != "no_report")
+
+
+# KLayout takes about 4 s to start, so every case runs once, in parallel
+@pytest.fixture(scope="module")
+def verdicts(tmp_path_factory):
+    root = tmp_path_factory.mktemp("qa")
+    names = list(CASES) + ["missing", "garbled", "no_input", "no_report", "two_tops", "absent_cell"]
+    with concurrent.futures.ThreadPoolExecutor(os.cpu_count()) as pool:
+        results = dict(zip(names, pool.map(lambda name: run_case(root / name, name), names)))
+    return {name: (code, output, root / name) for name, (code, output) in results.items()}
+
+
+def failures(output):
+    return re.findall(r"^rota_qa: FAIL (\w+) in", output, re.MULTILINE)
+
+
+def test_clean_stage_passes(verdicts):
+    code, output, _ = verdicts["clean"]
+    assert code == 0, output
+    assert "rota_qa: PASS qa_case" in output
+    assert "2 sg13_hv_nmos ntie, 2 sg13_hv_pmos ptie" in output
+    assert output.count("is inside a closed") == 2
+
+
+# GATES
+
+def test_gate_straight_to_iovss_fails(verdicts):
+    code, output, _ = verdicts["nmos_gate_joined"]
+    assert code == 1
+    assert failures(output) == ["gate_on_rail", "gate_on_rail"]
+    assert "gate of an output sg13_hv_nmos is on iovss" in output
+
+
+def test_pmos_gate_straight_to_iovdd_fails(verdicts):
+    code, output, _ = verdicts["pmos_gate_joined"]
+    assert code == 1
+    assert "gate of an output sg13_hv_pmos is on iovdd" in output
+
+
+@pytest.mark.parametrize("rail", RAILS)
+def test_gate_on_each_rail_fails(verdicts, rail):
+    code, output, _ = verdicts[f"gate_{rail}"]
+    assert code == 1
+    assert f"gate of an output sg13_hv_nmos is on {rail}" in output
+
+
+def test_gate_on_a_signal_net_passes(verdicts):
+    code, output, _ = verdicts["signal_gates"]
+    assert code == 0, output
+
+
+# RINGS
+
+@pytest.mark.parametrize("kind, index", list(RING_RULES))
+def test_ring_cut_by_one_grid_step_fails(verdicts, kind, index):
+    code, output, _ = verdicts[f"cut_{kind}_{index}"]
+    assert code == 1
+    assert failures(output) == [RING_RULES[kind, index]]
+
+
+@pytest.mark.parametrize("kind, index", list(RING_RULES))
+def test_ring_closed_passes(verdicts, kind, index):
+    code, output, _ = verdicts[f"closed_{kind}_{index}"]
+    assert code == 0, output
+
+
+def test_nmos_rings_swapped_fail(verdicts):
+    code, output, _ = verdicts["nmos_swapped"]
+    assert code == 1
+    assert failures(output) == ["nmos_outer_ring"]
+
+
+def test_pmos_rings_swapped_fail(verdicts):
+    code, output, _ = verdicts["pmos_swapped"]
+    assert code == 1
+    assert failures(output) == ["pmos_outer_ring"]
+
+
+def test_both_rings_of_one_kind_fail(verdicts):
+    code, output, _ = verdicts["two_ptap"]
+    assert code == 1
+    assert failures(output) == ["nmos_outer_ring"]
+
+
+# INPUTS
+
+def test_missing_file_fails(verdicts):
+    code, output, folder = verdicts["missing"]
+    assert code == 1
+    assert "does not exist" in output
+    assert (folder / "qa.lyrdb").exists()
+
+
+def test_garbled_file_fails(verdicts):
+    code, output, _ = verdicts["garbled"]
+    assert code == 1
+    assert "is not a readable layout" in output
+
+
+def test_no_input_given_fails(verdicts):
+    code, output, _ = verdicts["no_input"]
+    assert code == 1
+    assert "no input given" in output
+
+
+def test_no_report_given_fails(verdicts):
+    code, output, _ = verdicts["no_report"]
+    assert code == 1
+    assert "no report file given" in output
+
+
+def test_two_top_cells_without_a_choice_fail(verdicts):
+    code, output, _ = verdicts["two_tops"]
+    assert code == 1
+    assert "has 2 top cells" in output
+
+
+def test_absent_cell_fails(verdicts):
+    code, output, _ = verdicts["absent_cell"]
+    assert code == 1
+    assert "has no cell absent" in output
+
+
+def test_unlabelled_pad_fails(verdicts):
+    code, output, _ = verdicts["unlabelled_pad"]
+    assert code == 1
+    assert failures(output) == ["pad_label"]
+
+
+def test_no_output_array_fails(verdicts):
+    code, output, _ = verdicts["no_gates"]
+    assert code == 1
+    assert failures(output) == ["output_array", "output_array"]
+
+
+# REPORT
+
+def test_report_names_rule_cell_and_place(verdicts):
+    code, _, folder = verdicts["cut_nmos_1"]
+    assert code == 1
+    tree = ElementTree.parse(folder / "qa.lyrdb")
+    assert [name.text for name in tree.findall("./categories/category/name")] == ["nmos_outer_ring"]
+    item = tree.find("./items/item")
+    assert item.find("cell").text == "qa_case"
+    values = [value.text for value in item.findall("./values/value")]
+    assert any(value.startswith("box:") for value in values)
+    assert any("not inside a closed ntap ring on iovdd" in value for value in values)
+
+
+# DRAWN CELLS
+
+KIT_GDS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds"
+NMOS_ARRAY = (40.0, 13.0)
+PMOS_ARRAY = (40.0, 80.0)
+MUTATIONS = {
+    "ring_cut": (NMOS_ARRAY, 0, 2.0),
+    "pmos_outer_deleted": (PMOS_ARRAY, 1, None),
+}
+
+
+def run_drawn(folder, name, drawn_gds):
+    folder.mkdir()
+    if name in drawn_gds:
+        return deck(folder, drawn_gds[name])
+    if name == "kit":
+        return deck(folder, KIT_GDS, cell="sg13g2_IOPadOut4mA")
+    (x, y), ring, cut = MUTATIONS[name]
+    return deck(folder, qa_cells.mutate(drawn_gds["rota_out2_dfg"], folder / f"{name}.gds", x, y, ring, cut))
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory, drawn_gds):
+    root = tmp_path_factory.mktemp("drawn")
+    names = list(drawn_gds) + list(MUTATIONS) + ["kit"]
+    with concurrent.futures.ThreadPoolExecutor(os.cpu_count()) as pool:
+        results = pool.map(lambda name: run_drawn(root / name, name, drawn_gds), names)
+    return dict(zip(names, results))
+
+
+# The deck's finger counts by gate net are a second reading of the layout,
+# set here beside the multiplicities of the schematic.
+@pytest.mark.parametrize("name", ["rota_out2_dfg", "rota_out2_gc"])
+def test_drawn_cells_pass_with_schematic_counts(drawn, name):
+    code, output = drawn[name]
+    assert code == 0, output
+    assert output.count("is inside a closed") == 3
+    schematic = (ROOT / "cdl" / f"{name}.cdl").read_text()
+    counts = re.search(r"fingers on pad by kind and gate net: (.*)", output).group(1)
+    for instance, gate in (("MNDRV", "ngate"), ("MNOFF", "ntie"), ("MPDRV", "pgate"), ("MPOFF", "ptie")):
+        line = re.search(rf"^{instance} pad {gate} \S+ \S+ (\S+) .* m=(\d+)$", schematic, re.MULTILINE)
+        assert f"{line.group(2)} {line.group(1)} {gate}" in counts
+
+
+def test_drawn_ring_cut_by_2um_fails(drawn):
+    code, output = drawn["ring_cut"]
+    assert code == 1
+    assert failures(output) == ["nmos_inner_ring"]
+
+
+def test_drawn_pmos_outer_ring_deleted_fails(drawn):
+    code, output = drawn["pmos_outer_deleted"]
+    assert code == 1
+    assert failures(output) == ["pmos_outer_ring", "pmos_outer_ring"]
+
+
+# The kit's NMOS outer ntap ring runs in Metal1 to both cell edges with no
+# Via1, so alone it reaches no iovdd label and the deck fails it (doc/qa.rst).
+def test_kit_cell_beside_ours(drawn):
+    code, output = drawn["kit"]
+    assert code == 1
+    assert failures(output) == ["nmos_outer_ring"]
+    assert "2 sg13_hv_nmos gate,ngate,o, 4 sg13_hv_pmos gate,o,pgate" in output
+    assert output.count("PMOS array") == 2

@@ -8,8 +8,8 @@ The gc cells tie it straight to the opposite rail.
 
 | cell | grade | undriven fingers tied by | state |
 | --- | --- | --- | --- |
-| rota_out2_dfg | 2 mA | dfg network, with MK2 on the PMOS side | drawn, DRC and LVS clean, ESD benches at 8.0 V and at both ends of the ramp range, tri-state and drive benches met |
-| rota_out2_gc | 2 mA | gc tie | drawn, DRC and LVS clean, ESD benches at 8.0 V and at the high end of the ramp range, tri-state and drive benches met |
+| rota_out2_dfg | 2 mA | dfg network, with MK2 on the PMOS side | drawn, DRC, LVS and QA deck clean, ESD benches at 8.0 V and at both ends of the ramp range, tri-state and drive benches met |
+| rota_out2_gc | 2 mA | gc tie | drawn, DRC, LVS and QA deck clean, ESD benches at 8.0 V and at the high end of the ramp range, tri-state and drive benches met |
 
 The drawn pair follows the plan's layout rules for guard-ring ties, drain ballast, drain-line width, LEF obstructions and the c2p pin, and its pre-driver timing target (doc/predriver.rst).
 Its ESD-mode, tri-state and drive figures stand beside the kit's sg13g2_IOPadOut4mA in doc/esd.rst.
@@ -22,13 +22,14 @@ On a fresh machine, from the repository's root:
 | command | what it does |
 | --- | --- |
 | `make` | builds every cell from source (layout, CDL, LEF), extracts it, and runs the pre-driver timing run and the bench run |
-| `make test` | runs the tests, rebuilds both cells and the bench decks from source, runs `signoff run signoff/rota.toml`, then the timing run and the bench run |
+| `make test` | runs the tests, rebuilds both cells and the bench decks from source, runs `signoff run signoff/rota.toml`, then the QA deck, the timing run and the bench run |
 
 `make` does not write Liberty yet, because the characteriser is not written (see signoff/pending).
 `make timing` runs `python3 -m rota.timing`, which simulates the schematic and the extracted cells at tt and ss beside sg13g2_IOPadOut4mA, writes build/timing/report.txt, and fails when the delay target or a shifter flip is missed.
 `make bench` runs `python3 -m rota.bench.beside`, which puts the kit's sg13g2_IOPadOut4mA through the same bench decks, runs the models deck and the cross-checks of doc/esd.rst, times every ESD deck of signoff at tt and ss for the CPU budget, writes build/bench/report.txt, and fails when a cross-check or the ramp range is missed.
 `make doc` draws the PS-mode gate of both 2 mA cells into build/doc/esd_ps_ntie.png.
 `make study` runs the ramp-family study (`python3 -m rota.study.ramp_family`), 60 ESD runs of rota_out2_dfg over the ramp range of the plan, outside CI. It writes build/study/ramp_family/table.rst and fails when a run fails or an inner point of the range is worse than both ends (doc/esd.rst).
+`make qa` runs our QA deck, qa/rota_qa.drc, on every output cell. It fails when an output finger's gate sits on a rail or an output array lacks its double guard ring (doc/qa.rst).
 `make cell CELL=rota_out2_dfg` rebuilds one cell's layout, schematic and extraction.
 `make views` copies the rebuilt CDL, LEF and bench decks over the committed ones after a change.
 `python3 -m rota.arrays build/gds/*.gds` prints each cell's guard-ring ties, contact-to-gate spacings and drain-line widths, and fails below the limits in template.toml.
@@ -37,7 +38,7 @@ On a fresh machine, from the repository's root:
 
 The project needs the machine's KLayout, Magic, Netgen, ngspice, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
 The Python packages it imports (pytest, KLayout's klayout module, and matplotlib for `make doc`) are pinned in requirements.txt, which .ci/run installs.
-It also needs `signoff`, the sign-off command, which runs the kit's DRC and LVS, extraction, the LEF and view checks, the specification rows, our bench decks and the planted faults.
+It also needs `signoff`, the sign-off command, which runs the kit's DRC and LVS, extraction, the LEF and view checks, the specification rows, our bench decks and the planted faults, two of which our QA deck must catch.
 Only a run whose last line is SIGNOFF PASS is signed off.
 While rows stand in signoff/pending the last line reads SIGNOFF OPEN, which is not a sign-off.
 Rows whose reason starts with 'tool:' are ones that signoff cannot judge as the specification writes them, and each names the check of ours that stands in.
@@ -53,9 +54,10 @@ Every ngspice run sets PDK=ihp-sg13g2, because the machine's default PDK names a
 | rota/bench/ | bench deck writer, waveform measures, the figures that signoff's benches print, and the bench run beside the kit |
 | rota/study/ | studies whose results go into doc/, so far the ramp-family study |
 | benches/ | ngspice decks of the signoff benches, written by rota/bench/decks.py |
+| qa/ | the QA deck, a KLayout Ruby deck run as `klayout -b -r qa/rota_qa.drc -rd input=GDS -rd report=FILE` |
 | layout/ | KLayout Ruby macros, run as `klayout -b -r layout/rota.rb -rd cell=NAME -rd out=build/gds/NAME.gds` |
 | cdl/, lef/ | committed views, each generated and saying so |
 | signoff/ | rota.toml, the locked limits copy rota.limits.toml, and pending |
-| doc/ | design review table, output finger sizing, pre-driver timing and the ESD, tri-state and drive benches, with the kit's cells beside ours |
+| doc/ | design review table, output finger sizing, pre-driver timing, the QA deck and the ESD, tri-state and drive benches, with the kit's cells beside ours |
 | tests/ | pytest; tests/cases for inputs we write, tests/fixtures for copies of kit files, tests/faults for planted faults |
 | .ci/run | installs what CI uses, prints the open items and runs `make test` |
