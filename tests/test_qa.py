@@ -95,115 +95,45 @@ def test_clean_stage_passes(verdicts):
     assert output.count("is inside a closed") == 2
 
 
-# GATES
+# Each case and the rules it must fail, with a phrase of its message
+FAILING = {
+    "nmos_gate_joined": (["gate_on_rail", "gate_on_rail"], "gate of an output sg13_hv_nmos is on iovss"),
+    "pmos_gate_joined": (["gate_on_rail", "gate_on_rail"], "gate of an output sg13_hv_pmos is on iovdd"),
+    **{f"gate_{rail}": (["gate_on_rail", "gate_on_rail"], f"gate of an output sg13_hv_nmos is on {rail}") for rail in RAILS},
+    **{f"cut_{kind}_{index}": ([rule], "is not inside a closed") for (kind, index), rule in RING_RULES.items()},
+    "nmos_swapped": (["nmos_outer_ring"], "ptap ring is not inside a closed ntap ring on iovdd"),
+    "pmos_swapped": (["pmos_outer_ring"], "ntap ring is not inside a closed ptap ring on iovss"),
+    "two_ptap": (["nmos_outer_ring"], "ptap ring is not inside a closed ntap ring on iovdd"),
+    "missing": (["input"], "does not exist"),
+    "garbled": (["input"], "is not a readable layout"),
+    "no_input": (["input"], "no input given"),
+    "no_report": (["input"], "no report file given"),
+    "two_tops": (["input"], "has 2 top cells"),
+    "absent_cell": (["input"], "has no cell absent"),
+    "unlabelled_pad": (["pad_label"], "no net carries the pad label"),
+    "no_gates": (["output_array", "output_array"], "no PMOS output array"),
+}
+PASSING = ["signal_gates"] + [f"closed_{kind}_{index}" for kind, index in RING_RULES]
 
-def test_gate_straight_to_iovss_fails(verdicts):
-    code, output, _ = verdicts["nmos_gate_joined"]
+
+@pytest.mark.parametrize("name", list(FAILING))
+def test_case_fails(verdicts, name):
+    code, output, _ = verdicts[name]
+    rules, message = FAILING[name]
     assert code == 1
-    assert failures(output) == ["gate_on_rail", "gate_on_rail"]
-    assert "gate of an output sg13_hv_nmos is on iovss" in output
+    assert failures(output) == rules
+    assert message in output
 
 
-def test_pmos_gate_straight_to_iovdd_fails(verdicts):
-    code, output, _ = verdicts["pmos_gate_joined"]
-    assert code == 1
-    assert "gate of an output sg13_hv_pmos is on iovdd" in output
-
-
-@pytest.mark.parametrize("rail", RAILS)
-def test_gate_on_each_rail_fails(verdicts, rail):
-    code, output, _ = verdicts[f"gate_{rail}"]
-    assert code == 1
-    assert f"gate of an output sg13_hv_nmos is on {rail}" in output
-
-
-def test_gate_on_a_signal_net_passes(verdicts):
-    code, output, _ = verdicts["signal_gates"]
+@pytest.mark.parametrize("name", PASSING)
+def test_case_passes(verdicts, name):
+    code, output, _ = verdicts[name]
     assert code == 0, output
 
 
-# RINGS
-
-@pytest.mark.parametrize("kind, index", list(RING_RULES))
-def test_ring_cut_by_one_grid_step_fails(verdicts, kind, index):
-    code, output, _ = verdicts[f"cut_{kind}_{index}"]
-    assert code == 1
-    assert failures(output) == [RING_RULES[kind, index]]
-
-
-@pytest.mark.parametrize("kind, index", list(RING_RULES))
-def test_ring_closed_passes(verdicts, kind, index):
-    code, output, _ = verdicts[f"closed_{kind}_{index}"]
-    assert code == 0, output
-
-
-def test_nmos_rings_swapped_fail(verdicts):
-    code, output, _ = verdicts["nmos_swapped"]
-    assert code == 1
-    assert failures(output) == ["nmos_outer_ring"]
-
-
-def test_pmos_rings_swapped_fail(verdicts):
-    code, output, _ = verdicts["pmos_swapped"]
-    assert code == 1
-    assert failures(output) == ["pmos_outer_ring"]
-
-
-def test_both_rings_of_one_kind_fail(verdicts):
-    code, output, _ = verdicts["two_ptap"]
-    assert code == 1
-    assert failures(output) == ["nmos_outer_ring"]
-
-
-# INPUTS
-
-def test_missing_file_fails(verdicts):
-    code, output, folder = verdicts["missing"]
-    assert code == 1
-    assert "does not exist" in output
+def test_missing_file_still_writes_its_report(verdicts):
+    _, _, folder = verdicts["missing"]
     assert (folder / "qa.lyrdb").exists()
-
-
-def test_garbled_file_fails(verdicts):
-    code, output, _ = verdicts["garbled"]
-    assert code == 1
-    assert "is not a readable layout" in output
-
-
-def test_no_input_given_fails(verdicts):
-    code, output, _ = verdicts["no_input"]
-    assert code == 1
-    assert "no input given" in output
-
-
-def test_no_report_given_fails(verdicts):
-    code, output, _ = verdicts["no_report"]
-    assert code == 1
-    assert "no report file given" in output
-
-
-def test_two_top_cells_without_a_choice_fail(verdicts):
-    code, output, _ = verdicts["two_tops"]
-    assert code == 1
-    assert "has 2 top cells" in output
-
-
-def test_absent_cell_fails(verdicts):
-    code, output, _ = verdicts["absent_cell"]
-    assert code == 1
-    assert "has no cell absent" in output
-
-
-def test_unlabelled_pad_fails(verdicts):
-    code, output, _ = verdicts["unlabelled_pad"]
-    assert code == 1
-    assert failures(output) == ["pad_label"]
-
-
-def test_no_output_array_fails(verdicts):
-    code, output, _ = verdicts["no_gates"]
-    assert code == 1
-    assert failures(output) == ["output_array", "output_array"]
 
 
 # REPORT
