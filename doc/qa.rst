@@ -51,7 +51,7 @@ How it works
 Results
 -------
 
-The figures come from ``make qa`` on cells built from 04caef0 with the deck of this change, and from tests/test_qa.py for the kit's cell.
+The figures come from the CI run of ``.ci/run`` on a clean clone of b28136f, our cells' from its ``make qa`` and the kit's from tests/test_qa.py, which asserts them.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ tests/cases/qa_cells.py writes a small output stage at test time, two hv fingers
      - pmos_outer_ring, once per PMOS row
 
 The planted faults gate_to_iovss and ring_deleted change layout/rota.rb for rota_out2_dfg alone, and the first changes its CDL to match.
-signoff's faults check rebuilds that cell's GDS in a copy and runs the deck, which must pass on the clean copy and fail with the patch.
+signoff's faults check rebuilds that cell's GDS in a copy and runs the deck, which must pass on the clean copy and fail with the patch. In the CI run of b28136f it caught both, with the messages the entries name.
 With each patch applied, ``signoff run --only drc,lvs`` in a scratch clone of 04caef0 passed both checks, so only the deck catches them.
 
 What it does not see

@@ -25,8 +25,8 @@ SOURCES = {"nmos": "iovss", "pmos": "iovdd"}
 GATES = {"nmos": "ntie", "pmos": "ptie"}
 
 
-# One output stage of two fingers per array, each inside two rings. Every
-# field but the defaults changes one thing from the clean stage.
+# One output stage of two fingers per array, each array inside two rings.
+# The defaults draw the clean stage, and each case changes one field.
 @dataclasses.dataclass(frozen=True)
 class Case:
     nmos_rings: tuple = ("ptap", "ntap")
@@ -126,6 +126,7 @@ def rings(cell, layout, kind, kinds, case):
         edges = [edges[0] - step, edges[1] - step, edges[2] + step, edges[3] + step]
         gap = case.gap[1] if case.gap and case.gap[0] == (kind, index) else 0.0
         ring(cell, layout, ring_kind, *edges, gap)
+        # NWell of the PMOS array, over its inner ring when that is an ntap
         if kind == "pmos" and index == 0:
             inside = edges if ring_kind == "ntap" else [x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5]
             box(cell, layout, "NWell", *inside)
