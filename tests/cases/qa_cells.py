@@ -2,10 +2,9 @@ import dataclasses
 
 import klayout.db as db
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.text": (8, 25),
-    "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-}
+from rota import arrays
+
+LAYERS = {**arrays.LAYERS, "Metal1.text": (8, 25), "ThickGateOx": (44, 0)}
 
 FINGER = 2.0
 GATE = 0.6
