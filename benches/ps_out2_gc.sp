@@ -20,16 +20,31 @@ xvth_n vth_n_d vth_n_g 0 0 sg13_hv_nmos w=10u l=0.6u ng=1 m=1
 vvth_n_d vth_n_d 0 0.1
 vvth_n_g vth_n_g 0 0
 
+* NMOS BREAKDOWN
+xbv_n bv_n_d 0 0 0 sg13_hv_nmos w=10u l=0.6u ng=1 m=1
+vbv_n_d bv_n_d 0 0
+
+* PMOS BREAKDOWN
+xbv_p bv_p_d 0 0 0 sg13_hv_pmos w=10u l=0.6u ng=1 m=1
+vbv_p_d bv_p_d 0 0
+
 .control
 set wr_singlescale
 set wr_vecnames
 dc vvth_n_g 0 2 0.005
 wrdata vth_n.txt i(vvth_n_d)
 meas dc vth_n_ngspice when i(vvth_n_d)=-1.66667e-06
+dc vbv_n_d 0 15 0.01
+wrdata bv_n.txt i(vbv_n_d)
+meas dc bv_n_ngspice when i(vbv_n_d)=-1e-08
+dc vbv_p_d 0 -15 -0.01
+wrdata bv_p.txt i(vbv_p_d)
+meas dc bv_p_ngspice when i(vbv_p_d)=1e-08
 tran 0.05n 300n 0 0.5n uic
 let gate = v(xdut.ntie)
 let rail = v(iovss)
-wrdata esd.txt gate rail
+let pad = v(pad)
+wrdata esd.txt gate rail pad
 let drive = gate - rail
 meas tran drive_max_ngspice max drive
 .endc

@@ -41,6 +41,19 @@ def test_esd_deck_grounds_one_rail_and_floats_the_rest(mode, grounded, floating,
     assert "tran 0.05n 300n 0 0.5n uic" in body
 
 
+# The plain ramp stays at 8.0 V, and its run sweeps both BV for ramp_to_bv
+@pytest.mark.parametrize("mode", ("ps", "nd"))
+def test_plain_deck_sweeps_both_breakdowns_and_keeps_its_height(mode):
+    body = lines(decks.esd_deck("rota_out2_dfg", mode, "ntie", FINGER))
+    for kind, sign in (("n", 1), ("p", -1)):
+        assert any(line.startswith(f"xbv_{kind} bv_{kind}_d 0 0 0 ") for line in body)
+        assert f"dc vbv_{kind}_d 0 {sign * 15:g} {sign * 0.01:g}" in body
+        assert f"wrdata bv_{kind}.txt i(vbv_{kind}_d)" in body
+    assert not any(line.startswith("alter") for line in body)
+    assert body.index(f"wrdata bv_p.txt i(vbv_p_d)") < body.index("tran 0.05n 300n 0 0.5n uic")
+    assert "wrdata esd.txt gate rail pad" in body
+
+
 def test_fine_step_breakpoints_cover_the_ramp_and_its_tail():
     text = decks.esd_deck("rota_out2_dfg", "ps", "ntie", FINGER)
     match = re.search(r"pulse\(0 1 0 ([\d.]+)n \1n \1n ([\d.]+)n (\d+)\)", text)

@@ -21,12 +21,23 @@ def thresholds(folder):
     waves.subthreshold(folder / "vth_p.txt", "i(vvth_p_d)", VTH_P, TARGET, sign=-1)
 
 
+def breakdowns(folder, bv_n=10.0, bv_p=12.0):
+    waves.subthreshold(folder / "bv_n.txt", "i(vbv_n_d)", bv_n, 1e-9 * FINGER["w"], 1, 0.01, 15.0)
+    waves.subthreshold(folder / "bv_p.txt", "i(vbv_p_d)", bv_p, 1e-9 * FINGER["w"], -1, 0.01, 15.0)
+
+
+# A run of the plan's ramp, or of a corner ramp to height, with its sweeps
+def esd_run(folder, mode, drive, height=decks.RAMP_V, bv_n=10.0, bv_p=12.0, rail=0.0):
+    thresholds(folder)
+    breakdowns(folder, bv_n, bv_p)
+    waves.esd(folder / "esd.txt", drive, mode, rail, pad=waves.ramp(height, decks.RAMP_NS, mode))
+
+
 # ESD STRESS
 
 @pytest.mark.parametrize("mode, vth, rail", (("ps", VTH_N, 0.0), ("nd", VTH_P, 0.0), ("nd", VTH_P, -0.3)))
 def test_esd_figures_count_toward_turn_on_in_both_modes(tmp_path, mode, vth, rail):
-    thresholds(tmp_path)
-    waves.esd(tmp_path / "esd.txt", waves.trapezoid(0, 10, 30, 20, 2 * vth, 300), mode, rail)
+    esd_run(tmp_path, mode, waves.trapezoid(0, 10, 30, 20, 2 * vth, 300), rail=rail)
     values = figures.esd(tmp_path, mode)
     assert values["vth_v"] == pytest.approx(vth, abs=1e-6)
     assert values["gate_ratio"] == pytest.approx(2.0, rel=1e-5)
@@ -36,15 +47,13 @@ def test_esd_figures_count_toward_turn_on_in_both_modes(tmp_path, mode, vth, rai
 
 
 def test_esd_gate_of_the_wrong_sense_stays_off(tmp_path):
-    thresholds(tmp_path)
-    waves.esd(tmp_path / "esd.txt", waves.trapezoid(0, 10, 30, 20, 2 * VTH_P, 300), "ps")
+    esd_run(tmp_path, "ps", waves.trapezoid(0, 10, 30, 20, 2 * VTH_P, 300))
     values = figures.esd(tmp_path, "nd")
     assert values["turn_on_ns"] == 0.0 and values["gate_ratio"] <= 0.0
 
 
 def test_esd_run_ending_on_is_flagged(tmp_path):
-    thresholds(tmp_path)
-    waves.esd(tmp_path / "esd.txt", waves.trapezoid(0, 10, 400, 20, 2 * VTH_N, 300), "ps")
+    esd_run(tmp_path, "ps", waves.trapezoid(0, 10, 400, 20, 2 * VTH_N, 300))
     values = figures.esd(tmp_path, "ps")
     assert values["on_at_end"] == 1
     assert values["turn_on_ns"] == pytest.approx(300 - 5, rel=1e-5)
@@ -69,21 +78,63 @@ def test_esd_missing_threshold_sweep_fails(tmp_path):
         figures.esd(tmp_path, "ps")
 
 
+# THE PLAN'S RAMP OVER THE LOWER BV
+
+LIMITS = netlist.load(netlist.REPOSITORY / "signoff" / "rota.limits.toml")["spec"]
+RAMP_ROW = next(row for row in LIMITS if row["name"] == "ramp_below_breakdown")
+
+
+@pytest.mark.parametrize("bv_n, bv_p", ((10.0, 12.0), (12.0, 10.0)))
+def test_plain_ramp_is_taken_over_the_lower_breakdown(tmp_path, bv_n, bv_p):
+    esd_run(tmp_path, "nd", waves.trapezoid(0, 10, 30, 20, 1.0, 300), bv_n=bv_n, bv_p=bv_p)
+    values = figures.esd(tmp_path, "nd")
+    assert values["bv_n"] == pytest.approx(bv_n, abs=1e-6) and values["bv_p"] == pytest.approx(bv_p, abs=1e-6)
+    assert values["ramp_v"] == pytest.approx(8.0, rel=1e-6)
+    assert values["ramp_to_bv"] == pytest.approx(0.8, rel=1e-6)
+
+
+# 8.0 V over these BV gives a ratio just past each end of the row
+@pytest.mark.parametrize("lower_bv, inside", ((8.0 / 0.6999, False), (8.0 / 0.7001, True), (8.0 / 0.8999, True), (8.0 / 0.9001, False)))
+def test_ratio_just_past_each_end_of_its_row(tmp_path, lower_bv, inside):
+    esd_run(tmp_path, "ps", waves.trapezoid(0, 10, 30, 20, 1.0, 300), bv_n=lower_bv, bv_p=14.0)
+    ratio = figures.esd(tmp_path, "ps")["ramp_to_bv"]
+    assert (RAMP_ROW["min"] <= ratio <= RAMP_ROW["max"]) == inside
+
+
+@pytest.mark.parametrize("error, passes", ((0.0019, True), (0.0021, False), (-0.0021, False)))
+def test_plain_ramp_just_off_its_height_fails(tmp_path, error, passes):
+    esd_run(tmp_path, "ps", waves.trapezoid(0, 10, 30, 20, 1.0, 300), height=8.0 * (1 + error))
+    if passes:
+        assert figures.esd(tmp_path, "ps")["ramp_v"] == pytest.approx(8.0 * (1 + error), rel=1e-6)
+    else:
+        with pytest.raises(figures.BenchError, match="V, not 8 V"):
+            figures.esd(tmp_path, "ps")
+
+
+@pytest.mark.parametrize("sweep", ("bv_n.txt", "bv_p.txt"))
+def test_plain_run_without_a_breakdown_sweep_fails(tmp_path, sweep):
+    esd_run(tmp_path, "ps", waves.trapezoid(0, 10, 30, 20, 1.0, 300))
+    (tmp_path / sweep).unlink()
+    with pytest.raises(measure.MeasureError, match=sweep):
+        figures.esd(tmp_path, "ps")
+
+
+def test_plain_run_without_its_pad_fails(tmp_path):
+    thresholds(tmp_path)
+    breakdowns(tmp_path)
+    waves.esd(tmp_path / "esd.txt", waves.trapezoid(0, 10, 30, 20, 1.0, 300), "ps")
+    with pytest.raises(measure.MeasureError, match="no column pad"):
+        figures.esd(tmp_path, "ps")
+
+
 # CORNER RAMPS
 
 SPEC = netlist.load(netlist.REPOSITORY / "signoff" / "rota.toml")["spec"]
 OVERDRIVE_MIN = next(row["min"] for row in SPEC if row["name"] == "ndlow_overdrive_out2_dfg")
 
 
-def breakdowns(folder, bv_n=10.0, bv_p=12.0):
-    waves.subthreshold(folder / "bv_n.txt", "i(vbv_n_d)", bv_n, 1e-9 * FINGER["w"], 1, 0.01, 15.0)
-    waves.subthreshold(folder / "bv_p.txt", "i(vbv_p_d)", bv_p, 1e-9 * FINGER["w"], -1, 0.01, 15.0)
-
-
 def corner_run(folder, mode, peak, height, bv_n=10.0, bv_p=12.0):
-    thresholds(folder)
-    breakdowns(folder, bv_n, bv_p)
-    waves.esd(folder / "esd.txt", waves.trapezoid(0, 10, 30, 20, peak, 300), mode, pad=waves.ramp(height, 10, mode))
+    esd_run(folder, mode, waves.trapezoid(0, 10, 30, 20, peak, 300), height, bv_n, bv_p)
 
 
 @pytest.mark.parametrize("excess, meets", ((0.2001, True), (0.1999, False)))
@@ -96,9 +147,8 @@ def test_overdrive_just_either_side_of_its_row(tmp_path, excess, meets):
 
 @pytest.mark.parametrize("first, second", ((0.9, 0.8), (0.8, 0.9)))
 def test_overdrive_of_two_peaks_in_both_orders(tmp_path, first, second):
-    thresholds(tmp_path)
     drive = waves.added(waves.trapezoid(0, 10, 5, 5, first, 300), waves.trapezoid(40, 10, 5, 5, second, 300))
-    waves.esd(tmp_path / "esd.txt", drive, "ps")
+    esd_run(tmp_path, "ps", drive)
     assert figures.esd(tmp_path, "ps")["overdrive_v"] == pytest.approx(0.9 - VTH_N, abs=1e-6)
 
 
@@ -209,13 +259,14 @@ def test_post_of_a_garbled_run_fails(monkeypatch, tmp_path, capsys):
 
 
 def test_post_prints_every_figure(monkeypatch, tmp_path, capsys):
-    thresholds(tmp_path)
-    waves.esd(tmp_path / "esd.txt", waves.trapezoid(0, 10, 30, 20, 2 * VTH_N, 300), "ps")
+    esd_run(tmp_path, "ps", waves.trapezoid(0, 10, 30, 20, 2 * VTH_N, 300))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert figures.main(["ps"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"vth_v", "peak_v", "peak_ns", "overdrive_v", "gate_ratio", "turn_on_ns", "on_at_end"}
+    assert set(printed) == {"vth_v", "peak_v", "peak_ns", "overdrive_v", "gate_ratio", "turn_on_ns", "on_at_end",
+                            "bv_n", "bv_p", "ramp_v", "ramp_to_bv"}
     assert float(printed["turn_on_ns"]) == pytest.approx(45, rel=1e-5)
+    assert float(printed["ramp_to_bv"]) == pytest.approx(0.8, rel=1e-5)
 
 
 @pytest.mark.parametrize("kind, share", (("pslow", 0.7), ("ndlow", 0.7), ("pshigh", 0.9), ("ndhigh", 0.9)))

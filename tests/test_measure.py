@@ -28,7 +28,7 @@ def test_missing_file_fails(tmp_path):
         measure.read(tmp_path / "esd.txt", ["gate"])
 
 
-@pytest.mark.parametrize("name, message", (("garbled_esd.txt", "not a number"), ("truncated_esd.txt", "2 fields under 3 names")))
+@pytest.mark.parametrize("name, message", (("garbled_esd.txt", "not a number"), ("truncated_esd.txt", "2 fields under 4 names")))
 def test_garbled_file_fails(name, message):
     with pytest.raises(measure.MeasureError, match=message):
         measure.read(CASES / name, ["gate", "rail"])

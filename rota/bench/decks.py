@@ -149,24 +149,28 @@ def esd_deck(cell, mode, gate, finger, fine_throughout=False, ramp=None):
     lines, sweep = threshold_parts(kind, finger)
     body += [f"* {kind.upper()}MOS THRESHOLD", *lines]
     control = [*sweep]
-    columns = "gate rail"
+
+    # both fingers are swept for BV in every run, so each run gives its
+    # ramp over the lower BV, and a corner ramp is set from them
+    for each in "np":
+        lines, sweep = breakdown_parts(each, finger)
+        body += ["", f"* {each.upper()}MOS BREAKDOWN", *lines]
+        control += sweep
+        if ramp is not None:
+            control.append(f'set bv_{each} = "$&bv_{each}_ngspice"')
     if ramp is not None:
-        for each in "np":
-            lines, sweep = breakdown_parts(each, finger)
-            body += ["", f"* {each.upper()}MOS BREAKDOWN", *lines]
-            control += [*sweep, f'set bv_{each} = "$&bv_{each}_ngspice"']
         control += [
             "let lowest = (abs($bv_n) + abs($bv_p) - abs(abs($bv_n) - abs($bv_p))) / 2",
             f"let height = {sign * share:g} * lowest",
             f"alter @vpad[pwl] = [ 0 0 {rise_ns:g}n $&height {RUN_NS:g}n $&height ]",
         ]
-        columns += " pad"
+
     control += [
         f"tran {FINE_STEP_NS:g}n {RUN_NS:g}n 0 {step:g}n uic",
         f"let gate = v(xdut.{gate})",
         f"let rail = v({grounded})",
-        *(["let pad = v(pad)"] if ramp is not None else []),
-        f"wrdata esd.txt {columns}",
+        "let pad = v(pad)",
+        "wrdata esd.txt gate rail pad",
         "let drive = gate - rail" if kind == "n" else "let drive = rail - gate",
         "meas tran drive_max_ngspice max drive",
     ]

@@ -9,8 +9,8 @@ from rota.bench import decks, measure
 # The tri-state run must carry the pad this close to both rails
 SWING = 0.99
 
-# ngspice sets a corner ramp from its own BV reading, which must agree with
-# ours this closely
+# The pad's peak must reach the ramp's height this closely, the plan's 8.0 V
+# or a corner's share of the lower BV, which ngspice sets from its own reading
 RAMP_AGREEMENT = 0.002
 
 
@@ -52,7 +52,7 @@ def models(folder, fingers=None, ramp_v=decks.RAMP_V):
 
 # Gate drive is the undriven gate over iovss in PS mode and iovdd over it in
 # ND mode, so that both count positive toward turn-on. share is the corner
-# ramp's share of the lower BV, which the run must have applied.
+# ramp's share of the lower BV, None for the plan's 8.0 V ramp.
 def esd(folder, mode, fingers=None, share=None):
     fingers = fingers or finger()
     if mode not in decks.MODES:
@@ -60,9 +60,7 @@ def esd(folder, mode, fingers=None, share=None):
     kind = decks.MODES[mode][2]
     folder = pathlib.Path(folder)
     vth = threshold(folder, kind, fingers)
-    names = ["gate", "rail"] + (["pad"] if share is not None else [])
-    times, columns = measure.read(folder / "esd.txt", names)
-    gate, rail = columns[:2]
+    times, (gate, rail, pad) = measure.read(folder / "esd.txt", ["gate", "rail", "pad"])
     drive = [g - r if kind == "n" else r - g for g, r in zip(gate, rail)]
     peak_time, peak_v = measure.peak(times, drive)
     values = {
@@ -74,16 +72,19 @@ def esd(folder, mode, fingers=None, share=None):
         "turn_on_ns": measure.time_above(times, drive, vth) * 1e9,
         "on_at_end": int(drive[-1] > vth),
     }
-    if share is not None:
-        values.update(ramp(folder, columns[2], share, fingers))
+    values.update(ramp(folder, pad, fingers, share))
     return values
 
 
-def ramp(folder, pad, share, fingers):
+def ramp(folder, pad, fingers, share=None):
     values = {f"bv_{kind}": breakdown(folder, kind, fingers) for kind in "np"}
+    lowest = min(values["bv_n"], values["bv_p"])
     values["ramp_v"] = max(abs(v) for v in pad)
-    values["ramp_to_bv"] = values["ramp_v"] / min(values["bv_n"], values["bv_p"])
-    if abs(values["ramp_to_bv"] / share - 1) > RAMP_AGREEMENT:
+    values["ramp_to_bv"] = values["ramp_v"] / lowest
+    if share is None:
+        if abs(values["ramp_v"] / decks.RAMP_V - 1) > RAMP_AGREEMENT:
+            raise BenchError(f"the pad ramp reached {values['ramp_v']:.4f} V, not {decks.RAMP_V:g} V")
+    elif abs(values["ramp_to_bv"] / share - 1) > RAMP_AGREEMENT:
         raise BenchError(f"the pad ramp reached {values['ramp_to_bv']:.4f} of the lower BV, not {share:g}")
     return values
 
