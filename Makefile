@@ -6,6 +6,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=build/cdl/%.cdl)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := template.toml cells.toml rota/template.py rota/kitlef.py rota/netlist.py
+SPEC_RUNS := build/signoff/rota/report.json
 
 .PHONY: all cell decks views test pytest signoff qa timing bench doc study clean
 
@@ -24,6 +25,12 @@ build/lef/rota.lef: $(GDS) rota/lef.py rota/gds.py rota/kitlef.py
 build/extracted/%.spice: build/gds/%.gds cdl/%.cdl signoff/rota.toml
 	signoff extract signoff/rota.toml $*
 
+# signoff's runs of the bench decks, which the bench run and the plot read.
+# make test leaves them from its whole signoff run, so this runs only where
+# no signoff run has left a report.
+$(SPEC_RUNS): | $(GDS) $(CDL) build/lef/rota.lef
+	signoff run signoff/rota.toml --only spec
+
 # bench decks for signoff, written again from the template and grade table
 decks:
 	$(PYTHON) -m rota.bench.decks --out build/benches
@@ -38,12 +45,13 @@ qa: $(GDS)
 timing: $(EXTRACTED)
 	$(PYTHON) -m rota.timing --out build/timing
 
-# the bench decks on the kit's cell, the models check and the cross-checks
-bench: $(EXTRACTED)
+# the bench decks on the kit's cell, the models bench and the cross-checks
+# of signoff's runs
+bench: | $(SPEC_RUNS)
 	$(PYTHON) -m rota.bench.beside --out build/bench
 
-# PS-mode gate waveforms of both 2 mA cells, for doc/esd.rst
-doc: $(EXTRACTED)
+# PS-mode gate waveforms of both 2 mA cells from signoff's runs, for doc/esd.rst
+doc: | $(SPEC_RUNS)
 	$(PYTHON) -m rota.bench.plot --out build/doc
 
 # turn-on and overdrive of rota_out2_dfg over the ramp range of the plan, outside CI

@@ -10,7 +10,8 @@ from rota.bench import decks, figures, measure
 
 REPOSITORY = netlist.REPOSITORY
 RUN_FOLDER = REPOSITORY / "build" / "bench"
-EXTRACTED = timing.EXTRACTED
+# signoff leaves each bench's run in spec/BENCH/CORNER
+SIGNOFF_SPEC = REPOSITORY / "build" / "signoff" / "rota" / "spec"
 
 # The kit's cell gets the tri-state and drive decks. ngspice 45 does not
 # finish the ESD decks on it (doc/esd.rst), so those are left out.
@@ -19,10 +20,6 @@ KIT_CELL = "sg13g2_IOPadOut4mA"
 # one held off, as our undriven fingers are
 KIT_OFF_GATES = {"p": "pgate"}
 KIT_BENCHES = ("tri", "drive")
-
-# The own check that stands in for the row ramp_below_breakdown, which
-# signoff cannot run (signoff/pending)
-RAMP_RANGE = (0.7, 0.9)
 
 # CROSS-CHECKS
 FINE_CELL = "rota_out2_dfg"
@@ -51,11 +48,15 @@ class Job:
 
 # The decks measure some figures in ngspice too, under names that end in
 # _ngspice, and these come along for the cross-checks
+def ngspice_values(output):
+    return {name: value for name, value in spice.measures(output).items() if name.endswith("_ngspice")}
+
+
 def deck_job(key, deck_text, header, read, beside=False):
     def work(folder):
         output = spice.run(prepared(deck_text, header), folder)
         values = read(folder, output)
-        values.update({name: value for name, value in spice.measures(output).items() if name.endswith("_ngspice")})
+        values.update(ngspice_values(output))
         values["cpu_s"] = spice.cpu_seconds(folder)
         return values
     return Job(key, work, beside)
@@ -92,53 +93,61 @@ def drive_values(folder, output):
     return spice.require(spice.measures(output), ("iol_ma", "ioh_ma"))
 
 
-def plan_jobs(found_corners, extracted_folder=EXTRACTED):
+def plan_jobs(found_corners, spec=SIGNOFF_SPEC):
     finger = decks.template()["finger"]
     jobs = []
-    # our cell at tt, with the ESD tail at the fine step throughout, first
-    # because these are the longest runs
+    # our cell at tt with the ESD tail at the fine step throughout, on the
+    # netlist of signoff's own run, first because these are the longest runs
     tt = found_corners["tt"]
-    ours = header(tt, spice.corner_lib_lines(tt.name) + timing.extracted(FINE_CELL, extracted_folder))
     for mode, (_, _, kind) in decks.MODES.items():
+        folder, _ = signoff_run(f"{mode}_{decks.short(FINE_CELL)}", tt.name, spec)
+        text = header(tt, spice.corner_lib_lines(tt.name) + f".include {folder / 'cells.spice'}\n")
         deck_text = decks.esd_deck(FINE_CELL, mode, decks.OUR_GATES[kind], finger, fine_throughout=True)
-        jobs.append(deck_job(f"fine_{mode}_tt", deck_text, ours, lambda folder, output, mode=mode: figures.esd(folder, mode)))
-    jobs.append(deck_job("tri_tt", decks.tri_deck(FINE_CELL, decks.OUR_GATES, finger), ours, lambda folder, output: figures.tri(folder)))
+        jobs.append(deck_job(f"fine_{mode}_tt", deck_text, text, lambda folder, output, mode=mode: figures.esd(folder, mode)))
 
     for corner in found_corners.values():
-        models = spice.corner_lib_lines(corner.name)
         kit = header(corner, spice.kit_io_lines(corner.name))
-        jobs.append(deck_job(f"models_{corner.name}", decks.models_deck(finger), header(corner, models),
+        jobs.append(deck_job(f"models_{corner.name}", decks.models_deck(finger), header(corner, spice.corner_lib_lines(corner.name)),
                              lambda folder, output: figures.models(folder)))
         jobs.append(deck_job(f"kit_tri_{corner.name}", decks.tri_deck(KIT_CELL, KIT_OFF_GATES, finger), kit,
                              lambda folder, output: figures.tri(folder, tuple(KIT_OFF_GATES)), beside=True))
         jobs.append(deck_job(f"kit_drive_{corner.name}", decks.drive_deck(KIT_CELL), kit, drive_values, beside=True))
 
-        # every ESD bench of signoff, for its CPU time, which signoff does not report
-        for bench, cell, mode, ramp in decks.esd_benches():
-            text = header(corner, models + timing.extracted(cell, extracted_folder))
-            deck_text = decks.esd_deck(cell, mode, decks.OUR_GATES[decks.MODES[mode][2]], finger, ramp=ramp)
-            share = ramp[0] if ramp else None
-            jobs.append(deck_job(f"esd_{bench}_{corner.name}", deck_text, text,
-                                 lambda folder, output, mode=mode, share=share: figures.esd(folder, mode, share=share)))
-
     # drive against one finger and the square-law hand estimate
-    slow = found_corners[DRIVE_CORNER]
-    for cell in decks.output_cells():
-        text = header(slow, spice.corner_lib_lines(slow.name) + timing.extracted(cell, extracted_folder))
-        jobs.append(deck_job(f"drive_{cell}_{slow.name}", decks.drive_deck(cell), text, drive_values))
     jobs.append(Job("finger", lambda folder: dict(zip(("nmos_ma", "pmos_ma"), sizing.finger_currents(finger, folder)))))
     jobs.append(Job("hand", lambda folder: sizing.hand_estimate(finger, folder)))
     return jobs
 
 
+# SIGNOFF'S RUNS
+
+# The cross-checks read the runs that signoff's spec check leaves, so each
+# deck of signoff runs once. A run that is not there fails the bench run.
+def signoff_run(bench, corner, spec=SIGNOFF_SPEC):
+    folder = pathlib.Path(spec) / bench / corner
+    try:
+        output = (folder / "run.log").read_text(errors="replace")
+    except OSError:
+        raise BesideError(f"signoff left no run of {bench} at {corner} in {folder}; `make signoff` runs it") from None
+    return folder, output
+
+
+def signoff_results(found_corners, spec=SIGNOFF_SPEC):
+    results = {}
+    for corner in found_corners.values():
+        for bench, cell, mode, ramp in decks.esd_benches():
+            folder, output = signoff_run(bench, corner.name, spec)
+            values = figures.esd(folder, mode, share=ramp[0] if ramp else None)
+            results[f"esd_{bench}_{corner.name}"] = {**values, **ngspice_values(output)}
+        for cell in decks.output_cells():
+            folder, output = signoff_run(f"tri_{decks.short(cell)}", corner.name, spec)
+            results[f"tri_{cell}_{corner.name}"] = {**figures.tri(folder), **ngspice_values(output)}
+            folder, output = signoff_run(f"drive_{decks.short(cell)}", corner.name, spec)
+            results[f"drive_{cell}_{corner.name}"] = drive_values(folder, output)
+    return results
+
+
 # JUDGEMENTS
-
-def judge_ramp(ratio, corner, limits=RAMP_RANGE):
-    low, high = limits
-    if not low <= ratio <= high:
-        return [f"models.{corner}: the ramp is {ratio:.4f} of the lower BV, outside {low} to {high}"]
-    return []
-
 
 def judge_agreement(name, value, reference, tolerance):
     if not reference > 0:
@@ -161,45 +170,43 @@ def value_lines(prefix, values):
     return lines
 
 
-# CPU time of signoff's ESD benches, the plain 8.0 V ramp apart from the
-# ends of the ramp range, as the plan's budget counts them
-def budget_lines(results, found_corners):
-    lines = []
-    totals = {"plain": [], "ramp_ends": []}
-    for bench, cell, mode, ramp in decks.esd_benches():
-        for corner in found_corners.values():
-            values = results[f"esd_{bench}_{corner.name}"]
-            lines += value_lines(f"esd.{bench}.{corner.name}", values)
-            totals["ramp_ends" if ramp else "plain"].append(values["cpu_s"])
-    for group, seconds in totals.items():
-        lines += [f"budget.esd_{group}.runs = {len(seconds)}", f"budget.esd_{group}.cpu_min = {sum(seconds) / 60:.3f}"]
-    return lines
-
-
 def cross_checks(results, found_corners):
     checks = []
     for corner in found_corners.values():
         models = results[f"models_{corner.name}"]
+        prefix = f"models.{corner.name}"
         for kind in "np":
-            prefix = f"models.{corner.name}"
             # the PMOS sweeps run negative
             checks.append((f"{prefix}.vth_{kind} over ngspice's", models[f"vth_{kind}"], abs(models[f"vth_{kind}_ngspice"]), NGSPICE_AGREEMENT))
             checks.append((f"{prefix}.bv_{kind} over ngspice's", models[f"bv_{kind}"], abs(models[f"bv_{kind}_ngspice"]), NGSPICE_AGREEMENT))
             checks.append((f"{prefix}.vth_gm_{kind} over vth_{kind}", models[f"vth_gm_{kind}"], models[f"vth_{kind}"], VTH_AGREEMENT))
-    tt = found_corners["tt"]
+
+        # the row ramp_below_breakdown reads the BV that the PS deck sweeps
+        # beside the cell, which the lone fingers of the models bench repeat
+        ramp_bench = f"ps_{decks.short(FINE_CELL)}"
+        stress = results[f"esd_{ramp_bench}_{corner.name}"]
+        for figure in ("bv_n", "bv_p", "ramp_to_bv"):
+            checks.append((f"esd.{ramp_bench}.{corner.name}.{figure} over the models bench", stress[figure], models[figure], NGSPICE_AGREEMENT))
+
+        for bench, cell, mode, ramp in decks.esd_benches():
+            values = results[f"esd_{bench}_{corner.name}"]
+            checks.append((f"esd.{bench}.{corner.name} peak over ngspice's", values["peak_v"], values["drive_max_ngspice"], NGSPICE_AGREEMENT))
+
+        # overdrive against ngspice's peak less the models bench's Vth
+        for mode, (_, _, kind) in decks.MODES.items():
+            low = results[f"esd_{mode}low_{decks.short(FINE_CELL)}_{corner.name}"]
+            reading = low["drive_max_ngspice"] - models[f"vth_{kind}"]
+            checks.append((f"esd.{mode}low_{decks.short(FINE_CELL)}.{corner.name} overdrive over the hand reading", low["overdrive_v"], reading, NGSPICE_AGREEMENT))
+
+        for cell in decks.output_cells():
+            tri = results[f"tri_{cell}_{corner.name}"]
+            checks.append((f"tri.{cell}.{corner.name} pad high over ngspice's", tri["pad_high"] * corner.vddio, tri["pad_max_ngspice"], NGSPICE_AGREEMENT))
+            for kind in "np":
+                checks.append((f"tri.{cell}.{corner.name} peak {kind} over ngspice's", tri[f"peak_{kind}_v"], tri[f"drive_{kind}_max_ngspice"], NGSPICE_AGREEMENT))
+
     for mode in decks.MODES:
         coarse, fine = results[f"esd_{mode}_{decks.short(FINE_CELL)}_tt"], results[f"fine_{mode}_tt"]
         checks.append((f"tail.{FINE_CELL}.{mode}.tt turn-on, coarse over fine", coarse["turn_on_ns"], fine["turn_on_ns"], FINE_AGREEMENT))
-        checks.append((f"tail.{FINE_CELL}.{mode}.tt peak over ngspice's", coarse["peak_v"], coarse["drive_max_ngspice"], NGSPICE_AGREEMENT))
-    # overdrive against ngspice's peak less the models bench's Vth
-    for mode, (_, _, kind) in decks.MODES.items():
-        low = results[f"esd_{mode}low_{decks.short(FINE_CELL)}_tt"]
-        reading = low["drive_max_ngspice"] - results["models_tt"][f"vth_{kind}"]
-        checks.append((f"esd.{mode}low_{decks.short(FINE_CELL)}.tt overdrive over the hand reading", low["overdrive_v"], reading, NGSPICE_AGREEMENT))
-    tri = results["tri_tt"]
-    checks.append((f"tri.{FINE_CELL}.tt pad high over ngspice's", tri["pad_high"] * tt.vddio, tri["pad_max_ngspice"], NGSPICE_AGREEMENT))
-    for kind in "np":
-        checks.append((f"tri.{FINE_CELL}.tt peak {kind} over ngspice's", tri[f"peak_{kind}_v"], tri[f"drive_{kind}_max_ngspice"], NGSPICE_AGREEMENT))
 
     finger, hand = results["finger"], results["hand"]
     for cell in decks.output_cells():
@@ -216,16 +223,16 @@ def cross_checks(results, found_corners):
 def report(results, found_corners):
     lines, problems = [], []
     for corner in found_corners.values():
-        models = results[f"models_{corner.name}"]
-        lines += value_lines(f"models.{corner.name}", models)
-        problems += judge_ramp(models["ramp_to_bv"], corner.name)
+        lines += value_lines(f"models.{corner.name}", results[f"models_{corner.name}"])
         for bench in KIT_BENCHES:
             lines += value_lines(f"kit.{KIT_CELL}.{bench}.{corner.name}", results[f"kit_{bench}_{corner.name}"])
-    for key in [f"fine_{mode}_tt" for mode in decks.MODES] + ["tri_tt"]:
-        lines += value_lines(f"{FINE_CELL}.{key}", results[key])
-    lines += budget_lines(results, found_corners)
-    for cell in decks.output_cells():
-        lines += value_lines(f"drive.{cell}.{DRIVE_CORNER}", results[f"drive_{cell}_{DRIVE_CORNER}"])
+        for cell in decks.output_cells():
+            for bench in ("tri", "drive"):
+                lines += value_lines(f"{bench}.{cell}.{corner.name}", results[f"{bench}_{cell}_{corner.name}"])
+        for bench, *_ in decks.esd_benches():
+            lines += value_lines(f"esd.{bench}.{corner.name}", results[f"esd_{bench}_{corner.name}"])
+    for mode in decks.MODES:
+        lines += value_lines(f"{FINE_CELL}.fine_{mode}_tt", results[f"fine_{mode}_tt"])
     lines += value_lines(f"drive.finger.{DRIVE_CORNER}", results["finger"])
     lines += value_lines(f"drive.hand.{DRIVE_CORNER}", {f"{kind}mos_finger_ma": results["hand"][f"{kind}mos_finger_ma"] for kind in "np"})
 
@@ -238,14 +245,15 @@ def report(results, found_corners):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rota.bench.beside")
     parser.add_argument("--out", type=pathlib.Path, default=RUN_FOLDER, help="run folders and report.txt")
-    parser.add_argument("--extracted", type=pathlib.Path, default=EXTRACTED)
+    parser.add_argument("--signoff", type=pathlib.Path, default=SIGNOFF_SPEC, help="signoff's spec runs")
     parser.add_argument("--workers", type=int, default=None)
     arguments = parser.parse_args(argv)
     try:
         found = timing.corners()
-        results = run_jobs(plan_jobs(found, arguments.extracted), arguments.out, arguments.workers)
+        results = signoff_results(found, arguments.signoff)
+        results.update(run_jobs(plan_jobs(found, arguments.signoff), arguments.out, arguments.workers))
         lines, problems = report(results, found)
-    except (BesideError, timing.TimingError, spice.SpiceError, netlist.NetlistError) as error:
+    except (BesideError, timing.TimingError, spice.SpiceError, measure.MeasureError, figures.BenchError, netlist.NetlistError) as error:
         print(f"bench run failed: {error}", file=sys.stderr)
         return 1
     text = "\n".join(lines) + "\n"

@@ -2,38 +2,29 @@ import argparse
 import pathlib
 import sys
 
-from rota import spice, timing
+from rota import timing
 from rota.bench import beside, decks, figures, measure
 
 CELLS = ("rota_out2_dfg", "rota_out2_gc")
 RUN_FOLDER = beside.REPOSITORY / "build" / "doc"
 
 
-def runs(found_corners, extracted_folder):
-    finger = decks.template()["finger"]
-    jobs = []
-    for corner in found_corners.values():
-        for cell in CELLS:
-            text = beside.header(corner, spice.corner_lib_lines(corner.name) + timing.extracted(cell, extracted_folder))
-            jobs.append(beside.deck_job(f"ps_{cell}_{corner.name}", decks.esd_deck(cell, "ps", "ntie", finger), text,
-                                        lambda folder, output: figures.esd(folder, "ps")))
-    return jobs
-
-
-def draw(found_corners, folder, path):
+# The PS runs are signoff's own, read where its spec check left them
+def draw(found_corners, spec, path):
     # matplotlib is only needed here, so `make doc` alone asks for it
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
+    results = {}
     figure, axes = pyplot.subplots(1, len(found_corners), figsize=(11, 4), sharey=True)
     for axis, corner in zip(axes, found_corners.values()):
         for cell, style in zip(CELLS, ("-", "--")):
-            run = pathlib.Path(folder) / f"ps_{cell}_{corner.name}"
+            run, _ = beside.signoff_run(f"ps_{decks.short(cell)}", corner.name, spec)
             times, (gate, rail) = measure.read(run / "esd.txt", ["gate", "rail"])
-            vth = figures.esd(run, "ps")["vth_v"]
+            results[f"ps_{cell}_{corner.name}"] = values = figures.esd(run, "ps")
             axis.plot([t * 1e9 for t in times], [g - r for g, r in zip(gate, rail)], style, label=cell)
-        axis.axhline(vth, color="grey", linewidth=0.8, label=f"Vth {vth:.3f} V")
+        axis.axhline(values["vth_v"], color="grey", linewidth=0.8, label=f"Vth {values['vth_v']:.3f} V")
         axis.set_title(f"PS mode, {decks.RAMP_V:g} V in {decks.RAMP_NS:g} ns, {corner.name}")
         axis.set_xlabel("time, ns")
         axis.grid(alpha=0.3)
@@ -41,19 +32,19 @@ def draw(found_corners, folder, path):
     axes[0].set_ylabel("v(ntie) - v(iovss), V")
     figure.tight_layout()
     figure.savefig(path, dpi=120)
+    return results
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rota.bench.plot")
     parser.add_argument("--out", type=pathlib.Path, default=RUN_FOLDER)
-    parser.add_argument("--extracted", type=pathlib.Path, default=timing.EXTRACTED)
+    parser.add_argument("--signoff", type=pathlib.Path, default=beside.SIGNOFF_SPEC, help="signoff's spec runs")
     arguments = parser.parse_args(argv)
     try:
-        found = timing.corners()
-        results = beside.run_jobs(runs(found, arguments.extracted), arguments.out)
+        arguments.out.mkdir(parents=True, exist_ok=True)
         path = arguments.out / "esd_ps_ntie.png"
-        draw(found, arguments.out, path)
-    except (beside.BesideError, timing.TimingError, spice.SpiceError, measure.MeasureError) as error:
+        results = draw(timing.corners(), arguments.signoff, path)
+    except (beside.BesideError, timing.TimingError, measure.MeasureError, figures.BenchError) as error:
         print(f"plot failed: {error}", file=sys.stderr)
         return 1
     for key, values in sorted(results.items()):
