@@ -19,6 +19,11 @@ qa_cells = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(qa_cells)
 
 
+# KLayout takes about 4 s to start, so every case runs once, at most four at
+# a time, since the build machine is shared
+WORKERS = min(4, os.cpu_count())
+
+
 def deck(folder, gds=None, report=True, cell=None):
     command = ["klayout", "-b", "-r", str(DECK)]
     if gds is not None:
@@ -73,12 +78,11 @@ def run_case(folder, name):
     return deck(folder, gds, report=name != "no_report")
 
 
-# KLayout takes about 4 s to start, so every case runs once, in parallel
 @pytest.fixture(scope="module")
 def verdicts(tmp_path_factory):
     root = tmp_path_factory.mktemp("qa")
     names = list(CASES) + ["missing", "garbled", "no_input", "no_report", "two_tops", "absent_cell"]
-    with concurrent.futures.ThreadPoolExecutor(os.cpu_count()) as pool:
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         results = dict(zip(names, pool.map(lambda name: run_case(root / name, name), names)))
     return {name: (code, output, root / name) for name, (code, output) in results.items()}
 
@@ -175,7 +179,7 @@ def run_drawn(folder, name, drawn_gds):
 def drawn(tmp_path_factory, drawn_gds):
     root = tmp_path_factory.mktemp("drawn")
     names = list(drawn_gds) + list(MUTATIONS) + ["kit"]
-    with concurrent.futures.ThreadPoolExecutor(os.cpu_count()) as pool:
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         results = pool.map(lambda name: run_drawn(root / name, name, drawn_gds), names)
     return dict(zip(names, results))
 

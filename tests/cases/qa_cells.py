@@ -11,6 +11,9 @@ GATE = 0.6
 SOURCE = 0.64
 DRAIN = 1.18
 CONT = 0.16
+CONT_PITCH = 0.36
+CONT_SPACE = 0.2
+CONT_ACTIV = 0.07
 RING = 0.6
 INNER_GAP = 0.8
 RING_GAP = 1.5
@@ -99,6 +102,16 @@ def fingers(cell, layout, kind, case):
 
 # RINGS
 
+# Contacts along one side, outward from its middle, with free um between the middle two
+def contact_row(cell, layout, low, high, across, free, horizontal):
+    middle = (low + high) / 2
+    offset = free / 2 + CONT / 2
+    while middle + offset + CONT / 2 <= high - CONT_ACTIV:
+        for along in (middle - offset, middle + offset):
+            contact(cell, layout, *((along, across) if horizontal else (across, along)))
+        offset += CONT_PITCH
+
+
 def ring(cell, layout, kind, x0, y0, x1, y1, gap):
     middle = (x0 + x1) / 2
     sides = [(x0, y0, x1, y0 + RING), (x0, y0 + RING, x0 + RING, y1 - RING), (x1 - RING, y0 + RING, x1, y1 - RING)]
@@ -111,8 +124,11 @@ def ring(cell, layout, kind, x0, y0, x1, y1, gap):
         box(cell, layout, "Metal1", *side)
         over = SD_OVER if kind == "ptap" else WELL_OVER
         box(cell, layout, "pSD" if kind == "ptap" else "NWell", side[0] - over, side[1] - over, side[2] + over, side[3] + over)
-    contact(cell, layout, middle, y0 + RING / 2)
-    contact(cell, layout, x0 + RING / 2, (y0 + y1) / 2)
+
+    contact_row(cell, layout, x0, x1, y0 + RING / 2, CONT_SPACE, True)
+    contact_row(cell, layout, x0, x1, y1 - RING / 2, CONT_SPACE, True)
+    for x in (x0 + RING / 2, x1 - RING / 2):
+        contact_row(cell, layout, y0 + RING, y1 - RING, x, CONT_SPACE, False)
     label(cell, layout, NETS[kind], middle, y0 + RING / 2)
 
 
