@@ -102,18 +102,26 @@ psd = (pactiv & nwell).interacting(pgate) - pgate
 ntap = (nactiv & nwell) - gatpoly
 ptap = (pactiv - nwell) - gatpoly
 
+# Diffusion that no gate crosses is only a diode to the body, but in silicon
+# it joins every contact on it, so the deck treats it as a conductor
+gateless = (nactiv - nwell).not_interacting(ngate) + (pactiv & nwell).not_interacting(pgate)
+
 # NETLIST
 
 # Taps join their metal only and the devices have no bulk terminal, so a ring
 # takes the net of its own straps and the substrate does not join iovss to vss.
-[gatpoly, nsd, psd, ntap, ptap].each { |layer| connect(layer, cont) }
-connect(cont, metals[0][0])
-metals.each_with_index do |(metal, text, via), level|
-  connect(metal, text)
-  next unless via
-  connect(metal, via)
-  connect(via, metals[level + 1][0])
+def wire(netter, diffusions, cont, metals)
+  diffusions.each { |layer| netter.connect(layer, cont) }
+  netter.connect(cont, metals[0][0])
+  metals.each_with_index do |(metal, text, via), level|
+    netter.connect(metal, text)
+    next unless via
+    netter.connect(metal, via)
+    netter.connect(via, metals[level + 1][0])
+  end
 end
+
+wire(self, [gatpoly, nsd, psd, ntap, ptap, gateless], cont, metals)
 
 { "sg13_lv_nmos" => [ngate - thick_oxide, nsd], "sg13_hv_nmos" => [ngate & thick_oxide, nsd],
   "sg13_lv_pmos" => [pgate - thick_oxide, psd], "sg13_hv_pmos" => [pgate & thick_oxide, psd] }.each do |name, (channel, diffusion)|
@@ -127,6 +135,10 @@ def names(net)
   net ? net.name.to_s.split(",").map(&:strip) : []
 end
 
+def label(net)
+  names(net).empty? ? "unnamed" : names(net).join(",")
+end
+
 def nets_named(circuit, name)
   circuit ? circuit.each_net.select { |net| names(net).include?(name) } : []
 end
@@ -135,6 +147,10 @@ def shapes(extraction, nets, layer)
   region = RBA::Region.new
   nets.each { |net| region += extraction.shapes_of_net(net, layer.data, true) }
   region.merged
+end
+
+def dbox(box)
+  box.to_dtype(dbu)
 end
 
 pads = nets_named(circuit, PAD)
@@ -165,6 +181,23 @@ end
 counts = fingers.sort.map { |key, count| "#{count} #{key}" }
 puts "rota_qa: #{$cell_name} fingers on #{PAD} by kind and gate net: #{counts.empty? ? 'none' : counts.join(', ')}"
 
+# GATELESS DIFFUSION
+
+# A second extraction joins nets through metal, poly, source and drain only,
+# and tells which nets of the metal each gateless diffusion joins. A diode's
+# contacts share one net.
+metal_view = netter
+wire(metal_view, [gatpoly, nsd, psd], cont, metals)
+metal_nets = metal_view.l2n_data
+gateless.data.each do |polygon|
+  region = RBA::Region.new(polygon)
+  joined = (cont.data & region).each.map { |contact| metal_nets.probe_net(metals[0][0].data, contact.bbox.center) }
+  joined = joined.compact.uniq(&:cluster_id)
+  next if joined.size < 2
+  nets = joined.map { |net| label(net) }.sort
+  flag("diffusion_short", "diffusion with no gate joins #{nets[0..-2].join(', ')} and #{nets[-1]}", dbox(polygon.bbox))
+end
+
 # OUTPUT ARRAYS AND THEIR RINGS
 
 def holes(polygon)
@@ -173,10 +206,6 @@ end
 
 def enclosing(rings, shape)
   rings.each.select { |ring| (shape - holes(ring)).is_empty? }
-end
-
-def dbox(box)
-  box.to_dtype(dbu)
 end
 
 TAP_NETS = { "ptap" => "iovss", "ntap" => "iovdd" }

@@ -54,6 +54,7 @@ CASES = {
 CASES.update({f"gate_{rail}": {"gate_labels": (("nmos", rail),)} for rail in RAILS})
 CASES.update({f"cut_{kind}_{index}": {"gap": ((kind, index), qa_cells.GRID)} for kind, index in RING_RULES})
 CASES.update({f"closed_{kind}_{index}": {"gap": ((kind, index), 0.0)} for kind, index in RING_RULES})
+CASES.update({"gateless_short": {"gateless": "short"}, "gateless_diode": {"gateless": "diode"}})
 
 
 def run_case(folder, name):
@@ -115,9 +116,10 @@ FAILING = {
     "two_tops": (["input"], "has 2 top cells"),
     "absent_cell": (["input"], "has no cell absent"),
     "unlabelled_pad": (["pad_label"], "no net carries the pad label"),
-    "no_gates": (["output_array", "output_array"], "no PMOS output array"),
+    "no_gates": (["diffusion_short", "diffusion_short", "output_array", "output_array"], "no PMOS output array"),
+    "gateless_short": (["gate_on_rail", "gate_on_rail", "diffusion_short"], "diffusion with no gate joins iovss and ntie"),
 }
-PASSING = ["signal_gates"] + [f"closed_{kind}_{index}" for kind, index in RING_RULES]
+PASSING = ["signal_gates", "gateless_diode"] + [f"closed_{kind}_{index}" for kind, index in RING_RULES]
 
 
 @pytest.mark.parametrize("name", list(FAILING))
@@ -133,6 +135,13 @@ def test_case_fails(verdicts, name):
 def test_case_passes(verdicts, name):
     code, output, _ = verdicts[name]
     assert code == 0, output
+
+
+# Without gates each array's Activ joins its source strips to the pad
+def test_stage_without_gates_names_the_short(verdicts):
+    _, output, _ = verdicts["no_gates"]
+    assert "diffusion with no gate joins iovss, iovss and pad" in output
+    assert "diffusion with no gate joins iovdd, iovdd and pad" in output
 
 
 def test_missing_file_still_writes_its_report(verdicts):
@@ -159,9 +168,12 @@ def test_report_names_rule_cell_and_place(verdicts):
 KIT_GDS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds"
 NMOS_ARRAY = (40.0, 13.0)
 PMOS_ARRAY = (40.0, 80.0)
+# inside the Activ of Mdn
+MDN = (7.3, 123.0)
 MUTATIONS = {
-    "ring_cut": (NMOS_ARRAY, 0, 2.0),
-    "pmos_outer_deleted": (PMOS_ARRAY, 1, None),
+    "ring_cut": lambda source, path: qa_cells.mutate(source, path, *NMOS_ARRAY, 0, 2.0),
+    "pmos_outer_deleted": lambda source, path: qa_cells.mutate(source, path, *PMOS_ARRAY, 1, None),
+    "mdn_without_gate": lambda source, path: qa_cells.strip_gate(source, path, *MDN),
 }
 
 
@@ -171,8 +183,7 @@ def run_drawn(folder, name, drawn_gds):
         return deck(folder, drawn_gds[name])
     if name == "kit":
         return deck(folder, KIT_GDS, cell="sg13g2_IOPadOut4mA")
-    (x, y), ring, cut = MUTATIONS[name]
-    return deck(folder, qa_cells.mutate(drawn_gds["rota_out2_dfg"], folder / f"{name}.gds", x, y, ring, cut))
+    return deck(folder, MUTATIONS[name](drawn_gds["rota_out2_dfg"], folder / f"{name}.gds"))
 
 
 @pytest.fixture(scope="module")
@@ -208,6 +219,15 @@ def test_drawn_pmos_outer_ring_deleted_fails(drawn):
     code, output = drawn["pmos_outer_deleted"]
     assert code == 1
     assert failures(output) == ["pmos_outer_ring", "pmos_outer_ring"]
+
+
+# Mdn without its poly joins ntie to iovss through its Activ, so every
+# undriven NMOS finger's gate is on iovss
+def test_drawn_mdn_without_gate_fails(drawn):
+    code, output = drawn["mdn_without_gate"]
+    assert code == 1
+    assert failures(output) == ["gate_on_rail"] * 27 + ["diffusion_short"]
+    assert "rota_qa: FAIL diffusion_short in rota_out2_dfg at (7.325, 122.980): diffusion with no gate joins iovss and ntie" in output
 
 
 # The kit's NMOS outer ntap ring runs in Metal1 to both cell edges with no

@@ -39,6 +39,9 @@ class Case:
     gate_labels: tuple = (("nmos", "ntie"), ("pmos", "ptie"))
     pad_label: bool = True
     gates: bool = True
+    # diffusion with no gate above the NMOS gate bar, "short" with one contact
+    # on the bar and one on the right source strip, or "diode" with both on the bar
+    gateless: str = ""
 
 
 def dbu(value):
@@ -98,6 +101,26 @@ def fingers(cell, layout, kind, case):
         box(cell, layout, "Metal1", centres[0] - 0.13, head - 0.13, gates[0], head + 0.13)
     else:
         label(cell, layout, gate_label, gates[0], head)
+
+    if case.gateless and kind == "nmos":
+        gateless(cell, layout, x0, y0, head, centres[-1], case.gateless)
+
+
+# ADDITIONS ABOVE THE GATE BAR
+
+ABOVE = 0.6
+
+
+def gateless(cell, layout, x0, y0, head, source, kind):
+    left, y = x0 + 1.0, head + ABOVE
+    box(cell, layout, "Activ", left - 0.15, y - 0.15, source + CONT / 2 + CONT_ACTIV, y + 0.15)
+    contact(cell, layout, left, y)
+    contact(cell, layout, source, y)
+    box(cell, layout, "Metal1", left - 0.13, head, left + 0.13, y + 0.13)
+    if kind == "short":
+        box(cell, layout, "Metal1", source - 0.13, y0 + FINGER - 0.1, source + 0.13, y + 0.13)
+    else:
+        box(cell, layout, "Metal1", left - 0.13, y - 0.13, source + 0.13, y + 0.13)
 
 
 # RINGS
@@ -189,5 +212,27 @@ def mutate(source, path, x, y, ring, cut=None):
         middle = box.center().y
         gap = db.Region(db.Box(box.left - dbu(1.0), middle - dbu(cut / 2), box.left + dbu(RING + 0.5), middle + dbu(cut / 2)))
         erase(layout, cell, gap, ("Activ", "pSD", "Cont", "Metal1"))
+    layout.write(str(path))
+    return path
+
+
+def read(source):
+    layout = db.Layout()
+    layout.read(str(source))
+    return layout, layout.top_cell()
+
+
+def region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+
+# Removes the gate poly of the device whose Activ holds x, y, and the contact
+# on that poly, so its Activ joins its source and drain
+def strip_gate(source, path, x, y):
+    layout, cell = read(source)
+    device = [polygon for polygon in region(layout, cell, "Activ").each() if polygon.inside(db.Point(dbu(x), dbu(y)))]
+    poly = region(layout, cell, "GatPoly").interacting(db.Region(device))
+    erase(layout, cell, region(layout, cell, "Cont").interacting(poly), ("Cont",))
+    erase(layout, cell, poly, ("GatPoly",))
     layout.write(str(path))
     return path
