@@ -165,13 +165,16 @@ pad_ids = pads.map(&:cluster_id)
 # A gate on a rail with its finger on the pad is exactly the tie that the dfg
 # network replaces, so it fails whatever kind of MOS carries it.
 fingers = Hash.new(0)
+gate_nets = {}
 circuit.each_device do |device|
   next unless device.device_class.name =~ /_(n|p)mos$/
   sides = %w[S D].map { |terminal| device.net_for_terminal(terminal) }
   next unless sides.any? { |net| net && pad_ids.include?(net.cluster_id) }
-  gate_names = names(device.net_for_terminal("G"))
+  gate = device.net_for_terminal("G")
+  gate_names = names(gate)
   fingers["#{device.device_class.name} #{gate_names.empty? ? 'unnamed' : gate_names.join(',')}"] += 1
   rail = gate_names & RAILS
+  gate_nets[gate.cluster_id] = gate if gate && rail.empty?
   next if rail.empty?
   at = device.trans.disp
   flag("gate_on_rail", "gate of an output #{device.device_class.name} is on #{rail.join(', ')}",
@@ -180,6 +183,25 @@ end
 
 counts = fingers.sort.map { |key, count| "#{count} #{key}" }
 puts "rota_qa: #{$cell_name} fingers on #{PAD} by kind and gate net: #{counts.empty? ? 'none' : counts.join(', ')}"
+
+# GATES ON THE BODY
+
+# The deck joins no tap to the body, so a gate net that carries a tap would
+# pass gate_on_rail. A ptap ties the gate to the substrate, which the iovss
+# rings tap, and an ntap ties it to a well that a rail tap holds.
+rail_taps = RAILS.to_h { |rail| [rail, shapes(extraction, nets_named(circuit, rail), ntap)] }
+gate_nets.each_value do |net|
+  shapes(extraction, [net], ptap).each do |tap|
+    flag("gate_on_body", "gate net #{label(net)} of an output finger has a ptap, which ties it to the substrate", dbox(tap.bbox))
+  end
+  shapes(extraction, [net], ntap).each do |tap|
+    wells = nwell.data.interacting(RBA::Region.new(tap))
+    rails = RAILS.reject { |rail| rail_taps[rail].interacting(wells).is_empty? }
+    next if rails.empty?
+    flag("gate_on_body", "gate net #{label(net)} of an output finger has an ntap in an NWell that holds a tap on #{rails.join(', ')}",
+         dbox(tap.bbox))
+  end
+end
 
 # GATELESS DIFFUSION
 

@@ -54,7 +54,14 @@ CASES = {
 CASES.update({f"gate_{rail}": {"gate_labels": (("nmos", rail),)} for rail in RAILS})
 CASES.update({f"cut_{kind}_{index}": {"gap": ((kind, index), qa_cells.GRID)} for kind, index in RING_RULES})
 CASES.update({f"closed_{kind}_{index}": {"gap": ((kind, index), 0.0)} for kind, index in RING_RULES})
-CASES.update({"gateless_short": {"gateless": "short"}, "gateless_diode": {"gateless": "diode"}})
+CASES.update({
+    "ptap_on_ntie": {"body_tap": ("nmos", "ptap", True)},
+    "ptap_beside_ntie": {"body_tap": ("nmos", "ptap", False)},
+    "ntap_on_ptie": {"body_tap": ("pmos", "ntap", True)},
+    "ntap_on_ntie_own_well": {"body_tap": ("nmos", "ntap", True)},
+    "gateless_short": {"gateless": "short"},
+    "gateless_diode": {"gateless": "diode"},
+})
 
 
 def run_case(folder, name):
@@ -117,9 +124,12 @@ FAILING = {
     "absent_cell": (["input"], "has no cell absent"),
     "unlabelled_pad": (["pad_label"], "no net carries the pad label"),
     "no_gates": (["diffusion_short", "diffusion_short", "output_array", "output_array"], "no PMOS output array"),
+    "ptap_on_ntie": (["gate_on_body"], "gate net ntie of an output finger has a ptap, which ties it to the substrate"),
+    "ntap_on_ptie": (["gate_on_body"], "gate net ptie of an output finger has an ntap in an NWell that holds a tap on iovdd"),
     "gateless_short": (["gate_on_rail", "gate_on_rail", "diffusion_short"], "diffusion with no gate joins iovss and ntie"),
 }
-PASSING = ["signal_gates", "gateless_diode"] + [f"closed_{kind}_{index}" for kind, index in RING_RULES]
+PASSING = (["signal_gates", "ptap_beside_ntie", "ntap_on_ntie_own_well", "gateless_diode"]
+           + [f"closed_{kind}_{index}" for kind, index in RING_RULES])
 
 
 @pytest.mark.parametrize("name", list(FAILING))
@@ -168,12 +178,14 @@ def test_report_names_rule_cell_and_place(verdicts):
 KIT_GDS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds"
 NMOS_ARRAY = (40.0, 13.0)
 PMOS_ARRAY = (40.0, 80.0)
-# inside the Activ of Mdn
+# inside the Activ of Mdn, and under the ntie bus left of the first NMOS finger
 MDN = (7.3, 123.0)
+NTIE_BUS = (17.15, 18.38)
 MUTATIONS = {
     "ring_cut": lambda source, path: qa_cells.mutate(source, path, *NMOS_ARRAY, 0, 2.0),
     "pmos_outer_deleted": lambda source, path: qa_cells.mutate(source, path, *PMOS_ARRAY, 1, None),
     "mdn_without_gate": lambda source, path: qa_cells.strip_gate(source, path, *MDN),
+    "ptap_on_ntie": lambda source, path: qa_cells.add_tap(source, path, *NTIE_BUS),
 }
 
 
@@ -228,6 +240,13 @@ def test_drawn_mdn_without_gate_fails(drawn):
     assert code == 1
     assert failures(output) == ["gate_on_rail"] * 27 + ["diffusion_short"]
     assert "rota_qa: FAIL diffusion_short in rota_out2_dfg at (7.325, 122.980): diffusion with no gate joins iovss and ntie" in output
+
+
+def test_drawn_ptap_on_ntie_fails(drawn):
+    code, output = drawn["ptap_on_ntie"]
+    assert code == 1
+    assert failures(output) == ["gate_on_body"]
+    assert "gate net ntie of an output finger has a ptap" in output
 
 
 # The kit's NMOS outer ntap ring runs in Metal1 to both cell edges with no

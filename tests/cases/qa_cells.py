@@ -39,6 +39,9 @@ class Case:
     gate_labels: tuple = (("nmos", "ntie"), ("pmos", "ptie"))
     pad_label: bool = True
     gates: bool = True
+    # array, "ptap" or "ntap", and whether the tap's Metal1 meets the gate bar
+    # or stops one grid step short of it
+    body_tap: tuple = ()
     # diffusion with no gate above the NMOS gate bar, "short" with one contact
     # on the bar and one on the right source strip, or "diode" with both on the bar
     gateless: str = ""
@@ -102,6 +105,8 @@ def fingers(cell, layout, kind, case):
     else:
         label(cell, layout, gate_label, gates[0], head)
 
+    if case.body_tap and case.body_tap[0] == kind:
+        body_tap(cell, layout, x0, y0, head, *case.body_tap[1:])
     if case.gateless and kind == "nmos":
         gateless(cell, layout, x0, y0, head, centres[-1], case.gateless)
 
@@ -109,6 +114,17 @@ def fingers(cell, layout, kind, case):
 # ADDITIONS ABOVE THE GATE BAR
 
 ABOVE = 0.6
+
+
+def body_tap(cell, layout, x0, y0, head, kind, joined):
+    x, y = x0 + 1.0, head + ABOVE
+    box(cell, layout, "Activ", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    contact(cell, layout, x, y)
+    box(cell, layout, "Metal1", x - 0.13, head if joined else head + 0.13 + GRID, x + 0.13, y + 0.13)
+    if kind == "ptap":
+        box(cell, layout, "pSD", x - 0.15 - SD_OVER, y - 0.15 - SD_OVER, x + 0.15 + SD_OVER, y + 0.15 + SD_OVER)
+    else:
+        box(cell, layout, "NWell", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
 
 
 def gateless(cell, layout, x0, y0, head, source, kind):
@@ -234,5 +250,15 @@ def strip_gate(source, path, x, y):
     poly = region(layout, cell, "GatPoly").interacting(db.Region(device))
     erase(layout, cell, region(layout, cell, "Cont").interacting(poly), ("Cont",))
     erase(layout, cell, poly, ("GatPoly",))
+    layout.write(str(path))
+    return path
+
+
+# Draws a contacted ptap, Activ, pSD and one contact, centred at x, y
+def add_tap(source, path, x, y):
+    layout, cell = read(source)
+    box(cell, layout, "Activ", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    box(cell, layout, "pSD", x - 0.15 - SD_OVER, y - 0.15 - SD_OVER, x + 0.15 + SD_OVER, y + 0.15 + SD_OVER)
+    contact(cell, layout, x, y)
     layout.write(str(path))
     return path
