@@ -230,12 +230,79 @@ def enclosing(rings, shape)
   rings.each.select { |ring| (shape - holes(ring)).is_empty? }
 end
 
+def um(value)
+  format("%.3f", value * dbu)
+end
+
+# RING TIES
+
+# A ring counts where a contact under its own Metal1 lies within TIE_REACH of
+# it in x and in y, the square that sizing a contact gives. Our rings need
+# 0.230 um at most. The kit's PMOS ptap field needs 0.783 um, where its
+# contact array leaves 1.565 um free at both cell edges. 1 um keeps both with
+# margin and fails a ring whose contacts stop for more than 2 um.
+TIE_REACH = 1.0
+REACH = (TIE_REACH / dbu).round
+
+Ring = Struct.new(:polygon, :untied, :reach)
+
+# Contacts grow in two steps, since the first merges an array of them into a
+# few polygons and makes the second quick on the kit's contact fields
+STEP = (0.1 / dbu).round
+
+def cover(own, grown, reach)
+  reach <= STEP ? own.sized(reach) : grown.sized(reach - STEP)
+end
+
+def judge(polygons, contacts, judged)
+  polygons.map do |polygon|
+    judged[polygon.to_s] ||= begin
+      region = RBA::Region.new(polygon)
+      own = (contacts & region).merged
+      grown = own.sized(STEP)
+      untied = region - cover(own, grown, REACH)
+      Ring.new(polygon, untied, untied.is_empty? ? widest_reach(region, own, grown) : nil)
+    end
+  end
+end
+
+# Smallest reach in dbu that ties every point of a tied ring
+def widest_reach(region, own, grown)
+  low, high = 0, REACH
+  while low < high
+    middle = (low + high) / 2
+    if (region - cover(own, grown, middle)).is_empty?
+      high = middle
+    else
+      low = middle + 1
+    end
+  end
+  low
+end
+
+def untied_stretch(rings)
+  largest = rings.flat_map { |ring| ring.untied.each.to_a }.max_by(&:area)
+  box = dbox(largest.bbox)
+  ["a stretch of #{format('%.3f x %.3f', box.width, box.height)} um lies farther than #{format('%.3f', TIE_REACH)} um " \
+   "from any contact under its Metal1", box]
+end
+
 TAP_NETS = { "ptap" => "iovss", "ntap" => "iovdd" }
-taps = { "ptap" => shapes(extraction, nets_named(circuit, "iovss"), ptap),
-         "ntap" => shapes(extraction, nets_named(circuit, "iovdd"), ntap) }
+taps = {}
+contacts = {}
+{ "ptap" => ptap, "ntap" => ntap }.each do |kind, layer|
+  nets = nets_named(circuit, TAP_NETS[kind])
+  taps[kind] = shapes(extraction, nets, layer)
+  # Only Metal1 that meets the rail's label through metal ties a contact, so a
+  # strap island that reaches the rail only through its own tap ties nothing
+  rail_metal = shapes(metal_nets, nets_named(metal_nets.netlist.circuit_by_name($cell_name), TAP_NETS[kind]), metals[0][0])
+  contacts[kind] = shapes(extraction, nets, cont) & rail_metal
+end
 arrays = { "NMOS" => [(nactiv - nwell).data, shapes(extraction, pads, nsd), %w[ptap ntap]],
            "PMOS" => [(pactiv & nwell).data, shapes(extraction, pads, psd), %w[ntap ptap]] }
 
+judged = {}
+reported = {}
 arrays.each do |kind, (diffusion, on_pad, (inner, outer))|
   found = diffusion.interacting(on_pad)
   flag("output_array", "no #{kind} output array: no #{kind} source or drain on #{PAD}") if found.is_empty?
@@ -244,15 +311,31 @@ arrays.each do |kind, (diffusion, on_pad, (inner, outer))|
 
   found.each do |array|
     box = dbox(array.bbox)
-    rings = enclosing(taps[inner], RBA::Region.new(array))
+    rings = judge(enclosing(taps[inner], RBA::Region.new(array)), contacts[inner], judged)
+    tied = rings.select(&:reach)
+    outers = judge(tied.flat_map { |ring| enclosing(taps[outer], RBA::Region.new(ring.polygon).hulls) }.uniq, contacts[outer], judged)
+    tied_outers = outers.select(&:reach)
     if rings.empty?
       flag("#{kind.downcase}_inner_ring", "#{kind} output array is not inside #{inner_ring}", box)
-    elsif rings.none? { |ring| enclosing(taps[outer], RBA::Region.new(ring).hulls).any? }
+    elsif tied.empty?
+      message, at = untied_stretch(rings)
+      flag("#{kind.downcase}_inner_ring", "#{kind} output array's #{inner} ring on #{TAP_NETS[inner]} is closed, but #{message}", at)
+    elsif outers.empty?
       flag("#{kind.downcase}_outer_ring", "#{kind} output array's #{inner} ring is not inside #{outer_ring}", box)
+    elsif tied_outers.empty?
+      message, at = untied_stretch(outers)
+      flag("#{kind.downcase}_outer_ring", "#{kind} output array's #{outer} ring on #{TAP_NETS[outer]} is closed, but #{message}", at)
     else
       puts "rota_qa: #{$cell_name} #{kind} array#{place(box)} is inside #{inner_ring} inside #{outer_ring}"
     end
+    [[inner, tied], [outer, tied_outers]].each do |tap, accepted|
+      accepted.each { |ring| reported[ring.polygon.bbox.to_s] ||= [tap, dbox(ring.polygon.bbox), ring.reach] }
+    end
   end
+end
+
+reported.each_value do |tap, at, reach|
+  puts "rota_qa: #{$cell_name} #{tap} ring on #{TAP_NETS[tap]}#{place(at)} is tied within #{um(reach)} um"
 end
 
 finish

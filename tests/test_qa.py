@@ -19,6 +19,8 @@ qa_cells = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(qa_cells)
 
 
+TIE_REACH = float(re.search(r"^TIE_REACH = ([\d.]+)$", DECK.read_text(), re.MULTILINE).group(1))
+
 # KLayout takes about 4 s to start, so every case runs once, at most four at
 # a time, since the build machine is shared
 WORKERS = min(4, os.cpu_count())
@@ -54,7 +56,19 @@ CASES = {
 CASES.update({f"gate_{rail}": {"gate_labels": (("nmos", rail),)} for rail in RAILS})
 CASES.update({f"cut_{kind}_{index}": {"gap": ((kind, index), qa_cells.GRID)} for kind, index in RING_RULES})
 CASES.update({f"closed_{kind}_{index}": {"gap": ((kind, index), 0.0)} for kind, index in RING_RULES})
+
+# A contact-free stretch of twice the reach leaves its middle one reach from
+# the contacts on either side
+CASES.update({f"bare_{kind}_{index}": {"bare": ((kind, index), 2 * TIE_REACH + 2 * qa_cells.GRID)} for kind, index in RING_RULES})
+CASES.update({f"near_{kind}_{index}": {"bare": ((kind, index), 2 * TIE_REACH - 2 * qa_cells.GRID)} for kind, index in RING_RULES})
+
+# Cuts of 2.0 and 1.4 um in the strap leave three and two contacts on each
+# side of the middle uncovered, and put the middle 1.18 and 0.82 um from a
+# covered one
 CASES.update({
+    "strap_cut": {"strap_cut": (("nmos", 0), 2.0)},
+    "strap_nicked": {"strap_cut": (("nmos", 0), 1.4)},
+    "strap_island": {"strap_cut": (("pmos", 1), 2.0), "island": True},
     "ptap_on_ntie": {"body_tap": ("nmos", "ptap", True)},
     "ptap_beside_ntie": {"body_tap": ("nmos", "ptap", False)},
     "ntap_on_ptie": {"body_tap": ("pmos", "ntap", True)},
@@ -105,6 +119,7 @@ def test_clean_stage_passes(verdicts):
     assert "rota_qa: PASS qa_case" in output
     assert "2 sg13_hv_nmos ntie, 2 sg13_hv_pmos ptie" in output
     assert output.count("is inside a closed") == 2
+    assert output.count("is tied within") == 4
 
 
 # Each case and the rules it must fail, with a phrase of its message
@@ -124,12 +139,16 @@ FAILING = {
     "absent_cell": (["input"], "has no cell absent"),
     "unlabelled_pad": (["pad_label"], "no net carries the pad label"),
     "no_gates": (["diffusion_short", "diffusion_short", "output_array", "output_array"], "no PMOS output array"),
+    **{f"bare_{kind}_{index}": ([rule], f"is closed, but a stretch of 0.010 x 0.600 um lies farther than {TIE_REACH:.3f} um")
+       for (kind, index), rule in RING_RULES.items()},
+    "strap_cut": (["nmos_inner_ring"], "ptap ring on iovss is closed, but a stretch of 0.360 x 0.600 um"),
+    "strap_island": (["pmos_outer_ring"], "ptap ring on iovss is closed, but a stretch of 0.360 x 0.600 um"),
     "ptap_on_ntie": (["gate_on_body"], "gate net ntie of an output finger has a ptap, which ties it to the substrate"),
     "ntap_on_ptie": (["gate_on_body"], "gate net ptie of an output finger has an ntap in an NWell that holds a tap on iovdd"),
     "gateless_short": (["gate_on_rail", "gate_on_rail", "diffusion_short"], "diffusion with no gate joins iovss and ntie"),
 }
-PASSING = (["signal_gates", "ptap_beside_ntie", "ntap_on_ntie_own_well", "gateless_diode"]
-           + [f"closed_{kind}_{index}" for kind, index in RING_RULES])
+PASSING = (["signal_gates", "strap_nicked", "ptap_beside_ntie", "ntap_on_ntie_own_well", "gateless_diode"]
+           + [f"{name}_{kind}_{index}" for name in ("closed", "near") for kind, index in RING_RULES])
 
 
 @pytest.mark.parametrize("name", list(FAILING))
@@ -186,6 +205,7 @@ MUTATIONS = {
     "pmos_outer_deleted": lambda source, path: qa_cells.mutate(source, path, *PMOS_ARRAY, 1, None),
     "mdn_without_gate": lambda source, path: qa_cells.strip_gate(source, path, *MDN),
     "ptap_on_ntie": lambda source, path: qa_cells.add_tap(source, path, *NTIE_BUS),
+    "nmos_inner_side_bare": lambda source, path: qa_cells.bare_side(source, path, *NMOS_ARRAY, 0),
 }
 
 
@@ -249,6 +269,13 @@ def test_drawn_ptap_on_ntie_fails(drawn):
     assert "gate net ntie of an output finger has a ptap" in output
 
 
+def test_drawn_ring_side_without_contacts_fails(drawn):
+    code, output = drawn["nmos_inner_side_bare"]
+    assert code == 1
+    assert failures(output) == ["nmos_inner_ring"]
+    assert "ptap ring on iovss is closed, but a stretch of 0.600 x 11.460 um" in output
+
+
 # The kit's NMOS outer ntap ring runs in Metal1 to both cell edges with no
 # Via1, so alone it reaches no iovdd label and the deck fails it (doc/qa.rst).
 def test_kit_cell_beside_ours(drawn):
@@ -257,3 +284,16 @@ def test_kit_cell_beside_ours(drawn):
     assert failures(output) == ["nmos_outer_ring"]
     assert "2 sg13_hv_nmos gate,ngate,o, 4 sg13_hv_pmos gate,o,pgate" in output
     assert output.count("PMOS array") == 2
+
+
+def reaches(output):
+    return [float(value) for value in re.findall(r"ring on \w+ at \(.*\) is tied within ([\d.]+) um", output)]
+
+
+# The widest reach of every ring the deck accepts, the figures that
+# TIE_REACH in the deck rests on
+def test_widest_ring_reaches(drawn):
+    for name in ("rota_out2_dfg", "rota_out2_gc"):
+        assert max(reaches(drawn[name][1])) == 0.23
+        assert len(reaches(drawn[name][1])) == 4
+    assert reaches(drawn["kit"][1]) == [0.21, 0.21, 0.783]

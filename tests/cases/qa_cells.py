@@ -39,6 +39,12 @@ class Case:
     gate_labels: tuple = (("nmos", "ntie"), ("pmos", "ptie"))
     pad_label: bool = True
     gates: bool = True
+    # ring and the contact-free length, edge to edge, in the middle of its top side
+    bare: tuple = ()
+    # ring and the length of a Metal1 cut over the middle of its top side, or
+    # with island True two cuts that leave that length of strap as an island
+    strap_cut: tuple = ()
+    island: bool = False
     # array, "ptap" or "ntap", and whether the tap's Metal1 meets the gate bar
     # or stops one grid step short of it
     body_tap: tuple = ()
@@ -151,7 +157,7 @@ def contact_row(cell, layout, low, high, across, free, horizontal):
         offset += CONT_PITCH
 
 
-def ring(cell, layout, kind, x0, y0, x1, y1, gap):
+def ring(cell, layout, kind, x0, y0, x1, y1, gap, bare, strap_cut, island):
     middle = (x0 + x1) / 2
     sides = [(x0, y0, x1, y0 + RING), (x0, y0 + RING, x0 + RING, y1 - RING), (x1 - RING, y0 + RING, x1, y1 - RING)]
     if gap:
@@ -160,12 +166,23 @@ def ring(cell, layout, kind, x0, y0, x1, y1, gap):
         sides.append((x0, y1 - RING, x1, y1))
     for side in sides:
         box(cell, layout, "Activ", *side)
-        box(cell, layout, "Metal1", *side)
         over = SD_OVER if kind == "ptap" else WELL_OVER
         box(cell, layout, "pSD" if kind == "ptap" else "NWell", side[0] - over, side[1] - over, side[2] + over, side[3] + over)
 
+    strap = db.Region([db.Box(*(dbu(value) for value in side)) for side in sides])
+    half = strap_cut / 2
+    if not strap_cut:
+        cuts = []
+    elif island:
+        cuts = [(middle - half - GRID, middle - half), (middle + half, middle + half + GRID)]
+    else:
+        cuts = [(middle - half, middle + half)]
+    for low, high in cuts:
+        strap -= db.Region(db.Box(dbu(low), dbu(y1 - RING), dbu(high), dbu(y1)))
+    cell.shapes(layout.layer(*LAYERS["Metal1"])).insert(strap)
+
     contact_row(cell, layout, x0, x1, y0 + RING / 2, CONT_SPACE, True)
-    contact_row(cell, layout, x0, x1, y1 - RING / 2, CONT_SPACE, True)
+    contact_row(cell, layout, x0, x1, y1 - RING / 2, bare or CONT_SPACE, True)
     for x in (x0 + RING / 2, x1 - RING / 2):
         contact_row(cell, layout, y0 + RING, y1 - RING, x, CONT_SPACE, False)
     label(cell, layout, NETS[kind], middle, y0 + RING / 2)
@@ -178,8 +195,9 @@ def rings(cell, layout, kind, kinds, case):
     for index, ring_kind in enumerate(kinds):
         step = INNER_GAP + RING if index == 0 else RING_GAP + RING
         edges = [edges[0] - step, edges[1] - step, edges[2] + step, edges[3] + step]
-        gap = case.gap[1] if case.gap and case.gap[0] == (kind, index) else 0.0
-        ring(cell, layout, ring_kind, *edges, gap)
+        gap, bare, strap_cut = (field[1] if field and field[0] == (kind, index) else 0.0
+                                for field in (case.gap, case.bare, case.strap_cut))
+        ring(cell, layout, ring_kind, *edges, gap, bare, strap_cut, case.island)
         # NWell of the PMOS array, over its inner ring when that is an ntap
         if kind == "pmos" and index == 0:
             inside = edges if ring_kind == "ntap" else [x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5]
@@ -260,5 +278,18 @@ def add_tap(source, path, x, y):
     box(cell, layout, "Activ", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     box(cell, layout, "pSD", x - 0.15 - SD_OVER, y - 0.15 - SD_OVER, x + 0.15 + SD_OVER, y + 0.15 + SD_OVER)
     contact(cell, layout, x, y)
+    layout.write(str(path))
+    return path
+
+
+# Removes the contacts and Via1 that touch the left side of a ring and the
+# Metal1 over that side, and leaves its Activ whole
+def bare_side(source, path, x, y, ring):
+    layout, cell = read(source)
+    bounds = rings_around(layout, cell, x, y)[ring].bbox()
+    side = db.Region(db.Box(bounds.left, bounds.bottom, bounds.left + dbu(RING), bounds.top))
+    for name in ("Cont", "Via1"):
+        erase(layout, cell, region(layout, cell, name).interacting(side), (name,))
+    erase(layout, cell, side, ("Metal1",))
     layout.write(str(path))
     return path
