@@ -75,6 +75,7 @@ CASES.update({
     "ntap_on_ntie_own_well": {"body_tap": ("nmos", "ntap", True)},
     "gateless_short": {"gateless": "short"},
     "gateless_diode": {"gateless": "diode"},
+    "butted_ptap_on_ntie": {"gateless": "butted"},
 })
 
 
@@ -171,6 +172,14 @@ def test_stage_without_gates_names_the_short(verdicts):
     _, output, _ = verdicts["no_gates"]
     assert "diffusion with no gate joins iovss, iovss and pad" in output
     assert "diffusion with no gate joins iovdd, iovdd and pad" in output
+
+
+# LISTED MISS: a ptap butted to n+ diffusion on ntie joins ntie to the
+# substrate through the silicide, but the deck joins a tap only through its
+# own contacts, so this case passes
+def test_listed_miss_butted_ptap_on_ntie_passes(verdicts):
+    code, output, _ = verdicts["butted_ptap_on_ntie"]
+    assert code == 0, output
 
 
 def test_missing_file_still_writes_its_report(verdicts):

@@ -49,7 +49,8 @@ class Case:
     # or stops one grid step short of it
     body_tap: tuple = ()
     # diffusion with no gate above the NMOS gate bar, "short" with one contact
-    # on the bar and one on the right source strip, or "diode" with both on the bar
+    # on the bar and one on the right source strip, "diode" with both on the
+    # bar, or "butted" as the diode with an uncontacted ptap butted to its left end
     gateless: str = ""
 
 
@@ -143,6 +144,9 @@ def gateless(cell, layout, x0, y0, head, source, kind):
         box(cell, layout, "Metal1", source - 0.13, y0 + FINGER - 0.1, source + 0.13, y + 0.13)
     else:
         box(cell, layout, "Metal1", left - 0.13, y - 0.13, source + 0.13, y + 0.13)
+    if kind == "butted":
+        box(cell, layout, "Activ", left - 0.55, y - 0.15, left - 0.15, y + 0.15)
+        box(cell, layout, "pSD", left - 0.55 - SD_OVER, y - 0.15 - SD_OVER, left - 0.15, y + 0.15 + SD_OVER)
 
 
 # RINGS
