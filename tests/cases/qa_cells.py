@@ -20,6 +20,8 @@ RING_GAP = 1.5
 WELL_OVER = 0.62
 SD_OVER = 0.1
 GRID = 0.005
+# square tap Activ just over the kit's minimum Activ area of 0.122 um2
+TAP = 0.36
 
 NETS = {"ptap": "iovss", "ntap": "iovdd"}
 ARRAYS = {"nmos": (10.0, 10.0), "pmos": (10.0, 30.0)}
@@ -125,11 +127,12 @@ ABOVE = 0.6
 
 def body_tap(cell, layout, x0, y0, head, kind, joined):
     x, y = x0 + 1.0, head + ABOVE
-    box(cell, layout, "Activ", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    half = TAP / 2
+    box(cell, layout, "Activ", x - half, y - half, x + half, y + half)
     contact(cell, layout, x, y)
     box(cell, layout, "Metal1", x - 0.13, head if joined else head + 0.13 + GRID, x + 0.13, y + 0.13)
     if kind == "ptap":
-        box(cell, layout, "pSD", x - 0.15 - SD_OVER, y - 0.15 - SD_OVER, x + 0.15 + SD_OVER, y + 0.15 + SD_OVER)
+        box(cell, layout, "pSD", x - half - SD_OVER, y - half - SD_OVER, x + half + SD_OVER, y + half + SD_OVER)
     else:
         box(cell, layout, "NWell", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
 
@@ -279,8 +282,9 @@ def strip_gate(source, path, x, y):
 # Draws a contacted ptap, Activ, pSD and one contact, centred at x, y
 def add_tap(source, path, x, y):
     layout, cell = read(source)
-    box(cell, layout, "Activ", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    box(cell, layout, "pSD", x - 0.15 - SD_OVER, y - 0.15 - SD_OVER, x + 0.15 + SD_OVER, y + 0.15 + SD_OVER)
+    half = TAP / 2
+    box(cell, layout, "Activ", x - half, y - half, x + half, y + half)
+    box(cell, layout, "pSD", x - half - SD_OVER, y - half - SD_OVER, x + half + SD_OVER, y + half + SD_OVER)
     contact(cell, layout, x, y)
     layout.write(str(path))
     return path
