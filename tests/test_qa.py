@@ -303,6 +303,5 @@ def reaches(output):
 # TIE_REACH in the deck rests on
 def test_widest_ring_reaches(drawn):
     for name in ("rota_out2_dfg", "rota_out2_gc"):
-        assert max(reaches(drawn[name][1])) == 0.23
-        assert len(reaches(drawn[name][1])) == 4
+        assert reaches(drawn[name][1]) == [0.22, 0.22, 0.22, 0.23]
     assert reaches(drawn["kit"][1]) == [0.21, 0.21, 0.783]
