@@ -11,12 +11,17 @@ GATE = 0.6
 SOURCE = 0.64
 DRAIN = 1.18
 CONT = 0.16
+CONT_PITCH = 0.36
+CONT_SPACE = 0.2
+CONT_ACTIV = 0.07
 RING = 0.6
 INNER_GAP = 0.8
 RING_GAP = 1.5
 WELL_OVER = 0.62
 SD_OVER = 0.1
 GRID = 0.005
+# square tap Activ just over the kit's minimum Activ area of 0.122 um2
+TAP = 0.36
 
 NETS = {"ptap": "iovss", "ntap": "iovdd"}
 ARRAYS = {"nmos": (10.0, 10.0), "pmos": (10.0, 30.0)}
@@ -36,6 +41,19 @@ class Case:
     gate_labels: tuple = (("nmos", "ntie"), ("pmos", "ptie"))
     pad_label: bool = True
     gates: bool = True
+    # ring and the contact-free length, edge to edge, in the middle of its top side
+    bare: tuple = ()
+    # ring and the length of a Metal1 cut over the middle of its top side, or
+    # with island True two cuts that leave that length of strap as an island
+    strap_cut: tuple = ()
+    island: bool = False
+    # array, "ptap" or "ntap", and whether the tap's Metal1 meets the gate bar
+    # or stops one grid step short of it
+    body_tap: tuple = ()
+    # diffusion with no gate above the NMOS gate bar, "short" with one contact
+    # on the bar and one on the right source strip, "diode" with both on the
+    # bar, or "butted" as the diode with an uncontacted ptap butted to its left end
+    gateless: str = ""
 
 
 def dbu(value):
@@ -96,10 +114,57 @@ def fingers(cell, layout, kind, case):
     else:
         label(cell, layout, gate_label, gates[0], head)
 
+    if case.body_tap and case.body_tap[0] == kind:
+        body_tap(cell, layout, x0, y0, head, *case.body_tap[1:])
+    if case.gateless and kind == "nmos":
+        gateless(cell, layout, x0, y0, head, centres[-1], case.gateless)
+
+
+# ADDITIONS ABOVE THE GATE BAR
+
+ABOVE = 0.6
+
+
+def body_tap(cell, layout, x0, y0, head, kind, joined):
+    x, y = x0 + 1.0, head + ABOVE
+    half = TAP / 2
+    box(cell, layout, "Activ", x - half, y - half, x + half, y + half)
+    contact(cell, layout, x, y)
+    box(cell, layout, "Metal1", x - 0.13, head if joined else head + 0.13 + GRID, x + 0.13, y + 0.13)
+    if kind == "ptap":
+        box(cell, layout, "pSD", x - half - SD_OVER, y - half - SD_OVER, x + half + SD_OVER, y + half + SD_OVER)
+    else:
+        box(cell, layout, "NWell", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+
+
+def gateless(cell, layout, x0, y0, head, source, kind):
+    left, y = x0 + 1.0, head + ABOVE
+    box(cell, layout, "Activ", left - 0.15, y - 0.15, source + CONT / 2 + CONT_ACTIV, y + 0.15)
+    contact(cell, layout, left, y)
+    contact(cell, layout, source, y)
+    box(cell, layout, "Metal1", left - 0.13, head, left + 0.13, y + 0.13)
+    if kind == "short":
+        box(cell, layout, "Metal1", source - 0.13, y0 + FINGER - 0.1, source + 0.13, y + 0.13)
+    else:
+        box(cell, layout, "Metal1", left - 0.13, y - 0.13, source + 0.13, y + 0.13)
+    if kind == "butted":
+        box(cell, layout, "Activ", left - 0.55, y - 0.15, left - 0.15, y + 0.15)
+        box(cell, layout, "pSD", left - 0.55 - SD_OVER, y - 0.15 - SD_OVER, left - 0.15, y + 0.15 + SD_OVER)
+
 
 # RINGS
 
-def ring(cell, layout, kind, x0, y0, x1, y1, gap):
+# Contacts along one side, outward from its middle, with free um between the middle two
+def contact_row(cell, layout, low, high, across, free, horizontal):
+    middle = (low + high) / 2
+    offset = free / 2 + CONT / 2
+    while middle + offset + CONT / 2 <= high - CONT_ACTIV:
+        for along in (middle - offset, middle + offset):
+            contact(cell, layout, *((along, across) if horizontal else (across, along)))
+        offset += CONT_PITCH
+
+
+def ring(cell, layout, kind, x0, y0, x1, y1, gap, bare, strap_cut, island):
     middle = (x0 + x1) / 2
     sides = [(x0, y0, x1, y0 + RING), (x0, y0 + RING, x0 + RING, y1 - RING), (x1 - RING, y0 + RING, x1, y1 - RING)]
     if gap:
@@ -108,11 +173,25 @@ def ring(cell, layout, kind, x0, y0, x1, y1, gap):
         sides.append((x0, y1 - RING, x1, y1))
     for side in sides:
         box(cell, layout, "Activ", *side)
-        box(cell, layout, "Metal1", *side)
         over = SD_OVER if kind == "ptap" else WELL_OVER
         box(cell, layout, "pSD" if kind == "ptap" else "NWell", side[0] - over, side[1] - over, side[2] + over, side[3] + over)
-    contact(cell, layout, middle, y0 + RING / 2)
-    contact(cell, layout, x0 + RING / 2, (y0 + y1) / 2)
+
+    strap = db.Region([db.Box(*(dbu(value) for value in side)) for side in sides])
+    half = strap_cut / 2
+    if not strap_cut:
+        cuts = []
+    elif island:
+        cuts = [(middle - half - GRID, middle - half), (middle + half, middle + half + GRID)]
+    else:
+        cuts = [(middle - half, middle + half)]
+    for low, high in cuts:
+        strap -= db.Region(db.Box(dbu(low), dbu(y1 - RING), dbu(high), dbu(y1)))
+    cell.shapes(layout.layer(*LAYERS["Metal1"])).insert(strap)
+
+    contact_row(cell, layout, x0, x1, y0 + RING / 2, CONT_SPACE, True)
+    contact_row(cell, layout, x0, x1, y1 - RING / 2, bare or CONT_SPACE, True)
+    for x in (x0 + RING / 2, x1 - RING / 2):
+        contact_row(cell, layout, y0 + RING, y1 - RING, x, CONT_SPACE, False)
     label(cell, layout, NETS[kind], middle, y0 + RING / 2)
 
 
@@ -123,8 +202,9 @@ def rings(cell, layout, kind, kinds, case):
     for index, ring_kind in enumerate(kinds):
         step = INNER_GAP + RING if index == 0 else RING_GAP + RING
         edges = [edges[0] - step, edges[1] - step, edges[2] + step, edges[3] + step]
-        gap = case.gap[1] if case.gap and case.gap[0] == (kind, index) else 0.0
-        ring(cell, layout, ring_kind, *edges, gap)
+        gap, bare, strap_cut = (field[1] if field and field[0] == (kind, index) else 0.0
+                                for field in (case.gap, case.bare, case.strap_cut))
+        ring(cell, layout, ring_kind, *edges, gap, bare, strap_cut, case.island)
         # NWell of the PMOS array, over its inner ring when that is an ntap
         if kind == "pmos" and index == 0:
             inside = edges if ring_kind == "ntap" else [x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5]
@@ -173,5 +253,51 @@ def mutate(source, path, x, y, ring, cut=None):
         middle = box.center().y
         gap = db.Region(db.Box(box.left - dbu(1.0), middle - dbu(cut / 2), box.left + dbu(RING + 0.5), middle + dbu(cut / 2)))
         erase(layout, cell, gap, ("Activ", "pSD", "Cont", "Metal1"))
+    layout.write(str(path))
+    return path
+
+
+def read(source):
+    layout = db.Layout()
+    layout.read(str(source))
+    return layout, layout.top_cell()
+
+
+def region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+
+# Removes the gate poly of the device whose Activ holds x, y, and the contact
+# on that poly, so its Activ joins its source and drain
+def strip_gate(source, path, x, y):
+    layout, cell = read(source)
+    device = [polygon for polygon in region(layout, cell, "Activ").each() if polygon.inside(db.Point(dbu(x), dbu(y)))]
+    poly = region(layout, cell, "GatPoly").interacting(db.Region(device))
+    erase(layout, cell, region(layout, cell, "Cont").interacting(poly), ("Cont",))
+    erase(layout, cell, poly, ("GatPoly",))
+    layout.write(str(path))
+    return path
+
+
+# Draws a contacted ptap, Activ, pSD and one contact, centred at x, y
+def add_tap(source, path, x, y):
+    layout, cell = read(source)
+    half = TAP / 2
+    box(cell, layout, "Activ", x - half, y - half, x + half, y + half)
+    box(cell, layout, "pSD", x - half - SD_OVER, y - half - SD_OVER, x + half + SD_OVER, y + half + SD_OVER)
+    contact(cell, layout, x, y)
+    layout.write(str(path))
+    return path
+
+
+# Removes the contacts and Via1 that touch the left side of a ring and the
+# Metal1 over that side, and leaves its Activ whole
+def bare_side(source, path, x, y, ring):
+    layout, cell = read(source)
+    bounds = rings_around(layout, cell, x, y)[ring].bbox()
+    side = db.Region(db.Box(bounds.left, bounds.bottom, bounds.left + dbu(RING), bounds.top))
+    for name in ("Cont", "Via1"):
+        erase(layout, cell, region(layout, cell, name).interacting(side), (name,))
+    erase(layout, cell, side, ("Metal1",))
     layout.write(str(path))
     return path
