@@ -132,7 +132,7 @@ C4 and C5 wait for cells not drawn yet.
    * - D6
      - One missing Cont or Via1 in a strap, a 2 um cut in a ring and a deleted outer ring passed drc, lvs, lef and original.
      - medium
-     - Rings cut open or deleted fail rota/arrays.py and the QA deck (doc/qa.rst), which ``make test`` runs on both cells. The NMOS outer ring deleted is the planted fault ring_deleted, and an undriven gate wired to iovss is gate_to_iovss. A single missing cut in a wide strap is left to E2.
+     - Rings cut open or deleted fail rota/arrays.py and the QA deck (doc/qa.rst), which ``make test`` runs on both cells. The NMOS outer ring deleted is the planted fault ring_deleted, and an undriven gate wired to iovss is gate_to_iovss. The deck also fails a ring side left without contacts and strap, a tie device without its poly and a ptap on ntie, three layouts that passed it before. A single missing cut in a wide strap is left to E2.
      - Probes on copies of the repaired rota_out2_dfg: the NMOS outer ring deleted and the ring cut pass signoff's drc and lvs and fail rota/arrays.py. With the PMOS outer ring deleted lvs passes and drc sees only the Metal1 left under a band Via1. signoff's faults check catches gate_to_iovss and ring_deleted through the deck, and tests/test_qa.py fails a 2 um cut in the NMOS inner ring and the PMOS outer ring deleted on the drawn cell. One Cont missing from a drain strip and one Via1 from a source strap pass drc and lvs (rows plan:mutation:missing_cont and plan:mutation:missing_via1).
    * - C1
      - OBS over the whole cell would cover the only open c2p shape, Metal3 at y 179.71 to 180.

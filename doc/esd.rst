@@ -14,15 +14,12 @@ Benches
    * - bench
      - what the deck does
      - figures
-   * - models
-     - Sweeps one 10/0.6 um output finger of each hv device. Vth is the gate voltage at 100 nA times W/L with 0.1 V on the drain. BV is the drain voltage at 1 nA per um of width with gate, source and bulk at 0 V.
-     - vth_n, vth_p, bv_n, bv_p, ramp_to_bv
    * - ps_CELL
-     - Grounds iovss and ramps pad from 0 to +8 V in 10 ns, then holds it to 300 ns. iovdd, vdd, vss and c2p float through 1 GOhm. Every node starts at 0 V.
-     - turn_on_ns, overdrive_v and gate_ratio of ntie over iovss
+     - Grounds iovss and ramps pad from 0 to +8 V in 10 ns, then holds it to 300 ns. iovdd, vdd, vss and c2p float through 1 GOhm. Every node starts at 0 V. Before the transient it sweeps one 10/0.6 um output finger of each hv device for BV, the drain voltage at 1 nA per um of width with gate, source and bulk at 0 V.
+     - turn_on_ns, overdrive_v and gate_ratio of ntie over iovss, bv_n, bv_p, ramp_v, ramp_to_bv
    * - nd_CELL
-     - Grounds iovdd and ramps pad to -8 V, with the other rails floating.
-     - turn_on_ns, overdrive_v and gate_ratio of iovdd over ptie
+     - Grounds iovdd and ramps pad to -8 V, with the other rails floating, and sweeps both BV as ps_CELL does.
+     - turn_on_ns, overdrive_v and gate_ratio of iovdd over ptie, bv_n, bv_p, ramp_v, ramp_to_bv
    * - pslow_CELL, ndlow_CELL
      - As ps_CELL and nd_CELL, with the pad ramped to 0.70 of the lower BV in 10 ns. Only the dfg cells run them.
      - turn_on_ns, overdrive_v, ramp_v, ramp_to_bv
@@ -35,13 +32,18 @@ Benches
    * - drive_CELL
      - Forces pad to VOL 0.4 V with c2p low and to VOH 2.4 V with c2p high.
      - iol_ma, ioh_ma
+   * - models
+     - Sweeps one lone output finger of each hv device for Vth and BV. ``make bench`` runs it for the cross-checks below, and signoff does not, since it instantiates no cell.
+     - vth_n, vth_p, bv_n, bv_p, ramp_to_bv
 
 - rota/bench/decks.py writes every deck in benches/ from template.toml and cells.toml. signoff runs them on its own extraction at tt and ss, and compares the committed decks with the ones just written.
-- Each ESD and tri-state deck sweeps its own finger for Vth, so Vth comes from the same run and models as the waveform it judges.
+- Each ESD and tri-state deck sweeps its own finger for Vth, so Vth comes from the same run and models as the waveform it judges. Vth is the gate voltage at 100 nA times W/L with 0.1 V on the drain.
 - rota/bench/figures.py runs after each deck. It reads the sweep and the waveform that the deck wrote, and prints the figures. A missing or garbled file, a sweep that never reaches its current and a pad that misses 0.99 or 0.01 of IOVDD each end it with an error, so signoff gets no figure.
 - Turn-on is the total time the gate drive lies beyond Vth, with each crossing placed by linear interpolation. A run that ends with the gate still on counts to its end and prints on_at_end = 1.
 - The ESD decks hold the step to 0.05 ns up to 25 ns and to 0.5 ns after. ngspice keeps one step ceiling per run, so a source with a breakpoint every 0.05 ns up to 25 ns holds the fine step.
-- A deck at an end of the ramp range also sweeps both fingers for BV, and sets the pad's ramp with ``alter`` to its share of the lower BV before the transient. The height is never typed into a deck, and each corner gets its own. The post script reads BV from the same sweeps and fails when the pad's peak lies more than 0.2% from the share.
+- Every ESD deck sweeps both fingers for BV in its own run, and the post script prints bv_n, bv_p, the pad's peak ramp_v and ramp_to_bv, the peak over the lower BV. The locked row ramp_below_breakdown reads ramp_to_bv of ps_out2_dfg at each corner.
+- The 8.0 V decks keep their height, and the post script fails when the pad's peak lies more than 0.2% from 8.0 V.
+- A deck at an end of the ramp range sets the pad's ramp with ``alter`` to its share of the lower BV before the transient. The height is never typed into such a deck, and each corner gets its own. The post script fails when the pad's peak lies more than 0.2% from the share.
 - Overdrive is the peak gate drive less Vth, the drive counted as for turn-on.
 
 Results
@@ -50,6 +52,7 @@ Results
 All figures below come from the CI run of ``.ci/run`` on a clean clone of 85673fc, the commit that added MK2 (see below).
 Our cells' ESD, tri-state and drive figures are those that signoff printed for its benches.
 The models and the kit's figures are from ``make bench`` in the same run.
+The CI run of 08f00dc, whose 8.0 V decks sweep BV, gave every figure of our cells and of the models bench to the digits shown here, and signoff judged ramp_below_breakdown at 0.798 at tt and 0.804 at ss from the PS deck of rota_out2_dfg.
 
 .. list-table::
    :header-rows: 1
@@ -479,20 +482,23 @@ The figures come from the CI run of 85673fc on this 8-core machine.
 - The doubled ESD runs add the same 6.4 CPU minutes again to CI. The timed 2-core run that decides whether the budget holds is still to come (row plan:budget:two_core_ci).
 - The ramp-family study stays outside CI, at 26.3 CPU minutes.
 
-What signoff does not judge
----------------------------
+What signoff judges and what it does not
+----------------------------------------
 
-- signoff runs a deck only when it instantiates one of the library's cells, and a command bench only when it reads the cell's netlist. The models bench sweeps two lone fingers, so the row ramp_below_breakdown stands in signoff/pending with a 'tool:' reason. ``make bench`` runs benches/models.sp at both corners and fails outside 0.7 to 0.9.
-- signoff will not judge a deck that never uses {vdd} unless its row gives a reason. An ESD stress powers no supply, and the locked rows carry no reason, so the four ESD rows of the pair stand in signoff/pending. Rows of our own in signoff/rota.toml (ps_turn_on_out2_dfg_unpowered and three more) hold the same figures to the same limits with that reason, and signoff judges those.
-- The rows at the ends of the ramp range are our own from the start, so each carries that reason and signoff judges them.
-- The planted fault mr_shorted (tests/faults/mr_shorted.patch) shorts MR1 of rota_out2_dfg in layout and schematic, and signoff's drc and lvs both pass on a patched copy. signoff's faults check names the row ps_turn_on_out2_dfg_unpowered, because it sees the locked row failing without the fault too. With the fault the PS turn-on is 0 ns at both corners.
+- Every locked ESD row carries the reason that an ESD stress powers no supply, so the deck never uses vdd, and signoff judges them all. ramp_below_breakdown reads ramp_to_bv of ps_out2_dfg, whose deck sweeps both fingers for BV beside the cell, at tt and ss.
+- Before the lock gave these rows their reason, signoff would not judge them. Four rows of our own with a reason held the same figures, and ``make bench`` judged the ramp from the models bench. Both stand-ins are gone, and signoff/pending holds no 'tool:' row.
+- signoff runs a deck only when it instantiates one of the library's cells, so it does not run the models bench. ``make bench`` runs it at both corners for the cross-checks below.
+- The rows at the ends of the ramp range are our own, and carry the same reason.
+- The planted fault mr_shorted (tests/faults/mr_shorted.patch) shorts MR1 of rota_out2_dfg in layout and schematic, and signoff's drc and lvs both pass on a patched copy. signoff's faults check names the locked row ps_turn_on_out2_dfg. With the fault the PS turn-on is 0 ns at both corners.
 - The kit's cell does not finish the ESD decks in ngspice 45. About 0.45 ns into the PS ramp at tt, the antenna diode (darea) on ngate in the kit's sg13g2_Clamp_N2N2D settles at about 78 mV of reverse bias, where its reverse current jumps from 0.23 pA to 35 pA, and the solver keeps rejecting steps across that jump. We ran all four decks with gear integration, with chgtol and trtol (the settings that let the timing run finish the kit's rise), with two sets of looser tolerances, rshunt, gmin, a 0.1 ns step ceiling, an operating point in place of uic, and a combination of these. None reached 7 ns in 240 s. Only an altermod of the kit's diode model (nbv=1, or tt=0) let the decks finish, and that changes the kit's physics, so we give no ESD figures for the kit's cell (row plan:kit:esd). These probes ran in a scratch folder outside the repository.
 
 Cross-checks
 ------------
 
 ``make bench`` (``python3 -m rota.bench.beside``) runs each check once and fails when one is missed.
-The results are those of the CI run of 85673fc.
+It reads the ESD, tri-state and drive runs that signoff's spec check leaves in build/signoff/rota/spec/BENCH/CORNER, so no signoff deck runs twice, and a missing run fails it.
+Its own runs are the models bench, the kit's cell, the sizing fingers and the fine-step ESD runs, the last on the netlist of signoff's own run (cells.spice in its folder).
+The results are those of the CI run of 08f00dc.
 
 .. list-table::
    :header-rows: 1
@@ -512,25 +518,35 @@ The results are those of the CI run of 85673fc.
      - 20%
      - 1.150 (n), 1.004 (p)
      - 1.154 (n), 0.995 (p)
-   * - BV
+   * - BV of the models bench
      - ngspice's own measure on the same sweep
      - 1%
      - 1.0000, 1.0000
      - 1.0001, 1.0000
-   * - PS and ND turn-on of rota_out2_dfg, coarse tail
-     - a run at 0.05 ns throughout
-     - 1% (design review R3)
-     - 1.0000 (PS), 0.9997 (ND)
-     - not run
-   * - ESD and tri-state gate peaks
+   * - bv_n, bv_p and ramp_to_bv of ps_out2_dfg, which the row ramp_below_breakdown reads
+     - the lone fingers of the models bench at the same corner
+     - 1%
+     - 1.0000 each
+     - 1.0000 each
+   * - gate peak of every ESD run of signoff, 10 benches
      - ngspice's own maximum of the same waveform
      - 1%
-     - 1.0000
-     - not run
+     - 1.0000 each
+     - 1.0000 each
    * - overdrive at the low end, pslow_out2_dfg and ndlow_out2_dfg
      - ngspice's own maximum of the same gate drive, less Vth from the models bench at the same corner
      - 1%
      - 1.0000, 1.0000
+     - 1.0000, 1.0000
+   * - tri-state pad high and both gate peaks of both cells
+     - ngspice's own maxima of the same waveforms
+     - 1%
+     - 1.0000 each
+     - 1.0000 each
+   * - PS and ND turn-on of rota_out2_dfg, coarse tail of signoff's run
+     - our run at 0.05 ns throughout on the same netlist
+     - 1% (design review R3)
+     - 1.0000 (PS), 0.9997 (ND)
      - not run
    * - sink and source of both cells
      - driven fingers times one finger's current
@@ -544,5 +560,6 @@ The results are those of the CI run of 85673fc.
      - 0.954, 0.974
 
 - The gm-maximum Vth of the NMOS lies 0.09 V above the constant-current one at both corners. The two rules differ by definition, and the check is there to catch a factor of 2 or a swapped device, not to make them agree.
+- The BV that signoff's row reads and the models bench's agree to five digits, since both sweep the same finger with the same models. The check catches a deck that sweeps the wrong device, width or sign.
 - The extraction carries capacitance only, so the drive of the extracted cell equals its driven fingers' to five digits.
 - The overdrive check reads the peak and Vth each a second way, so it catches a factor of 2 or a drive counted from the wrong rail, but not a fault shared by both readings of the same waveform.

@@ -26,10 +26,10 @@ On a fresh machine, from the repository's root:
 
 `make` does not write Liberty yet, because the characteriser is not written (see signoff/pending).
 `make timing` runs `python3 -m rota.timing`, which simulates the schematic and the extracted cells at tt and ss beside sg13g2_IOPadOut4mA, writes build/timing/report.txt, and fails when the delay target or a shifter flip is missed.
-`make bench` runs `python3 -m rota.bench.beside`, which puts the kit's sg13g2_IOPadOut4mA through the same bench decks, runs the models deck and the cross-checks of doc/esd.rst, times every ESD deck of signoff at tt and ss for the CPU budget, writes build/bench/report.txt, and fails when a cross-check or the ramp range is missed.
-`make doc` draws the PS-mode gate of both 2 mA cells into build/doc/esd_ps_ntie.png.
+`make bench` runs `python3 -m rota.bench.beside`, which puts the kit's sg13g2_IOPadOut4mA through the tri-state and drive decks and runs the models deck. It reads the ESD, tri-state and drive runs that signoff's spec check left in build/signoff/rota/spec, so each signoff deck runs once, and cross-checks them as doc/esd.rst says. It writes build/bench/report.txt, and fails when a cross-check is missed or a run of signoff is missing. Where no signoff run has left a report, it first runs `signoff run signoff/rota.toml --only spec`.
+`make doc` draws the PS-mode gate of both 2 mA cells from signoff's runs into build/doc/esd_ps_ntie.png.
 `make study` runs the ramp-family study (`python3 -m rota.study.ramp_family`), 60 ESD runs of rota_out2_dfg over the ramp range of the plan, outside CI. It writes build/study/ramp_family/table.rst and fails when a run fails or an inner point of the range is worse than both ends (doc/esd.rst).
-`make qa` runs our QA deck, qa/rota_qa.drc, on every output cell. It fails when an output finger's gate sits on a rail or an output array lacks its double guard ring (doc/qa.rst).
+`make qa` runs our QA deck, qa/rota_qa.drc, on every output cell. It fails when an output finger's gate sits on a rail or carries a body tap, when diffusion with no gate joins two nets, or when an output array lacks its double guard ring or a ring is not tied along its whole length (doc/qa.rst).
 `make cell CELL=rota_out2_dfg` rebuilds one cell's layout, schematic and extraction.
 `make views` copies the rebuilt CDL, LEF and bench decks over the committed ones after a change.
 `python3 -m rota.arrays build/gds/*.gds` prints each cell's guard-ring ties, contact-to-gate spacings and drain-line widths, and fails below the limits in template.toml.
@@ -41,7 +41,7 @@ The Python packages it imports (pytest, KLayout's klayout module, and matplotlib
 It also needs `signoff`, the sign-off command, which runs the kit's DRC and LVS, extraction, the LEF and view checks, the specification rows, our bench decks and the planted faults, two of which our QA deck must catch.
 Only a run whose last line is SIGNOFF PASS is signed off.
 While rows stand in signoff/pending the last line reads SIGNOFF OPEN, which is not a sign-off.
-Rows whose reason starts with 'tool:' are ones that signoff cannot judge as the specification writes them, and each names the check of ours that stands in.
+A row whose reason starts with 'tool:' would be one that signoff cannot judge as the specification writes it, naming the check of ours that stands in. signoff/pending holds none now, since signoff judges every locked ESD row of the pair.
 
 Every ngspice run sets PDK=ihp-sg13g2, because the machine's default PDK names another kit, and uses the kit's .spiceinit with one thread.
 
