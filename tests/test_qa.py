@@ -250,39 +250,26 @@ def test_drawn_cells_pass_with_schematic_counts(drawn, name):
         assert f"{line.group(2)} {line.group(1)} {gate}" in counts
 
 
-def test_drawn_ring_cut_by_2um_fails(drawn):
-    code, output = drawn["ring_cut"]
+# Each drawn case, the rules it must fail and a phrase of its message. Mdn
+# without its poly joins ntie to iovss through its Activ, so every undriven
+# NMOS finger's gate is on iovss.
+DRAWN_FAILING = {
+    "ring_cut": (["nmos_inner_ring"], "NMOS output array is not inside a closed ptap ring on iovss"),
+    "pmos_outer_deleted": (["pmos_outer_ring"] * 2, "PMOS output array's ntap ring is not inside a closed ptap ring on iovss"),
+    "mdn_without_gate": (["gate_on_rail"] * 27 + ["diffusion_short"],
+                         "rota_qa: FAIL diffusion_short in rota_out2_dfg at (7.325, 122.980): diffusion with no gate joins iovss and ntie"),
+    "ptap_on_ntie": (["gate_on_body"], "gate net ntie of an output finger has a ptap"),
+    "nmos_inner_side_bare": (["nmos_inner_ring"], "ptap ring on iovss is closed, but a stretch of 0.600 x 11.460 um"),
+}
+
+
+@pytest.mark.parametrize("name", list(DRAWN_FAILING))
+def test_drawn_case_fails(drawn, name):
+    code, output = drawn[name]
+    rules, message = DRAWN_FAILING[name]
     assert code == 1
-    assert failures(output) == ["nmos_inner_ring"]
-
-
-def test_drawn_pmos_outer_ring_deleted_fails(drawn):
-    code, output = drawn["pmos_outer_deleted"]
-    assert code == 1
-    assert failures(output) == ["pmos_outer_ring", "pmos_outer_ring"]
-
-
-# Mdn without its poly joins ntie to iovss through its Activ, so every
-# undriven NMOS finger's gate is on iovss
-def test_drawn_mdn_without_gate_fails(drawn):
-    code, output = drawn["mdn_without_gate"]
-    assert code == 1
-    assert failures(output) == ["gate_on_rail"] * 27 + ["diffusion_short"]
-    assert "rota_qa: FAIL diffusion_short in rota_out2_dfg at (7.325, 122.980): diffusion with no gate joins iovss and ntie" in output
-
-
-def test_drawn_ptap_on_ntie_fails(drawn):
-    code, output = drawn["ptap_on_ntie"]
-    assert code == 1
-    assert failures(output) == ["gate_on_body"]
-    assert "gate net ntie of an output finger has a ptap" in output
-
-
-def test_drawn_ring_side_without_contacts_fails(drawn):
-    code, output = drawn["nmos_inner_side_bare"]
-    assert code == 1
-    assert failures(output) == ["nmos_inner_ring"]
-    assert "ptap ring on iovss is closed, but a stretch of 0.600 x 11.460 um" in output
+    assert failures(output) == rules
+    assert message in output
 
 
 # The kit's NMOS outer ntap ring runs in Metal1 to both cell edges with no
