@@ -30,7 +30,7 @@ First review (R1 to R8)
      - The ESD runs and the characterisation grid took 110 to 140 CPU minutes before DRC and LVS, against 120 core minutes in an hour on 2 cores, and ngspice 45 started two threads per run.
      - high
      - Fine step only over the ramp, a 3 by 4 grid with both edges in one transient, per-cell fault builds, one thread per run, and a measured 2-core run.
-     - rota/spice.py sets ``num_threads=1`` in every run folder, and signoff's own runs set it too. ``make cell CELL=NAME`` rebuilds one cell. The ESD decks hold a 0.05 ns step to 25 ns with breakpoints and 0.5 ns after, and ``make bench`` fails when the turn-on of rota_out2_dfg at tt differs by more than 1% from a run at 0.05 ns throughout (doc/esd.rst). The timed 2-core run is still to come (row plan:budget:two_core_ci).
+     - rota/spice.py sets ``num_threads=1`` in every run folder, and signoff's own runs set it too. ``make cell CELL=NAME`` rebuilds one cell. The ESD decks hold a 0.05 ns step to 25 ns with breakpoints and 0.5 ns after, and ``make bench`` fails when the turn-on of rota_out2_dfg at tt differs by more than 1% from a run at 0.05 ns throughout (doc/esd.rst). ``.ci/run`` on a clean clone of 025a88b under ``taskset -c 0,1`` took 13.0 minutes of wall time and 23.2 CPU minutes (doc/esd.rst, CI time).
    * - R4
      - The demonstrator would report a 66% driver area saving that the silicon does not have, since every output cell has the same drawn area.
      - medium
@@ -256,8 +256,8 @@ E2 and E3 come with the pre-driver work that is still to come, and the review wi
    * - E7
      - 40 more ESD runs at about 8 CPU s each put the CI budget at about 126 CPU minutes against 120.
      - medium
-     - The ramp-family study runs outside CI. ``make bench`` times every ESD deck of signoff on the same extracted cells, since signoff reports no CPU time. In the CI run of 85673fc the 12 runs at the ends of the range took 4.62 CPU minutes, 23 CPU s each, and the 8 runs of the 8.0 V ramp 1.75 minutes. That is about three times the plan's 8 s per run, so the plan's 6 CPU minutes for 44 runs would be about 17 for the full library.
-     - doc/esd.rst (CPU time of the ESD benches). The enable arcs at 2 loads come with the characterisation, and the timed 2-core run is still to come (row plan:budget:two_core_ci).
+     - The ramp-family study runs outside CI. In the CI run of 85673fc, where ``make bench`` ran every ESD deck of signoff a second time to time it, the 12 runs at the ends of the range took 4.62 CPU minutes, 23 CPU s each, and the 8 runs of the 8.0 V ramp 1.75 minutes. That is about three times the plan's 8 s per run, so the plan's 6 CPU minutes for 44 runs would be about 17 for the full library. Each deck now runs once, in signoff, and ``.ci/run`` prints its own wall and CPU time.
+     - doc/esd.rst (CI time): 21.2 CPU minutes for ``.ci/run`` of 025a88b on 8 cores, and 13.0 minutes of wall time on 2 cores. The enable arcs at 2 loads come with the characterisation.
 
 The ramp-family study found two inner points worse than both ends, by 0.26 mV of overdrive in PS mode at ss (row plan:study:ramp_family_inner, doc/esd.rst).
 

@@ -452,34 +452,43 @@ Each cell gives turn-on in ns and overdrive in V. The CI ends are 0.70 with a 10
 - The gap is 0.26 mV, and most of it comes from the 0.5 ns step after 25 ns, where these peaks fall. Runs at 0.05 ns throughout, in a scratch folder, gave 0.48272, 0.48274 and 0.48276 V for rises of 2, 5 and 10 ns, so the order holds at 0.04 mV. At 0.70 of BV the PS overdrive at ss barely depends on the rise, and the 0.2 V row is met with 0.28 V to spare at every rise.
 - The ND overdrive at the low share grows as the rise shortens, by 0.03 V at tt and 0.06 V at ss from 10 to 2 ns.
 
-CPU time of the ESD benches
----------------------------
+CI time
+-------
 
-signoff reports no CPU time per bench, so ``make bench`` runs every ESD deck of signoff on the same extracted cells at tt and ss, and reads each run's user and system time from the kernel when ngspice exits.
-These are our own runs of the same decks, with the kit's .spiceinit and one thread, and they repeat signoff's ESD runs inside .ci/run.
-The figures come from the CI run of 85673fc on this 8-core machine.
+``.ci/run`` prints at its end its wall time and the CPU time, user and system, of every program it ran.
+Each ESD deck of signoff now runs once, in signoff's spec check, and ``make bench`` reads what it leaves.
+We timed ``.ci/run`` on clean clones, one run at a time, with nothing else running on this 8-core machine.
+c11ab6b, before this change, prints no time, so ``/usr/bin/time`` timed all three runs, and for 025a88b it agreed with the printed figures to the second.
 
 .. list-table::
    :header-rows: 1
 
-   * - ESD benches
-     - runs
-     - CPU min, measured
-     - CPU s per run
-     - plan's budget row
-   * - 8.0 V ramp, ps and nd of both cells
+   * - run
+     - cores
+     - wall, s
+     - CPU, s
+     - CPU, min
+   * - c11ab6b, before
      - 8
-     - 1.75
-     - 13
-     - part of 8 CPU min for about 60 runs of all benches
-   * - ends of the ramp range, 4 of rota_out2_dfg and 2 of rota_out2_gc
-     - 12
-     - 4.62
-     - 23
-     - 6 CPU min for 44 runs of the full library
+     - 339
+     - 1509
+     - 25.2
+   * - 025a88b, after
+     - 8
+     - 356
+     - 1273
+     - 21.2
+   * - 025a88b, after, ``taskset -c 0,1``
+     - 2
+     - 779
+     - 1394
+     - 23.2
 
-- A run at an end of the range costs about three times the plan's 8 CPU s, because the extracted cell is larger than the schematic stand-in the budget was drawn from. At 23 CPU s the 44 runs of the full library would take about 17 CPU minutes.
-- The doubled ESD runs add the same 6.4 CPU minutes again to CI. The timed 2-core run that decides whether the budget holds is still to come (row plan:budget:two_core_ci).
+- ``make bench`` no longer runs the 20 ESD runs, one tri-state run and two drive runs that signoff's spec check also runs. The last figures we have per run, from the CI run of 85673fc, are 13 CPU s for a run of the 8.0 V ramp and 23 CPU s for one at an end of the range.
+- Each of the 8 runs of the 8.0 V ramp now sweeps both fingers for BV with the cell in the circuit. Our run of ps_out2_dfg at tt took 25 CPU s with the sweeps and 15 s without, in a scratch folder while other runs shared the machine, so the sweeps add about 80 CPU s to CI.
+- pytest rose from 390 to 428 tests, mostly the QA deck's new cases, and took 109 s against 65 s of wall time.
+- The plan's budget for the full library is about 126 CPU minutes, and CI of the 2 mA pair takes 21 today.
+- On 2 cores ``.ci/run`` took 13.0 minutes of wall time, well inside the 60 minutes that CI may take, so the plan's 3 by 4 characterisation grid stands. Its CPU time is 9% above the 8-core run's, which we put down to the two cores being busy the whole time, and did not trace further.
 - The ramp-family study stays outside CI, at 26.3 CPU minutes.
 
 What signoff judges and what it does not

@@ -34,6 +34,8 @@ On a fresh machine, from the repository's root:
 `make views` copies the rebuilt CDL, LEF and bench decks over the committed ones after a change.
 `python3 -m rota.arrays build/gds/*.gds` prints each cell's guard-ring ties, contact-to-gate spacings and drain-line widths, and fails below the limits in template.toml.
 
+`.ci/run` prints its wall time and CPU time at its end. On a clean clone of 025a88b it took 5.9 minutes on this 8-core machine and 13.0 minutes under `taskset -c 0,1` on 2 cores, each with 21 to 23 CPU minutes (doc/esd.rst).
+
 ## Tools
 
 The project needs the machine's KLayout, Magic, Netgen, ngspice, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
