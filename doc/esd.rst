@@ -488,14 +488,14 @@ c11ab6b, before this change, prints no time, so ``/usr/bin/time`` timed all thre
 - Each of the 8 runs of the 8.0 V ramp now sweeps both fingers for BV with the cell in the circuit. Our run of ps_out2_dfg at tt took 25 CPU s with the sweeps and 15 s without, in a scratch folder while other runs shared the machine, so the sweeps add about 80 CPU s to CI.
 - pytest rose from 390 to 428 tests, mostly the QA deck's new cases, and took 109 s against 65 s of wall time.
 - The plan's budget for the full library is about 126 CPU minutes, and CI of the 2 mA pair takes 21 today.
-- On 2 cores ``.ci/run`` took 13.0 minutes of wall time, well inside the 60 minutes that CI may take, so the plan's 3 by 4 characterisation grid stands. Its CPU time is 9% above the 8-core run's, which we put down to the two cores being busy the whole time, and did not trace further.
+- On 2 cores ``.ci/run`` took 13.0 minutes of wall time, well inside the 60 minutes that CI may take, so the plan's 3 by 4 characterisation grid stands. Its CPU time is 9% above the 8-core run's, and we did not trace why.
 - The ramp-family study stays outside CI, at 26.3 CPU minutes.
 
 What signoff judges and what it does not
 ----------------------------------------
 
 - Every locked ESD row carries the reason that an ESD stress powers no supply, so the deck never uses vdd, and signoff judges them all. ramp_below_breakdown reads ramp_to_bv of ps_out2_dfg, whose deck sweeps both fingers for BV beside the cell, at tt and ss.
-- Before the lock gave these rows their reason, signoff would not judge them. Four rows of our own with a reason held the same figures, and ``make bench`` judged the ramp from the models bench. Both stand-ins are gone, and signoff/pending holds no 'tool:' row.
+- Until the lock gave these rows their reason, and while ramp_below_breakdown named the models bench, signoff could not judge them. Four rows of our own held the same figures with the reason, and ``make bench`` judged the ramp from the models bench. Both stand-ins are gone with their five 'tool:' rows, and signoff/pending holds none.
 - signoff runs a deck only when it instantiates one of the library's cells, so it does not run the models bench. ``make bench`` runs it at both corners for the cross-checks below.
 - The rows at the ends of the ramp range are our own, and carry the same reason.
 - The planted fault mr_shorted (tests/faults/mr_shorted.patch) shorts MR1 of rota_out2_dfg in layout and schematic, and signoff's drc and lvs both pass on a patched copy. signoff's faults check names the locked row ps_turn_on_out2_dfg. With the fault the PS turn-on is 0 ns at both corners.
