@@ -35,7 +35,8 @@ $(SPEC_RUNS): | $(GDS) $(CDL) build/lef/rota.lef
 decks:
 	$(PYTHON) -m rota.bench.decks --out build/benches
 
-# undriven finger gates and the double guard rings of every output cell
+# undriven finger gates, body taps, gateless diffusion and the tied double
+# guard rings of every output cell
 qa: $(GDS)
 	@status=0; for cell in $(CELLS); do \
 	  klayout -b -r qa/rota_qa.drc -rd input=build/gds/$$cell.gds -rd report=build/qa/$$cell.lyrdb || status=1; \

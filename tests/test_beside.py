@@ -46,18 +46,15 @@ def signoff_tree(root):
         for bench, cell, mode, ramp in decks.esd_benches():
             folder = root / bench / corner
             folder.mkdir(parents=True)
-            kind = decks.MODES[mode][2]
-            waves.subthreshold(folder / f"vth_{kind}.txt", f"i(vvth_{kind}_d)", 0.62, 100e-9 * FINGER["w"] / FINGER["l"], 1 if kind == "n" else -1)
-            waves.subthreshold(folder / "bv_n.txt", "i(vbv_n_d)", 10.0, 1e-9 * FINGER["w"], 1, 0.01, 15.0)
-            waves.subthreshold(folder / "bv_p.txt", "i(vbv_p_d)", 12.0, 1e-9 * FINGER["w"], -1, 0.01, 15.0)
+            waves.thresholds(folder, FINGER, 0.62, 0.62)
+            waves.breakdowns(folder, FINGER, 10.0, 12.0)
             height = ramp[0] * 10.0 if ramp else decks.RAMP_V
             waves.esd(folder / "esd.txt", waves.trapezoid(0, 10, 30, 20, 1.24, 300, step=0.5), mode, pad=waves.ramp(height, 10, mode))
             (folder / "run.log").write_text("drive_max_ngspice   =  1.24e+00 at=  2.0e-08\n")
         for cell in decks.output_cells():
             folder = root / f"tri_{decks.short(cell)}" / corner
             folder.mkdir(parents=True)
-            for kind, sign in (("n", 1), ("p", -1)):
-                waves.subthreshold(folder / f"vth_{kind}.txt", f"i(vvth_{kind}_d)", 0.62, 100e-9 * FINGER["w"] / FINGER["l"], sign)
+            waves.thresholds(folder, FINGER, 0.62, 0.62)
             waves.tri(folder / "tri.txt", 3.3, 0.0, 0.1, 0.12)
             (folder / "run.log").write_text("pad_max_ngspice = 3.3\ndrive_n_max_ngspice = 0.1\ndrive_p_max_ngspice = 0.12\n")
             folder = root / f"drive_{decks.short(cell)}" / corner

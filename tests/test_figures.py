@@ -17,13 +17,11 @@ VTH_P = 0.66
 
 
 def thresholds(folder):
-    waves.subthreshold(folder / "vth_n.txt", "i(vvth_n_d)", VTH_N, TARGET)
-    waves.subthreshold(folder / "vth_p.txt", "i(vvth_p_d)", VTH_P, TARGET, sign=-1)
+    waves.thresholds(folder, FINGER, VTH_N, VTH_P)
 
 
 def breakdowns(folder, bv_n=10.0, bv_p=12.0):
-    waves.subthreshold(folder / "bv_n.txt", "i(vbv_n_d)", bv_n, 1e-9 * FINGER["w"], 1, 0.01, 15.0)
-    waves.subthreshold(folder / "bv_p.txt", "i(vbv_p_d)", bv_p, 1e-9 * FINGER["w"], -1, 0.01, 15.0)
+    waves.breakdowns(folder, FINGER, bv_n, bv_p)
 
 
 # A run of the plan's ramp, or of a corner ramp to height, with its sweeps
@@ -230,8 +228,7 @@ def test_tri_missing_waveform_fails(tmp_path):
 @pytest.mark.parametrize("bv_n, bv_p", ((10.0, 12.0), (12.0, 10.0)))
 def test_ramp_is_set_against_the_lower_breakdown(tmp_path, bv_n, bv_p):
     thresholds(tmp_path)
-    waves.subthreshold(tmp_path / "bv_n.txt", "i(vbv_n_d)", bv_n, 1e-9 * FINGER["w"], 1, 0.01, 15.0)
-    waves.subthreshold(tmp_path / "bv_p.txt", "i(vbv_p_d)", bv_p, 1e-9 * FINGER["w"], -1, 0.01, 15.0)
+    breakdowns(tmp_path, bv_n, bv_p)
     values = figures.models(tmp_path, ramp_v=8.0)
     assert values["bv_n"] == pytest.approx(bv_n, abs=1e-6) and values["bv_p"] == pytest.approx(bv_p, abs=1e-6)
     assert values["ramp_to_bv"] == pytest.approx(0.8, abs=1e-6)

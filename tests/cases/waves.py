@@ -15,6 +15,20 @@ def subthreshold(path, column, vth, current_at, sign=1, step=0.005, end=2.0):
     return write(path, ["v-sweep", column], rows)
 
 
+# The Vth sweeps of both fingers, each reaching 100 nA times W/L at its Vth
+def thresholds(folder, finger, vth_n, vth_p):
+    current = 100e-9 * finger["w"] / finger["l"]
+    subthreshold(folder / "vth_n.txt", "i(vvth_n_d)", vth_n, current)
+    subthreshold(folder / "vth_p.txt", "i(vvth_p_d)", vth_p, current, sign=-1)
+
+
+# The BV sweeps of both fingers, each reaching 1 nA per um at its BV
+def breakdowns(folder, finger, bv_n, bv_p):
+    current = 1e-9 * finger["w"]
+    subthreshold(folder / "bv_n.txt", "i(vbv_n_d)", bv_n, current, 1, 0.01, 15.0)
+    subthreshold(folder / "bv_p.txt", "i(vbv_p_d)", bv_p, current, -1, 0.01, 15.0)
+
+
 # A pulse of gate drive over a flat rail: up from start to top in rise ns,
 # flat for flat ns, down in fall ns
 def trapezoid(start, rise, flat, fall, top, end, step=0.05):
