@@ -487,7 +487,8 @@ c11ab6b, before this change, prints no time, so ``/usr/bin/time`` timed all thre
 - ``make bench`` no longer runs the 20 ESD runs, one tri-state run and two drive runs that signoff's spec check also runs. The last figures we have per run, from the CI run of 85673fc, are 13 CPU s for a run of the 8.0 V ramp and 23 CPU s for one at an end of the range.
 - Each of the 8 runs of the 8.0 V ramp now sweeps both fingers for BV with the cell in the circuit. Our run of ps_out2_dfg at tt took 25 CPU s with the sweeps and 15 s without, in a scratch folder while other runs shared the machine, so the sweeps add about 80 CPU s to CI.
 - pytest rose from 390 to 428 tests, mostly the QA deck's new cases, and took 109 s against 65 s of wall time.
-- The plan's budget for the full library is about 126 CPU minutes, and CI of the 2 mA pair takes 21 today.
+- Two later CI runs on 8 cores, of 3a4b8ca and 820f795, which change only tests and notes, printed 1133 and 1511 CPU s. So runs of the same code differ by as much as the change saved, and the 236 s between before and after is not a measured saving.
+- The plan's budget for the full library is about 126 CPU minutes, and CI of the 2 mA pair takes 19 to 25 of them.
 - On 2 cores ``.ci/run`` took 13.0 minutes of wall time, well inside the 60 minutes that CI may take, so the plan's 3 by 4 characterisation grid stands. Its CPU time is 9% above the 8-core run's, and we did not trace why.
 - The ramp-family study stays outside CI, at 26.3 CPU minutes.
 

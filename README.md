@@ -34,7 +34,7 @@ On a fresh machine, from the repository's root:
 `make views` copies the rebuilt CDL, LEF and bench decks over the committed ones after a change.
 `python3 -m rota.arrays build/gds/*.gds` prints each cell's guard-ring ties, contact-to-gate spacings and drain-line widths, and fails below the limits in template.toml.
 
-`.ci/run` prints its wall time and CPU time at its end. On a clean clone of 025a88b it took 5.9 minutes on this 8-core machine and 13.0 minutes under `taskset -c 0,1` on 2 cores, each with 21 to 23 CPU minutes (doc/esd.rst).
+`.ci/run` prints its wall time and CPU time at its end. On a clean clone of 025a88b it took 5.9 minutes on this 8-core machine and 13.0 minutes under `taskset -c 0,1` on 2 cores, with 21 and 23 CPU minutes. CPU time varies by up to a third between runs of the same code (doc/esd.rst).
 
 ## Tools
 
