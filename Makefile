@@ -44,7 +44,7 @@ qa: $(GDS)
 
 # pre-driver delays and shifter flips, schematic and extracted, beside the kit's cell
 timing: $(EXTRACTED)
-	$(PYTHON) -m rota.timing --out build/timing
+	$(PYTHON) -m rota.bench.timing --out build/timing
 
 # the bench decks on the kit's cell, the models bench and the cross-checks
 # of signoff's runs

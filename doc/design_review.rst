@@ -118,7 +118,7 @@ C4 and C5 wait for cells not drawn yet.
      - On the extracted rota_out2_dfg at tt with 1 pF the pad rises in 0.96 ns and falls in 2.33 ns.
      - medium
      - Both buffer chains now run from lsb in three stages, and lsb rises through a 4.5 um load against a 40 um pull-down. The extracted rota_out2_dfg rises in 1.067 ns and falls in 1.020 ns at tt with 1 pF.
-     - ``python3 -m rota.timing`` in ``make test``, which fails an extracted cell over 1.2 ns on either edge or with edges more than 25% apart. tests/test_timing.py has delay pairs just past each limit in both orders.
+     - ``python3 -m rota.bench.timing`` in ``make test``, which fails an extracted cell over 1.2 ns on either edge or with edges more than 25% apart. tests/test_timing.py has delay pairs just past each limit in both orders.
    * - D4
      - OBS covered only the drawn Metal1 and Metal2, so most of the cell was open to the core router.
      - medium

@@ -1,7 +1,7 @@
 Pre-driver timing
 =================
 
-Every grade shares one pre-driver, and only the last stage of each buffer chain is sized per grade.
+Every grade shares one input inverter and level shifter, and sizes its own ngate and pgate buffer chains from the fingers it drives.
 The plan asks that on the extracted cell at tt with 1 pF the pad rises and falls, from 50% of vdd on c2p to 50% of vddio on pad, within 1.2 ns each and within 25% of each other, and that the level shifter still flips on both edges at ss with vdd at 1.08 V.
 
 Circuit
@@ -26,41 +26,75 @@ Circuit
      - MNLB 40, MPLB 4.5
      - c2pb
      - lsb
-   * - ngate chain
-     - NB1 1.9/3.7, NB2 7.3/14.55, NB3 per grade (4.2/8.4 at 2 mA)
+   * - ngate chain, 2 mA
+     - NB1 4.2/8.4
      - lsb
      - ngate
-   * - pgate chain
-     - PB1 4.5/9, PB2 17.6/35, PB3 per grade (7.6/15.2 at 2 mA)
+   * - pgate chain, 2 mA
+     - PB1 7.6/15.2
      - lsb
      - pgate
 
-- Both chains take lsb and have three stages, so ngate and pgate switch together and both pad edges wait on the same node.
+- Both chains take lsb and have the same number of stages, so ngate and pgate switch together and both pad edges wait on the same node.
 - The pad rises when c2p pulls lsa down through MNLA and MPLB then lifts lsb. The pad falls when c2pb pulls lsb down through MNLB against MPLB.
 - MNLB sees at most 1.08 V of gate drive at ss, against the full IOVDD on MPLB, so the lsb side is a ratio of about 9 to 1 in width. The lsa side only has to hold MPLB's gate, so MPLA stays small.
 - The first drawn shifter took both chains from lsa, whose rise came through a 0.5/1 um load. That edge set the fall delay.
-- NB1, NB2, PB1 and PB2 are sized for rota_out24, whose last stages drive 23 NMOS and 58 PMOS fingers, at a fan-out of 3.9 counted back from those fingers plus 10 um2 of gate wiring. The last stage drives its own grade's fingers at the same fan-out. template.toml [predriver] holds the values, and rota/netlist.py computes the chain.
-- The wiring allowance stands for the 45 to 48 fF that the first drawn pair carried on ngate and pgate, at the 4.66 fF/um2 of hv gate that the run measures on one output finger.
+- The shifter is sized once, for rota_out24, whose chains drive 23 NMOS and 58 PMOS fingers.
+- Each chain has one or three stages. Its last stage drives the grade's own fingers plus 10 um2 of gate wiring at a fan-out of 3.9, and each stage before it drives the next stage plus 2.5 um2 of wiring at the same fan-out. template.toml [predriver] holds the values, cells.toml gives each cell's stage count (chain_stages), and rota/netlist.py computes the chain.
+- The 10 um2 stands for the 45 to 48 fF that the first drawn pair carried on ngate and pgate, and the 2.5 um2 for the 8 to 16 fF that the extraction gave each node between stages of a three-stage 2 mA chain, both at the 4.66 fF/um2 of hv gate that the run measures on one output finger.
+- At one stage lsb drives 15.9 um2 of gate in the 2 mA cells, against 10.2 um2 in rota_out24's first stages. We kept the shifter as it is, and the run below shows that it still flips at ss and meets the delay target.
+
+Until this change, every stage but the last was sized for rota_out24, so the 2 mA cells switched rota_out24's first two stages (fan-out 0.43 and 0.58 in front of the last stage) on every edge for nothing.
 
 The run
 -------
 
-``python3 -m rota.timing`` (``make timing``, also run by ``make test``) simulates, at tt and ss, with 1 pF on the pad:
+``python3 -m rota.bench.timing`` (``make timing``, also run by ``make test``) simulates, at tt and ss, with 1 pF on the pad:
 
-- the schematic of rota_out2_dfg, rota_out2_gc and rota_out24, written from rota/netlist.py with the wiring allowance on ngate and pgate and the shifter's loads fed through their own 0 V source,
+- the schematic of rota_out2_dfg, rota_out2_gc and rota_out24 with one and with three chain stages, written from rota/netlist.py with the wiring allowances as capacitors on lsb, on every node between stages and on ngate and pgate, and the shifter's loads fed through their own 0 V source,
 - the netlists that ``signoff extract`` writes for rota_out2_dfg and rota_out2_gc,
 - sg13g2_IOPadOut4mA from the kit's sg13g2_io.spi on the same bench,
 - a sweep of MNLB and MPLB on the rota_out2_dfg schematic.
 
+Each transient is one cycle of c2p (20 ns high, 20 ns low) and also integrates the charge drawn from IOVDD and vdd over it.
+For each cell the run chooses the stage count whose schematic meets the delay target at tt and flips at both corners with the least IOVDD energy per cycle at tt, and fails when cells.toml gives a drawn cell another count.
 It then runs the extracted rota_out2_dfg at 10 pF and its drive current over the half swing, both at tt.
-It writes build/timing/report.txt and fails when an extracted cell or the rota_out24 schematic misses the delay target at tt, when lsa or lsb ends either half more than 10% of IOVDD from its rail at either corner, when a stage drives a fan-out over 4, or when the 10 pF check below is off by more than 10%.
+It writes build/timing/report.txt and fails when an extracted cell misses the delay target at tt, when lsa or lsb ends either half more than 10% of IOVDD from its rail at either corner, when a stage drives a fan-out over 4, when no stage count meets the target, or when the 10 pF check below is off by more than 10%.
 Every ngspice run has its own folder under build/timing, one thread, and the kit's .spiceinit.
 
 Results
 -------
 
-Figures from ``python3 -m rota.timing`` on the layout and CDL of the commit that added this note. The run inside .ci/run on a clean clone of that commit printed the same figures.
-The extracted rota_out2_dfg row and the 10 pF check below come from the run inside .ci/run on a clean clone of 85673fc, which added MK2 to its tie network (doc/esd.rst). The other rows did not change in that run.
+Figures from ``make timing`` on the layout and CDL of the commit that sized the chains per grade.
+
+.. list-table:: Stage count, schematic at tt with 1 pF
+   :header-rows: 1
+
+   * - cell and stages
+     - rise ns
+     - fall ns
+     - IOVDD pJ per cycle
+   * - rota_out2_dfg, 1 stage (chosen)
+     - 0.954
+     - 0.931
+     - 24.08
+   * - rota_out2_dfg, 3 stages
+     - 1.107
+     - 1.119
+     - 24.69
+   * - rota_out24, 1 stage
+     - 1.853
+     - 1.421
+     - 130.9
+   * - rota_out24, 3 stages (chosen)
+     - 0.918
+     - 1.001
+     - 106.8
+
+- rota_out2_gc gives the same figures within 1 ps and 0.01 pJ, and the run chooses one stage for it too.
+- Every count of every cell flips at both corners.
+- One stage wins in the 2 mA cells on both delay and energy, because the wiring of the two extra nodes outweighs the smaller gate area in front of the last stage.
+- We first drew the 2 mA pair with three stages sized without the wiring between stages. The schematic gave 1.048 ns and 1.073 ns, but the extracted rota_out2_dfg rose in 1.256 ns at tt, over the target. That extraction is where the 2.5 um2 allowance comes from.
 
 .. list-table:: c2p to pad delay with 1 pF, ns
    :header-rows: 1
@@ -71,39 +105,72 @@ The extracted rota_out2_dfg row and the 10 pF check below come from the run insi
      - ss rise
      - ss fall
    * - rota_out2_dfg, extracted
-     - 1.087
-     - 1.035
-     - 1.755
-     - 1.786
+     - 0.984
+     - 0.878
+     - 1.606
+     - 1.576
    * - rota_out2_gc, extracted
-     - 1.041
-     - 1.007
-     - 1.662
-     - 1.735
+     - 0.956
+     - 0.871
+     - 1.544
+     - 1.557
    * - rota_out2_dfg and rota_out2_gc, schematic
-     - 1.006
-     - 1.046
-     - 1.591
-     - 1.811
+     - 0.954
+     - 0.931
+     - 1.536
+     - 1.703
    * - rota_out24, schematic
-     - 0.863
-     - 0.964
-     - 1.331
-     - 1.602
+     - 0.918
+     - 1.001
+     - 1.417
+     - 1.690
    * - sg13g2_IOPadOut4mA, kit netlist
      - 1.345
      - 1.108
      - 2.345
      - not measured
 
-- The target holds at tt with 9% to spare on the slower edge of rota_out2_dfg, and its edges lie 5% apart.
+- The target holds at tt with 18% to spare on the slower edge of rota_out2_dfg, and its edges lie 12% apart.
 - lsa and lsb end every half within 1 mV of their rails, at both corners, in every run of ours above.
 - The shifter draws 2.4 pA from IOVDD with c2p high and 1.1 pA with c2p low at tt, and 221 pA and 121 pA at ss (schematic, through its own source).
-- Every stage's fan-out lies between 3.87 and 3.91, apart from the stage before the last of the 2 mA cells (0.43 and 0.58), which drives a last stage sized for fewer fingers.
+- The one stage of each 2 mA chain drives a fan-out of 3.88 (ngate) and 3.90 (pgate). rota_out24's three stages lie between 3.87 and 3.91.
 
-The first drawn pair, run through the same bench from its extracted netlists (``python3 -m rota.timing --extracted`` on a folder holding them), rose in 1.012 ns and fell in 2.394 ns at tt, and in 1.702 and 3.889 ns at ss (rota_out2_dfg). rota_out2_gc gave 1.003 and 2.365 ns at tt and 1.680 and 3.841 ns at ss.
+.. list-table:: Earlier pre-drivers, extracted, same bench, ns
+   :header-rows: 1
 
-.. list-table:: Sweep of the lsb side, rota_out2_dfg schematic, ns
+   * - pre-driver
+     - cell
+     - tt rise
+     - tt fall
+     - ss rise
+     - ss fall
+   * - three stages, the first two sized for rota_out24 (3f40f20)
+     - rota_out2_dfg
+     - 1.087
+     - 1.035
+     - 1.755
+     - 1.786
+   * - three stages, the first two sized for rota_out24 (3f40f20)
+     - rota_out2_gc
+     - 1.041
+     - 1.007
+     - 1.662
+     - 1.735
+   * - first drawn pair, chains from lsa
+     - rota_out2_dfg
+     - 1.012
+     - 2.394
+     - 1.702
+     - 3.889
+   * - first drawn pair, chains from lsa
+     - rota_out2_gc
+     - 1.003
+     - 2.365
+     - 1.680
+     - 3.841
+
+The first drawn pair ran through this bench from its extracted netlists (``python3 -m rota.bench.timing --extracted`` on a folder holding them), and the 3f40f20 rows are the figures this note gave at 3f40f20.
+.. list-table:: Sweep of the lsb side, rota_out2_dfg schematic with one chain stage, ns
    :header-rows: 1
 
    * - MNLB / MPLB um
@@ -112,59 +179,59 @@ The first drawn pair, run through the same bench from its extracted netlists (``
      - ss rise
      - ss fall
    * - 30 / 3
-     - 1.060
-     - 0.996
-     - 1.666
-     - 1.701
+     - 1.059
+     - 0.898
+     - 1.689
+     - 1.627
    * - 30 / 4.5
-     - 0.986
-     - 1.094
-     - 1.556
-     - 2.094
+     - 0.935
+     - 1.018
+     - 1.501
+     - 2.086
    * - 30 / 6
-     - 0.953
-     - 1.291
-     - 1.510
-     - 3.144
+     - 0.875
+     - 1.243
+     - 1.415
+     - 3.193
    * - 40 / 3
-     - 1.088
-     - 0.989
-     - 1.714
-     - 1.628
+     - 1.087
+     - 0.864
+     - 1.737
+     - 1.486
    * - 40 / 4.5
-     - 1.006
-     - 1.046
-     - 1.591
-     - 1.811
+     - 0.954
+     - 0.930
+     - 1.536
+     - 1.703
    * - 40 / 6
-     - 0.968
-     - 1.136
-     - 1.537
-     - 2.186
+     - 0.890
+     - 1.034
+     - 1.442
+     - 2.121
    * - 50 / 3
-     - 1.115
-     - 1.002
-     - 1.760
-     - 1.621
+     - 1.114
+     - 0.864
+     - 1.783
+     - 1.444
    * - 50 / 4.5
-     - 1.024
-     - 1.046
-     - 1.623
-     - 1.741
+     - 0.973
+     - 0.912
+     - 1.568
+     - 1.581
    * - 50 / 6
-     - 0.982
-     - 1.106
-     - 1.563
-     - 1.940
+     - 0.905
+     - 0.978
+     - 1.467
+     - 1.805
 
 - Every point of the sweep flips at both corners. A stronger load speeds the rise and slows the fall, most of all at ss.
-- 40 / 4.5 balances the edges at tt. 30 / 3 is smaller and nearly as balanced in the schematic. We built and extracted both while the chains were still at a fan-out of 4.0, and ran them through this module's decks. The extracted rota_out2_dfg then rose in 1.126 ns at tt with 30 / 3 against 1.066 ns with 40 / 4.5, so we kept 40 / 4.5 for the margin under 1.2 ns.
+- 40 / 4.5 balances the edges at tt, now as with the earlier three-stage chains. When the chains still had three stages at a fan-out of 4.0, we built and extracted 30 / 3 as well, because it was smaller and nearly as balanced in the schematic. The extracted rota_out2_dfg then rose in 1.126 ns at tt with 30 / 3 against 1.066 ns with 40 / 4.5, so we kept 40 / 4.5 for the margin under 1.2 ns.
 - tests/test_timing.py runs an 8 um load on a 6 um pull-down at ss, where the shifter never flips and the run fails on its fall measure.
 
 Check at 10 pF
 --------------
 
-The extracted rota_out2_dfg takes 3.168 ns to rise and 2.707 ns to fall with 10 pF.
+The extracted rota_out2_dfg takes 3.065 ns to rise and 2.550 ns to fall with 10 pF.
 Over the half swing the pad sources 7.143 mA on average with c2p high and sinks 8.901 mA with c2p low.
 The 1 pF run already holds the pre-driver and the pad's own capacitance, so the 9 pF added should cost 9 pF times 1.65 V over the mean current.
 
@@ -175,7 +242,7 @@ The 1 pF run already holds the pre-driver and the pad's own capacitance, so the 
      - 10 pF less 1 pF, ns
      - 9 pF x 1.65 V / mean current, ns
    * - rise
-     - 2.081
+     - 2.082
      - 2.079
    * - fall
      - 1.672
@@ -187,5 +254,5 @@ Special cases
 -------------
 
 - sg13g2_IOPadOut4mA does not finish a transient in ngspice 45 with the default tolerances. Its antenna diode on ngate (dantenna in the kit's Clamp_N2N2D) stops the run with "timestep too small" about 1.5 ns after the pad rises. With ``.option chgtol=1e-12 trtol=1`` and a 1 ns step ceiling the tt run finishes and its rise moves by 0.6% against the rise measured before the stop. The ss run still stops after the rise, so its fall is not measured. We ran other settings outside the repository. The only ones that finish at ss (trtol of 40 or 50) move the kit's rise by 6 to 10%, and across the settings that finish at tt the kit's fall ranges from 1.098 to 1.240 ns. The run applies the two options to the kit's deck only.
-- At tt the extracted rota_out2_dfg draws 1.6 to 3.1 nA from IOVDD in the last 2 ns of each half, where rota_out2_gc draws 13 to 63 pA. We have not traced the difference. It is not the shifter, which draws picoamperes in both.
+- At tt the extracted rota_out2_dfg still moves 1.5 to 9.3 nA through IOVDD in the last 2 ns of each half (into the cell with c2p low, out of it with c2p high), where rota_out2_gc draws 9 to 58 pA. Both cells give the same static currents from the operating point, so this is the dfg hold network still settling, as the design review found. It is not the shifter, which draws picoamperes in both.
 - The rota_out24 run carries the same 10 um2 wiring allowance as the 2 mA cells, although its ngate and pgate will run over more fingers. It is a schematic run only, because rota_out24 is not drawn.

@@ -13,6 +13,7 @@ PROBES = {"gc": ("ngate", "pgate", "ntie", "ptie"), "dfg": ("ngate", "pgate", "n
 HV_L = 0.45
 LV_L = 0.13
 MR_STAGES = 4
+CHAIN_STAGES = (1, 3)
 FINGER_MAX_W = 5.0
 
 
@@ -78,17 +79,18 @@ def inverter(name, source_net, out, supply, ground, input_area, hv=True):
     ]
 
 
-# Input gate area of each stage, um2. All but the last are sized for the top
-# grade at the set fan-out, and the last for the fingers this grade drives.
-def chain_areas(predriver, finger_area, top_driven, driven):
-    stages = predriver["stages"]
-    fan_out = predriver["fan_out"]
-    wiring = predriver["wire_area"]
-    if stages % 2 != 1:
-        raise NetlistError(f"a chain from lsb needs an odd number of stages, not {stages}")
-    top_load = top_driven * finger_area + wiring
-    areas = [top_load / fan_out ** (stages - k) for k in range(stages - 1)]
-    return areas + [(driven * finger_area + wiring) / fan_out]
+# Input gate area of each stage, um2, counted back from the fingers this
+# grade drives. Every node between stages carries its own wiring, so each
+# stage works at the same fan-out of gate and wire.
+def chain_areas(predriver, finger_area, driven, stages):
+    if stages not in CHAIN_STAGES:
+        raise NetlistError(f"a chain from lsb has one or three stages, not {stages}")
+    load = driven * finger_area + predriver["wire_area"]
+    areas = []
+    for _ in range(stages):
+        areas.insert(0, load / predriver["fan_out"])
+        load = areas[0] + predriver["stage_wire_area"]
+    return areas
 
 
 def fingered(device):
@@ -118,8 +120,9 @@ def output_devices(cell, template):
     ]
 
     # BUFFER CHAINS
-    for prefix, net, kind, driven in (("NB", "ngate", "nmos", nd), ("PB", "pgate", "pmos", pd)):
-        areas = chain_areas(shifter, w * l, shifter[f"top_{kind}_driven"], driven)
+    stages = cell.get("chain_stages")
+    for prefix, net, driven in (("NB", "ngate", nd), ("PB", "pgate", pd)):
+        areas = chain_areas(shifter, w * l, driven, stages)
         nodes = ["lsb"] + [f"{net[0]}buf{k}" for k in range(1, len(areas))] + [net]
         for k, area in enumerate(areas):
             devices += inverter(f"{prefix}{k + 1}", nodes[k], nodes[k + 1], "iovdd", "iovss", area)

@@ -1,6 +1,7 @@
 import pytest
 
-from rota import netlist, spice, timing
+from rota import netlist, spice
+from rota.bench import timing
 from rota.bench import beside, decks, figures
 
 TEMPLATE = netlist.load(netlist.REPOSITORY / "template.toml")

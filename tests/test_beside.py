@@ -3,7 +3,8 @@ import shutil
 
 import pytest
 
-from rota import netlist, spice, timing
+from rota import netlist, spice
+from rota.bench import timing
 from rota.bench import beside, decks
 
 CASES = netlist.REPOSITORY / "tests" / "cases"

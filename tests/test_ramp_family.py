@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from rota import netlist, spice, timing
+from rota import netlist, spice
+from rota.bench import timing
 from rota.bench import beside, decks
 from rota.study import ramp_family
 

@@ -2,7 +2,8 @@ import copy
 
 import pytest
 
-from rota import netlist, spice, timing
+from rota import netlist, spice
+from rota.bench import timing
 
 TEMPLATE = netlist.load(netlist.REPOSITORY / "template.toml")
 CELLS = netlist.load(netlist.REPOSITORY / "cells.toml")
@@ -63,10 +64,15 @@ def test_estimate_is_load_times_half_swing_over_current():
 
 # CHAINS
 
-def test_chains_keep_the_fan_out_limit():
-    for cell in (netlist.find_cell(CELLS, "rota_out2_dfg"), timing.top_cell(TEMPLATE)):
+def cell_with(stages, name="rota_out2_dfg"):
+    return timing.with_stages(netlist.find_cell(CELLS, name), stages)
+
+
+@pytest.mark.parametrize("stages", netlist.CHAIN_STAGES)
+def test_chains_keep_the_fan_out_limit(stages):
+    for cell in (cell_with(stages), timing.top_cell(TEMPLATE, stages)):
         for values in timing.fan_outs(cell, TEMPLATE).values():
-            assert len(values) == TEMPLATE["predriver"]["stages"]
+            assert len(values) == stages
             assert max(values) <= timing.MAX_FAN_OUT
 
 
@@ -75,21 +81,74 @@ def test_fan_out_just_past_four_fails(values, count):
     assert len(timing.judge_fan_outs("PB", values)) == count
 
 
-def test_only_the_last_stage_changes_between_grades():
-    small = {d.name: d for d in netlist.output_devices(netlist.find_cell(CELLS, "rota_out2_dfg"), TEMPLATE)}
-    top = {d.name: d for d in netlist.output_devices(timing.top_cell(TEMPLATE), TEMPLATE)}
-    last = TEMPLATE["predriver"]["stages"]
+# 2 NMOS fingers of 10 x 0.6 um and 10 um2 of wiring make 22 um2, and every
+# node before the last stage adds 2.5 um2
+def test_stages_are_counted_back_from_the_grade_fingers():
+    predriver = dict(TEMPLATE["predriver"], fan_out=4.0, wire_area=10.0, stage_wire_area=2.5)
+    assert netlist.chain_areas(predriver, 6.0, 2, 3) == pytest.approx([1.125, 2.0, 5.5])
+    assert netlist.chain_areas(predriver, 6.0, 2, 1) == pytest.approx([5.5])
+
+
+def test_every_stage_shrinks_with_the_grade():
+    small = {d.name: d for d in netlist.output_devices(cell_with(3), TEMPLATE)}
+    top = {d.name: d for d in netlist.output_devices(timing.top_cell(TEMPLATE, 3), TEMPLATE)}
     for name in small:
         if name.startswith(("MNNB", "MPNB", "MNPB", "MPPB")):
-            same = (small[name].w, small[name].fingers) == (top[name].w, top[name].fingers)
-            assert same == (not name.endswith(str(last))), name
+            assert small[name].w < top[name].w, name
 
 
-def test_even_stage_count_fails():
-    template = copy.deepcopy(TEMPLATE)
-    template["predriver"]["stages"] = 2
-    with pytest.raises(netlist.NetlistError, match="odd number"):
-        netlist.output_devices(netlist.find_cell(CELLS, "rota_out2_dfg"), template)
+def test_lsb_drives_less_than_the_top_grade():
+    assert timing.lsb_load(cell_with(3), TEMPLATE) < timing.lsb_load(timing.top_cell(TEMPLATE, 3), TEMPLATE)
+
+
+@pytest.mark.parametrize("stages", (2, 0, None))
+def test_stage_count_other_than_one_or_three_fails(stages):
+    with pytest.raises(netlist.NetlistError, match="one or three stages"):
+        netlist.output_devices(cell_with(stages), TEMPLATE)
+
+
+# STAGE CHOICE
+
+FIT = {"rise_ns": 1.0, "fall_ns": 1.0, **FLIPPED}
+
+
+def results_for(name, one, three):
+    results = {}
+    for stages, (values, charge) in ((1, one), (3, three)):
+        for corner in CORNERS.values():
+            results[f"schematic_{name}_{stages}_{corner.name}"] = dict(values, iovdd_charge=-charge, vdd_charge=-1e-13)
+    return results
+
+
+@pytest.mark.parametrize("one, three, chosen", ((7.1e-12, 7.2e-12, 1), (7.2e-12, 7.1e-12, 3), (7.1e-12, 7.1e-12, 1)))
+def test_least_iovdd_energy_is_chosen(one, three, chosen):
+    results = results_for("cell", (FIT, one), (FIT, three))
+    assert timing.choose_stages("cell", results, CORNERS) == chosen
+
+
+@pytest.mark.parametrize("slow, chosen", ((1, 3), (3, 1)))
+def test_count_that_misses_the_delay_is_not_chosen(slow, chosen):
+    late = dict(FIT, fall_ns=1.2001)
+    one, three = (late, 1e-12) if slow == 1 else (FIT, 9e-12), (late, 1e-12) if slow == 3 else (FIT, 9e-12)
+    assert timing.choose_stages("cell", results_for("cell", one, three), CORNERS) == chosen
+
+
+def test_count_that_does_not_flip_is_not_chosen():
+    stuck = dict(FIT, lsb_high_min=2.0)
+    assert timing.choose_stages("cell", results_for("cell", (stuck, 1e-12), (FIT, 9e-12)), CORNERS) == 3
+
+
+def test_no_count_meeting_the_target_fails():
+    late = dict(FIT, rise_ns=1.3)
+    with pytest.raises(timing.TimingError, match="no chain stage count"):
+        timing.choose_stages("cell", results_for("cell", (late, 1e-12), (late, 1e-12)), CORNERS)
+
+
+# IOVDD at 3.3 V delivering 1 pC in one cycle is 3.3 pJ
+def test_energy_is_charge_times_supply():
+    energy = timing.energy_pj({"iovdd_charge": -1e-12, "vdd_charge": -2e-12}, CORNERS["tt"])
+    assert energy["iovdd"] == pytest.approx(3.3)
+    assert energy["vdd"] == pytest.approx(2.4)
 
 
 # INPUTS

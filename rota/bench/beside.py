@@ -5,8 +5,8 @@ import os
 import pathlib
 import sys
 
-from rota import netlist, sizing, spice, timing
-from rota.bench import decks, figures, measure
+from rota import netlist, sizing, spice
+from rota.bench import decks, figures, measure, timing
 
 REPOSITORY = netlist.REPOSITORY
 RUN_FOLDER = REPOSITORY / "build" / "bench"

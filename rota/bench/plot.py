@@ -2,8 +2,7 @@ import argparse
 import pathlib
 import sys
 
-from rota import timing
-from rota.bench import beside, decks, figures, measure
+from rota.bench import beside, decks, figures, measure, timing
 
 CELLS = ("rota_out2_dfg", "rota_out2_gc")
 RUN_FOLDER = beside.REPOSITORY / "build" / "doc"

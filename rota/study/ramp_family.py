@@ -4,7 +4,8 @@ import math
 import pathlib
 import sys
 
-from rota import netlist, spice, timing
+from rota import netlist, spice
+from rota.bench import timing
 from rota.bench import beside, decks, figures
 
 CELL = "rota_out2_dfg"

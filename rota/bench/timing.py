@@ -102,14 +102,22 @@ def schematic(cell, template, gate_ff_per_um2):
         # the kit's MOS models are subcircuits
         lines.append("x" + device.line())
     wiring_ff = template["predriver"]["wire_area"] * gate_ff_per_um2
-    lines += [f"cwire_ngate ngate iovss {wiring_ff:.4g}f", f"cwire_pgate pgate iovss {wiring_ff:.4g}f", f".ends {cell['name']}"]
+    lines += [f"cwire_ngate ngate iovss {wiring_ff:.4g}f", f"cwire_pgate pgate iovss {wiring_ff:.4g}f"]
+    stage_ff = template["predriver"]["stage_wire_area"] * gate_ff_per_um2
+    inner = ["lsb"] + [f"{net}buf{k}" for net in "np" for k in range(1, cell["chain_stages"])]
+    lines += [f"cwire_{net} {net} iovss {stage_ff:.4g}f" for net in inner]
+    lines.append(f".ends {cell['name']}")
     return "\n".join(lines) + "\n"
 
 
-def top_cell(template):
+def top_cell(template, stages):
     predriver = template["predriver"]
-    return {"name": TOP_CELL, "kind": "output", "tie": "gc",
+    return {"name": TOP_CELL, "kind": "output", "tie": "gc", "chain_stages": stages,
             "nmos_driven": predriver["top_nmos_driven"], "pmos_driven": predriver["top_pmos_driven"]}
+
+
+def with_stages(cell, stages):
+    return {**cell, "chain_stages": stages}
 
 
 def extracted(name, folder=EXTRACTED):
@@ -146,6 +154,8 @@ def delay_deck(title, models, cell, corner, load_pf, shifter=True, split_supply=
         f"meas tran fall_s trig v(c2p) val={corner.vdd / 2:g} fall=1 targ v(pad) val={corner.vddio / 2:g} fall=1",
         f"meas tran iovdd_high avg i(viovdd) from={high_end - SETTLE_NS:g}n to={high_end:g}n",
         f"meas tran iovdd_low avg i(viovdd) from={low_end - SETTLE_NS:g}n to={low_end:g}n",
+        f"meas tran iovdd_charge integ i(viovdd) from={START_NS:g}n to={low_end:g}n",
+        f"meas tran vdd_charge integ i(vvdd) from={START_NS:g}n to={low_end:g}n",
     ]
     if shifter:
         for name in FLIP_NAMES:
@@ -304,7 +314,7 @@ def run_all(jobs, folder, workers=None):
 
 
 def delay_names(shifter, split_supply):
-    names = ("rise_s", "fall_s", "iovdd_high", "iovdd_low")
+    names = ("rise_s", "fall_s", "iovdd_high", "iovdd_low", "iovdd_charge", "vdd_charge")
     if shifter:
         names += FLIP_NAMES
     if split_supply:
@@ -315,13 +325,18 @@ def delay_names(shifter, split_supply):
 def plan_jobs(template, found_corners, gate_ff, extracted_folder=EXTRACTED):
     cells = netlist.load(REPOSITORY / "cells.toml")
     jobs = []
-    schematic_cells = [netlist.find_cell(cells, name) for name in DRAWN] + [top_cell(template)]
+    schematic_cells = [netlist.find_cell(cells, name) for name in DRAWN] + [top_cell(template, None)]
     for corner in found_corners.values():
         models = spice.corner_lib_lines(corner.name)
+
+        # each cell with every stage count the chains may have
         for cell in schematic_cells:
-            text = models + schematic(cell, template, gate_ff)
-            deck = delay_deck(f"{cell['name']} schematic, c2p to pad", text, cell["name"], corner, LOAD_PF, split_supply=True)
-            jobs.append(Job(f"schematic_{cell['name']}_{corner.name}", deck, delay_names(True, True)))
+            for stages in netlist.CHAIN_STAGES:
+                text = models + schematic(with_stages(cell, stages), template, gate_ff)
+                deck = delay_deck(f"{cell['name']} schematic with {stages} chain stages, c2p to pad", text, cell["name"],
+                                  corner, LOAD_PF, split_supply=True)
+                jobs.append(Job(f"schematic_{cell['name']}_{stages}_{corner.name}", deck, delay_names(True, True)))
+
         for name in DRAWN:
             text = models + extracted(name, extracted_folder)
             deck = delay_deck(f"{name} extracted, c2p to pad", text, name, corner, LOAD_PF)
@@ -357,39 +372,92 @@ def estimate_ns(load_pf, vddio, mean_ma):
     return load_pf * 1e-12 * vddio / 2 / (mean_ma * 1e-3) * 1e9
 
 
-# Each stage's fan-out as input gate area of what it drives over its own
+# Each stage's fan-out as gate and wire area of what it drives over its own
+# input gate area
 def fan_outs(cell, template):
     devices = {device.name: device for device in netlist.output_devices(cell, template)}
     finger_area = template["finger"]["w"] * template["finger"]["l"]
     wiring = template["predriver"]["wire_area"]
+    stage_wiring = template["predriver"]["stage_wire_area"]
     result = {}
     for prefix, driven in (("NB", cell["nmos_driven"]), ("PB", cell["pmos_driven"])):
-        stages = template["predriver"]["stages"]
         area = [(devices[f"MN{prefix}{k}"].w + devices[f"MP{prefix}{k}"].w) * devices[f"MN{prefix}{k}"].l
-                for k in range(1, stages + 1)]
-        loads = area[1:] + [driven * finger_area + wiring]
+                for k in range(1, cell["chain_stages"] + 1)]
+        loads = [next_area + stage_wiring for next_area in area[1:]] + [driven * finger_area + wiring]
         result[prefix] = [load / own for load, own in zip(loads, area)]
     return result
+
+
+# Gate area of both chains' first stages, which lsb drives
+def lsb_load(cell, template):
+    devices = {device.name: device for device in netlist.output_devices(cell, template)}
+    return sum((devices[f"MN{prefix}1"].w + devices[f"MP{prefix}1"].w) * devices[f"MN{prefix}1"].l for prefix in ("NB", "PB"))
+
+
+def energy_pj(values, corner):
+    # ngspice counts a supply's delivered charge as negative
+    return {"iovdd": -values["iovdd_charge"] * corner.vddio * 1e12, "vdd": -values["vdd_charge"] * corner.vdd * 1e12}
+
+
+# The stage count whose schematic meets the delay target at tt and flips at
+# both corners with the least IOVDD energy per cycle at tt
+def choose_stages(name, results, found_corners):
+    tt = found_corners["tt"]
+    fitting = {}
+    misses = []
+    for stages in netlist.CHAIN_STAGES:
+        problems = []
+        for corner in found_corners.values():
+            values = results[f"schematic_{name}_{stages}_{corner.name}"]
+            problems += [f"{corner.name}: {problem}" for problem in judge_flip(values, corner.vddio)]
+            if corner.name == "tt":
+                problems += [f"tt: {problem}" for problem in judge_delays(values["rise_ns"], values["fall_ns"])]
+        if problems:
+            misses.append(f"{stages} stages: " + "; ".join(problems))
+        else:
+            fitting[stages] = energy_pj(results[f"schematic_{name}_{stages}_tt"], tt)["iovdd"]
+    if not fitting:
+        raise TimingError(f"{name}: no chain stage count meets the target in the schematic: " + " | ".join(misses))
+    return min(fitting, key=lambda stages: (fitting[stages], stages))
 
 
 def report(results, found_corners, gate_ff, template):
     cells = netlist.load(REPOSITORY / "cells.toml")
     lines = [f"gate_ff_per_um2 = {gate_ff:.4g}"]
     problems = []
+    drawn = {name: netlist.find_cell(cells, name) for name in DRAWN}
+
+    # stage counts
+    chosen = {}
+    for name in DRAWN + (TOP_CELL,):
+        chosen[name] = choose_stages(name, results, found_corners)
+        lines.append(f"stages.{name}.chosen = {chosen[name]}")
+    for name, cell in drawn.items():
+        lines.append(f"stages.{name}.cells_toml = {cell.get('chain_stages')}")
+        if cell.get("chain_stages") != chosen[name]:
+            problems.append(f"cells.toml gives {name} {cell.get('chain_stages')} chain stages, the run chooses {chosen[name]}")
+    top = top_cell(template, chosen[TOP_CELL])
+
     for corner in found_corners.values():
-        for view, names in (("schematic", DRAWN + (TOP_CELL,)), ("extracted", DRAWN)):
-            for name in names:
-                values = results[f"{view}_{name}_{corner.name}"]
-                prefix = f"{view}.{name}.{corner.name}"
+        for name in DRAWN + (TOP_CELL,):
+            for stages in netlist.CHAIN_STAGES:
+                values = results[f"schematic_{name}_{stages}_{corner.name}"]
+                prefix = f"schematic.{name}.{stages}_stages.{corner.name}"
                 lines += [f"{prefix}.rise_ns = {values['rise_ns']:.4g}", f"{prefix}.fall_ns = {values['fall_ns']:.4g}"]
-                # ngspice counts a supply's delivered current as negative
+                lines += [f"{prefix}.{supply}_pj_per_cycle = {value:.4g}" for supply, value in energy_pj(values, corner).items()]
                 lines += [f"{prefix}.iovdd_na_{state} = {-values[f'iovdd_{state}'] * 1e9:.4g}" for state in ("high", "low")]
-                if view == "schematic":
-                    lines += [f"{prefix}.shifter_pa_{state} = {values[f'shifter_{state}'] * 1e12:.4g}" for state in ("high", "low")]
-                flip = judge_flip(values, corner.vddio)
-                problems += [f"{prefix}: {problem}" for problem in flip]
-                if corner.name == "tt" and (view == "extracted" or name == TOP_CELL):
-                    problems += [f"{prefix}: {problem}" for problem in judge_delays(values["rise_ns"], values["fall_ns"])]
+                lines += [f"{prefix}.shifter_pa_{state} = {values[f'shifter_{state}'] * 1e12:.4g}" for state in ("high", "low")]
+                lines.append(f"{prefix}.flips = {'no' if judge_flip(values, corner.vddio) else 'yes'}")
+        for name in DRAWN:
+            values = results[f"extracted_{name}_{corner.name}"]
+            prefix = f"extracted.{name}.{corner.name}"
+            lines += [f"{prefix}.rise_ns = {values['rise_ns']:.4g}", f"{prefix}.fall_ns = {values['fall_ns']:.4g}"]
+            lines += [f"{prefix}.{supply}_pj_per_cycle = {value:.4g}" for supply, value in energy_pj(values, corner).items()]
+            # ngspice counts a supply's delivered current as negative
+            lines += [f"{prefix}.iovdd_na_{state} = {-values[f'iovdd_{state}'] * 1e9:.4g}" for state in ("high", "low")]
+            problems += [f"{prefix}: {problem}" for problem in judge_flip(values, corner.vddio)]
+            if corner.name == "tt":
+                problems += [f"{prefix}: {problem}" for problem in judge_delays(values["rise_ns"], values["fall_ns"])]
         for pull_down in SWEEP_PULL_DOWN:
             for load in SWEEP_LOAD:
                 values = results[f"sweep_{pull_down:g}_{load:g}_{corner.name}"]
@@ -417,15 +485,16 @@ def report(results, found_corners, gate_ff, template):
                   f"heavy.{DRAWN[0]}.tt.{edge}_estimate_ns = {estimate:.4g}"]
         problems += [f"heavy.{DRAWN[0]}.tt.{edge}: {problem}" for problem in judge_estimate(increase, estimate)]
 
-    for cell in [netlist.find_cell(cells, DRAWN[0]), top_cell(template)]:
+    for cell in [*drawn.values(), top]:
         for prefix, values in fan_outs(cell, template).items():
             lines.append(f"fan_out.{cell['name']}.{prefix} = " + " ".join(f"{value:.3g}" for value in values))
             problems += [f"{cell['name']} {problem}" for problem in judge_fan_outs(prefix, values)]
+        lines.append(f"lsb_load_um2.{cell['name']} = {lsb_load(cell, template):.4g}")
     return lines, problems
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rota.timing")
+    parser = argparse.ArgumentParser(prog="python3 -m rota.bench.timing")
     parser.add_argument("--out", type=pathlib.Path, default=RUN_FOLDER, help="run folders and report.txt")
     parser.add_argument("--extracted", type=pathlib.Path, default=EXTRACTED)
     parser.add_argument("--workers", type=int, default=None)

@@ -25,7 +25,7 @@ On a fresh machine, from the repository's root:
 | `make test` | runs the tests, rebuilds both cells and the bench decks from source, runs `signoff run signoff/rota.toml`, then the QA deck, the timing run and the bench run |
 
 `make` does not write Liberty yet, because the characteriser is not written (see signoff/pending).
-`make timing` runs `python3 -m rota.timing`, which simulates the schematic and the extracted cells at tt and ss beside sg13g2_IOPadOut4mA, writes build/timing/report.txt, and fails when the delay target or a shifter flip is missed.
+`make timing` runs `python3 -m rota.bench.timing`, which simulates the schematic and the extracted cells at tt and ss beside sg13g2_IOPadOut4mA, writes build/timing/report.txt, and fails when the delay target or a shifter flip is missed.
 `make bench` runs `python3 -m rota.bench.beside`, which puts the kit's sg13g2_IOPadOut4mA through the tri-state and drive decks and runs the models deck. It reads the ESD, tri-state and drive runs that signoff's spec check left in build/signoff/rota/spec, so each signoff deck runs once, and cross-checks them as doc/esd.rst says. It writes build/bench/report.txt, and fails when a cross-check is missed or a run of signoff is missing. Where no signoff run has left a report, it first runs `signoff run signoff/rota.toml --only spec`.
 `make doc` draws the PS-mode gate of both 2 mA cells from signoff's runs into build/doc/esd_ps_ntie.png.
 `make study` runs the ramp-family study (`python3 -m rota.study.ramp_family`), 60 ESD runs of rota_out2_dfg over the ramp range of the plan, outside CI. It writes build/study/ramp_family/table.rst and fails when a run fails or an inner point of the range is worse than both ends (doc/esd.rst).
@@ -52,8 +52,8 @@ Every ngspice run sets PDK=ihp-sg13g2, because the machine's default PDK names a
 | path | contents |
 | --- | --- |
 | template.toml, cells.toml | template and grade table |
-| rota/ | kit LEF reader, sizing run, netlist and LEF writers, output array and guard-ring measure, pre-driver timing run, ngspice runner, supply-order study |
-| rota/bench/ | bench deck writer, waveform measures, the figures that signoff's benches print, and the bench run beside the kit |
+| rota/ | kit LEF reader, sizing run, netlist and LEF writers, output array and guard-ring measure, ngspice runner, supply-order study |
+| rota/bench/ | bench deck writer, waveform measures, the figures that signoff's benches print, the pre-driver timing run, and the bench run beside the kit |
 | rota/study/ | studies whose results go into doc/, so far the ramp-family study |
 | benches/ | ngspice decks of the signoff benches, written by rota/bench/decks.py |
 | qa/ | the QA deck, a KLayout Ruby deck run as `klayout -b -r qa/rota_qa.drc -rd input=GDS -rd report=FILE` |
