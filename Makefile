@@ -8,7 +8,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := template.toml cells.toml rota/template.py rota/kitlef.py rota/netlist.py
 SPEC_RUNS := build/signoff/rota/report.json
 
-.PHONY: all cell decks views test pytest signoff qa timing bench doc study clean
+.PHONY: all cell decks views test pytest signoff qa timing energy bench doc study clean
 
 all: $(GDS) $(CDL) build/lef/rota.lef $(EXTRACTED) timing bench
 
@@ -46,6 +46,10 @@ qa: $(GDS)
 timing: $(EXTRACTED)
 	$(PYTHON) -m rota.timing --out build/timing
 
+# energy per cycle at 10 MHz and the pad and c2p capacitance at tt, beside the kit's cell
+energy: $(EXTRACTED)
+	$(PYTHON) -m rota.bench.energy --out build/energy
+
 # the bench decks on the kit's cell, the models bench and the cross-checks
 # of signoff's runs
 bench: | $(SPEC_RUNS)
@@ -82,6 +86,7 @@ test: pytest
 	$(MAKE) signoff
 	$(MAKE) qa
 	$(MAKE) timing
+	$(MAKE) energy
 	$(MAKE) bench
 
 clean:

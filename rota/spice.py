@@ -33,6 +33,10 @@ class SpiceError(Exception):
     pass
 
 
+class SpiceTimeout(SpiceError):
+    pass
+
+
 def pdk_root():
     return pathlib.Path(os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT)
 
@@ -123,7 +127,7 @@ def run(deck_text, folder, timeout_s=600):
         code = os.waitstatus_to_exitcode(status)
         process.returncode = code
     if expired.is_set() and code == -signal.SIGKILL:
-        raise SpiceError(f"ngspice in {folder} timed out after {timeout_s} s")
+        raise SpiceTimeout(f"ngspice in {folder} timed out after {timeout_s} s")
     (folder / CPU_FILE).write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
     output = log_path.read_text(errors="replace")
 

@@ -212,7 +212,7 @@ def test_error_line_fails(tmp_path, body, message):
 
 def test_time_out_fails(tmp_path):
     deck = "* slow\nv1 a 0 1\nr1 a 0 1k\n.control\nshell sleep 30\n.endc\n.end\n"
-    with pytest.raises(spice.SpiceError, match="timed out after 1 s"):
+    with pytest.raises(spice.SpiceTimeout, match="timed out after 1 s"):
         spice.run(deck, tmp_path / "run", timeout_s=1)
 
 

@@ -22,10 +22,11 @@ On a fresh machine, from the repository's root:
 | command | what it does |
 | --- | --- |
 | `make` | builds every cell from source (layout, CDL, LEF), extracts it, and runs the pre-driver timing run and the bench run |
-| `make test` | runs the tests, rebuilds both cells and the bench decks from source, runs `signoff run signoff/rota.toml`, then the QA deck, the timing run and the bench run |
+| `make test` | runs the tests, rebuilds both cells and the bench decks from source, runs `signoff run signoff/rota.toml`, then the QA deck, the timing run, the energy run and the bench run |
 
 `make` does not write Liberty yet, because the characteriser is not written (see signoff/pending).
 `make timing` runs `python3 -m rota.timing`, which simulates the schematic and the extracted cells at tt and ss beside sg13g2_IOPadOut4mA, writes build/timing/report.txt, and fails when the delay target or a shifter flip is missed.
+`make energy` runs `python3 -m rota.bench.energy`, which drives c2p of the extracted cells and of the kit's sg13g2_IOPadOut4mA with a 10 MHz square wave at tt, with 0 and 10 pF on the pad, and measures the energy per cycle from IOVDD and vdd and the pad and c2p capacitance. It writes build/energy/report.txt, and fails when an extracted netlist is missing, when a run of our cells fails or prints a garbled measure, or when a check of doc/predriver.rst is missed.
 `make bench` runs `python3 -m rota.bench.beside`, which puts the kit's sg13g2_IOPadOut4mA through the tri-state and drive decks and runs the models deck. It reads the ESD, tri-state and drive runs that signoff's spec check left in build/signoff/rota/spec, so each signoff deck runs once, and cross-checks them as doc/esd.rst says. It writes build/bench/report.txt, and fails when a cross-check is missed or a run of signoff is missing. Where no signoff run has left a report, it first runs `signoff run signoff/rota.toml --only spec`.
 `make doc` draws the PS-mode gate of both 2 mA cells from signoff's runs into build/doc/esd_ps_ntie.png.
 `make study` runs the ramp-family study (`python3 -m rota.study.ramp_family`), 60 ESD runs of rota_out2_dfg over the ramp range of the plan, outside CI. It writes build/study/ramp_family/table.rst and fails when a run fails or an inner point of the range is worse than both ends (doc/esd.rst).
@@ -53,7 +54,7 @@ Every ngspice run sets PDK=ihp-sg13g2, because the machine's default PDK names a
 | --- | --- |
 | template.toml, cells.toml | template and grade table |
 | rota/ | kit LEF reader, sizing run, netlist and LEF writers, output array and guard-ring measure, pre-driver timing run, ngspice runner, supply-order study |
-| rota/bench/ | bench deck writer, waveform measures, the figures that signoff's benches print, and the bench run beside the kit |
+| rota/bench/ | bench deck writer, waveform measures, the figures that signoff's benches print, the bench run beside the kit, and the energy run |
 | rota/study/ | studies whose results go into doc/, so far the ramp-family study |
 | benches/ | ngspice decks of the signoff benches, written by rota/bench/decks.py |
 | qa/ | the QA deck, a KLayout Ruby deck run as `klayout -b -r qa/rota_qa.drc -rd input=GDS -rd report=FILE` |
