@@ -189,3 +189,132 @@ Special cases
 - sg13g2_IOPadOut4mA does not finish a transient in ngspice 45 with the default tolerances. Its antenna diode on ngate (dantenna in the kit's Clamp_N2N2D) stops the run with "timestep too small" about 1.5 ns after the pad rises. With ``.option chgtol=1e-12 trtol=1`` and a 1 ns step ceiling the tt run finishes and its rise moves by 0.6% against the rise measured before the stop. The ss run still stops after the rise, so its fall is not measured. We ran other settings outside the repository. The only ones that finish at ss (trtol of 40 or 50) move the kit's rise by 6 to 10%, and across the settings that finish at tt the kit's fall ranges from 1.098 to 1.240 ns. The run applies the two options to the kit's deck only.
 - At tt the extracted rota_out2_dfg draws 1.6 to 3.1 nA from IOVDD in the last 2 ns of each half, where rota_out2_gc draws 13 to 63 pA. We have not traced the difference. It is not the shifter, which draws picoamperes in both.
 - The rota_out24 run carries the same 10 um2 wiring allowance as the 2 mA cells, although its ngate and pgate will run over more fingers. It is a schematic run only, because rota_out24 is not drawn.
+
+Energy per cycle
+----------------
+
+Each cycle IOVDD charges the pad's own capacitance, the gates of the buffer chains and the shifter, and carries whatever crowbar current flows through the output fingers and the chains on the edges. vdd feeds only the input inverter. The plan asks for the no-load energy of each grade beside the kit's, split into the pad's share and the rest (design review E3).
+
+``python3 -m rota.bench.energy`` (``make energy``, run by ``make test`` after the timing run) simulates at tt, vdd 1.2 V and vddio 3.3 V:
+
+- the netlists that ``signoff extract`` writes for rota_out2_dfg and rota_out2_gc, and sg13g2_IOPadOut4mA from the kit's sg13g2_io.spi, which gets the timing run's two options and 1 ns step ceiling,
+- c2p driven by a 10 MHz square wave with 0.1 ns edges from 5 ns, with 0 pF and with 10 pF from pad to ground, at a 50 ps step ceiling for our cells,
+- the energy of a cycle as each supply's voltage times the charge it delivers from 105 to 205 ns, the second period,
+- the pad and c2p capacitance with c2p and pad held by ideal sources, high (c2p at vdd, pad at vddio) or low (both at 0), from the imaginary part of the AC current at 1 MHz,
+- for our cells only, a second measure of each capacitance from a transient that steps pad and then c2p by 0.1 V into the supply range. It takes the charge that flows in over 5 ns, less the driver's resistive current, over the step.
+
+The pad's share is the mean of the held-high and held-low pad capacitance times vddio squared. This is an approximation. The drain junctions change with the pad voltage, and the mean of the two ends stands in for the charge over the whole swing. The rest is the no-load IOVDD energy less that share.
+
+The run fails when an extracted netlist is missing, when a run of our cells fails, times out or prints a garbled or missing measure, or when a check below is missed. A run of the kit's cell that fails is written into the report as not measured and ends nothing, except for a time-out. Every ngspice run has its own folder under build/energy, one thread and the kit's .spiceinit.
+
+.. list-table:: Checks on our cells
+   :header-rows: 1
+
+   * - check
+     - tolerance
+   * - IOVDD energy at 10 pF over the no-load energy plus 10 pF times vddio squared (108.9 pJ)
+     - 2%
+   * - vdd energy at 10 pF over the no-load vdd energy
+     - 5%
+   * - each energy over ngspice's own integral of the supply's voltage times its current
+     - 1%
+   * - each capacitance from the step over the AC value
+     - 10%
+   * - pad in the measured period
+     - below 10% and above 90% of vddio
+   * - pad's share
+     - below the no-load IOVDD energy
+
+Results
+~~~~~~~
+
+Figures from ``python3 -m rota.bench.energy --out build/energy --workers 3`` on 5fab23d, with the netlists that ``make build/extracted/rota_out2_dfg.spice build/extracted/rota_out2_gc.spice`` extracted at that commit. 5fab23d changes no layout, CDL, grade or template against 3f40f20, so these are the cells before the pre-driver is resized. The run passed every check. It took 28 s of wall time and 78 CPU s with 3 workers on a shared 8-core machine, for 16 ngspice runs.
+
+.. list-table:: Energy per cycle at 10 MHz, pJ
+   :header-rows: 1
+
+   * - cell
+     - IOVDD, 0 pF
+     - vdd, 0 pF
+     - IOVDD, 10 pF
+     - vdd, 10 pF
+   * - rota_out2_dfg, extracted
+     - 21.12
+     - 0.1589
+     - 130.0
+     - 0.1596
+   * - rota_out2_gc, extracted
+     - 20.60
+     - 0.1611
+     - 129.5
+     - 0.1606
+   * - sg13g2_IOPadOut4mA, kit netlist
+     - 4.841
+     - 0.04451
+     - 112.9
+     - 0.05175
+
+.. list-table:: Capacitance, AC with the step measure in brackets
+   :header-rows: 1
+
+   * - cell
+     - pad held high, pF
+     - pad held low, pF
+     - c2p at vdd, fF
+     - c2p at 0, fF
+   * - rota_out2_dfg
+     - 1.128 (1.122)
+     - 1.007 (1.010)
+     - 54.65 (54.50)
+     - 39.92 (39.73)
+   * - rota_out2_gc
+     - 1.128 (1.122)
+     - 1.007 (1.010)
+     - 58.76 (58.62)
+     - 44.04 (43.85)
+   * - sg13g2_IOPadOut4mA
+     - 0.1537
+     - 0.1287
+     - 29.81
+     - 27.03
+
+.. list-table:: No-load IOVDD energy split, pJ
+   :header-rows: 1
+
+   * - cell
+     - no load
+     - pad's share
+     - pre-driver and shifter
+   * - rota_out2_dfg
+     - 21.12
+     - 11.62
+     - 9.495
+   * - rota_out2_gc
+     - 20.60
+     - 11.62
+     - 8.98
+
+.. list-table:: Check at 10 pF, IOVDD, pJ
+   :header-rows: 1
+
+   * - cell
+     - 10 pF run
+     - no load plus 108.9
+     - ratio
+   * - rota_out2_dfg
+     - 130.0
+     - 130.02
+     - 0.99985
+   * - rota_out2_gc
+     - 129.5
+     - 129.50
+     - 1.00024
+
+- Our cells draw 4.4 times the kit's no-load IOVDD energy. The pad's share alone is 2.4 times the kit's whole figure, and our pad capacitance is 7.3 (high) and 7.8 (low) times the kit's.
+- The rest, 9.5 and 9.0 pJ, holds the chains that E3 sizes per grade.
+- Both cells have the same output array and the same pad capacitance. rota_out2_dfg draws 0.52 pJ more than rota_out2_gc, all of it in the rest, and rota_out2_gc's c2p carries 4.1 fF more in both states. We have not traced either difference.
+- The vdd energy moves by 0.4% (rota_out2_dfg) and 0.3% (rota_out2_gc) between 0 and 10 pF. The step measure lies within 0.5% of AC for every capacitance, and each energy matches ngspice's integral to 5 digits.
+- The kit's cell finished all four runs. Its 10 pF IOVDD energy lies 0.7% under its no-load figure plus 108.9 pJ, and its vdd energy rises by 16% with the load. Neither is judged.
+- A run of the same stimulus on rota_out2_dfg outside the repository, at a 5 ps step ceiling, gave 21.07 pJ at no load, 0.2% under the 50 ps figure, for about eight times the CPU time. The design review's 20.9 pJ came from a probe whose settings we do not have.
+
+Not run here: the ss corner, any grade other than 2 mA, a step measure of the kit's cell, ``make energy`` itself (which uses every core) and ``make test``. tests/test_energy.py judges each check just past its tolerance and runs the three decks on a stand-in cell of 1 pF on pad and 20 fF on c2p, against the hand values.
