@@ -133,7 +133,7 @@ C4 and C5 wait for cells not drawn yet.
      - One missing Cont or Via1 in a strap, a 2 um cut in a ring and a deleted outer ring passed drc, lvs, lef and original.
      - medium
      - Rings cut open or deleted fail rota/arrays.py and the QA deck (doc/qa.rst), which ``make test`` runs on both cells. The NMOS outer ring deleted is the planted fault ring_deleted, and an undriven gate wired to iovss is gate_to_iovss. The deck also fails a ring side left without contacts and strap, a tie device without its poly and a ptap on ntie, three layouts that passed it before. A single missing cut in a wide strap is left to E2.
-     - Probes on copies of the repaired rota_out2_dfg: the NMOS outer ring deleted and the ring cut pass signoff's drc and lvs and fail rota/arrays.py. With the PMOS outer ring deleted lvs passes and drc sees only the Metal1 left under a band Via1. signoff's faults check catches gate_to_iovss and ring_deleted through the deck, and tests/test_qa.py fails a 2 um cut in the NMOS inner ring and the PMOS outer ring deleted on the drawn cell. One Cont missing from a drain strip and one Via1 from a source strap pass drc and lvs (rows plan:mutation:missing_cont and plan:mutation:missing_via1).
+     - Probes on copies of the repaired rota_out2_dfg: the NMOS outer ring deleted and the ring cut pass signoff's drc and lvs and fail rota/arrays.py. With the PMOS outer ring deleted lvs passes and drc sees only the Metal1 left under a band Via1. signoff's faults check catches gate_to_iovss and ring_deleted through the deck, and tests/test_qa.py fails a 2 um cut in the NMOS inner ring and the PMOS outer ring deleted on the drawn cell. One Cont missing from a drain strip and one Via1 from a source strap pass drc and lvs. rota/arrays.py now fails the first (E2), and the second stays in row plan:mutation:missing_via1.
    * - C1
      - OBS over the whole cell would cover the only open c2p shape, Metal3 at y 179.71 to 180.
      - high
@@ -207,12 +207,46 @@ A strap shared by two rings of one net counts for both, as the NMOS outer ring's
 As a second figure, the cut-grid arithmetic of layout/devices.rb (0.19 um cuts at 0.48 um pitch, 0.05 um enclosure) over the NMOS outer ring's drawn straps gives 6 columns by 38 rows of Via1 on the 2.79 um right strap and 9 by 7 on the 4.33 um left strap. That is 291 Via1 and 7.12 um, as the run reports.
 The same run gives drain contacts 0.510 um and source contacts 0.240 um from the gate and drain lines 1.600 um wide on all 15 NMOS and 37 PMOS drain strips.
 
+The run also counts the cuts of every strip and drain line against the full columns that the kit's cut rules fit.
+It reads the rules at run time from libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json under the kit, the file the kit's DRC deck takes its values from.
+
+- A strip is the Activ between two gates. Strips alternate from a source strip at the left end of each row, as layout/devices.rb draws them.
+- A strip's full contact column is as many 0.16 um Cont (Cnt.a) at 0.18 um spacing (Cnt.b) as fit in its Activ length less 0.07 um at each end (Cnt.c). That is 29 on a 10 um finger. Only a Cont under Metal1 counts.
+- A drain line's full Via1 count is as many columns of 0.19 um Via1 (V1.a) at 0.22 um (V1.b) as fit across the strip's Metal1 less 0.01 um each side (V1.c), times the cuts that fit along the shortest Metal1 that holds the contact column, less 0.05 um at each end (M1.c1, V1.c1). That is 2 columns of 24 on the 0.9 um drain Metal1. Past 3 rows and 3 columns one direction takes V1.b1 (0.29 um). Only a Via1 between Metal1 and Metal2 counts.
+- Each drain line must cover that Via1 stretch at its centre in one piece of Metal2 joined to the pad, and reach the pad bus or the pad pin.
+
+The counts come from the Activ length, so Metal1 drawn short lowers no count. The Metal1 width sets how many Via1 columns a drain line needs.
+Source straps carry one column of Via1 from the strip's Metal1 to their Metal2, which the measure does not count.
+
+Both drawn cells fall short of the full columns on every strip, because layout/devices.rb fills each cut grid at the array spacings Cnt.b1 (0.20 um) and V1.b1, which a column of one or two cuts does not need.
+``rota.arrays`` fails both cells on 105 strips and 52 drain lines, and tests/test_arrays.py keeps test_drawn_cells_pass as a listed miss (row plan:layout:cut_columns).
+A copy of rota_out2_dfg with one NMOS drain strip redrawn at 29 Cont and 2 columns of 24 Via1 passes signoff's drc, which runs the kit's main and maximal decks, and lvs, and the measure passes that strip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - array
+     - drain strips
+     - source strips
+     - Cont per strip, drawn of full
+     - Via1 per drain line, drawn of full
+   * - NMOS
+     - 15
+     - 15
+     - 27 of 29
+     - 40 of 48
+   * - PMOS
+     - 37
+     - 38
+     - 27 of 29
+     - 40 of 48
+
 Review of the repaired 2 mA pair (E1 to E7)
 -------------------------------------------
 
 The review measured the repaired pair at the ends of the ramp range, drew mutations of its layout and counted the energy of its pre-driver.
 We added the benches at both ends of the range, re-sized the ND side of rota_out2_dfg, and wrote the ramp-family study (doc/esd.rst).
-E2 and E3 come with the pre-driver work that is still to come, and the review withdrew E5 and E6 itself.
+E2 is answered by the cut counts of the array measure, E3 comes with the pre-driver work that is still to come, and the review withdrew E5 and E6 itself.
 
 .. list-table::
    :header-rows: 1
@@ -231,8 +265,8 @@ E2 and E3 come with the pre-driver work that is still to come, and the review wi
    * - E2
      - A drain line cut by a 2 um hole and single missing contacts or Via1 in the output arrays pass every check.
      - medium
-     - Not done here. The array measure will count the cuts of every strip and drain line and check each drain line in one piece.
-     - Rows plan:mutation:missing_cont and plan:mutation:missing_via1.
+     - rota/arrays.py counts the Cont of every strip and the Via1 of every drain line against the full columns of the kit's rules, and fails a drain line that is open over its strip or cut off from the pad (see the figures above). The drawn cells are short of those columns (row plan:layout:cut_columns). Probes on copies of rota_out2_dfg, each with one fault: one Cont off an NMOS or PMOS drain or source strip, one Via1 off an NMOS drain line or source strap, and a 2 um hole through an NMOS drain line over its strip pass signoff's drc and lvs. A 2 um cut in a PMOS drain line between the pad bus and its strip fails lvs. All but the source strap Via1 fail the measure.
+     - tests/test_arrays.py: generated NMOS and PMOS arrays at the full counts and one Cont short on a drain and a source strip, one Via1 short on a drain line, two strips short by 1 and 2 in both orders, and holes of 5 nm and 2 um in a drain line. One copy of the drawn rota_out2_dfg carries each fault on its own strip. A missing source strap Via1 stays in row plan:mutation:missing_via1.
    * - E3
      - rota_out2_dfg switches the middle stages of rota_out24's buffer chains, 20.9 pJ per cycle from IOVDD against 4.86 pJ for the kit's 4 mA cell.
      - medium

@@ -201,6 +201,7 @@ What it does not see
 
 - Nets are known by their labels. A ring labelled iovss that never reaches the iovss rail would pass, where our cells label only the rails and the pins.
 - A ring whose contacts stop for up to twice the reach passes. rota/arrays.py counts the ring ties.
+- The deck counts no cuts of the output strips and drain lines and does not follow a drain line. rota/arrays.py counts them against the kit's rules and fails a drain line open over its strip (doc/design_review.rst, E2).
 - A tap joins a net only through its own contacts. A ptap butted to diffusion on ntie, without a contact, joins ntie to the substrate through the silicide, and the deck passes it. The stage case butted_ptap_on_ntie keeps this as a listed miss.
 - An ntap on an output gate net in a well that holds no rail tap passes, since that well only forms a diode to the substrate.
 - gate_on_body judges the gate nets of output fingers only. A body tap on another net, such as nhold, is not judged.

@@ -1,6 +1,8 @@
 import argparse
 import dataclasses
+import json
 import math
+import os
 import pathlib
 import sys
 
@@ -34,6 +36,11 @@ LIMITS = {
     "guard_ring": ("via1", "strap", "sides"),
 }
 
+# The kit's DRC deck reads its rule values from this file, under the kit's folder
+RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+RULES = ("Cnt_a", "Cnt_b", "Cnt_c", "M1_c1", "V1_a", "V1_b", "V1_b1", "V1_c", "V1_c1")
+RULE_COUNTS = ("V1_b1_nr",)
+
 
 class ArrayError(Exception):
     def __init__(self, message, report=None):
@@ -63,12 +70,15 @@ def microns(value):
 
 # LIMITS
 
+def load_template():
+    try:
+        return netlist.load(REPOSITORY / "template.toml")
+    except netlist.NetlistError as error:
+        raise ArrayError(str(error)) from None
+
+
 def read_limits(template=None):
-    if template is None:
-        try:
-            template = netlist.load(REPOSITORY / "template.toml")
-        except netlist.NetlistError as error:
-            raise ArrayError(str(error)) from None
+    template = load_template() if template is None else template
     values = {}
     for section, keys in LIMITS.items():
         for key in keys:
@@ -77,6 +87,62 @@ def read_limits(template=None):
             except (KeyError, TypeError, ValueError):
                 raise ArrayError(f"template.toml has no number for [{section}] {key}") from None
     return values
+
+
+# KIT RULES
+
+def rule_path(template=None, pdk_root=None):
+    template = load_template() if template is None else template
+    try:
+        name = template["kit"]["name"]
+    except (KeyError, TypeError):
+        raise ArrayError("template.toml has no [kit] name") from None
+    pdk_root = os.environ.get("PDK_ROOT") if pdk_root is None else pdk_root
+    if not pdk_root:
+        raise ArrayError(f"kit {name} cannot be found because PDK_ROOT is not set")
+    folder = pathlib.Path(pdk_root) / name
+    if not folder.is_dir():
+        raise ArrayError(f"kit {name} is not installed under PDK_ROOT {pdk_root} (no folder {folder})")
+    return folder / RULE_FILE
+
+
+# Sizes, spacings and enclosures in dbu, array thresholds as cut counts
+def read_rules(template=None, pdk_root=None):
+    path = rule_path(template, pdk_root)
+    if not path.is_file():
+        raise ArrayError(f"kit rule file {path} does not exist")
+    try:
+        table = json.loads(path.read_text())["drc_rules"]
+    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
+        raise ArrayError(f"kit rule file {path} cannot be read as a drc_rules table ({error})") from None
+    rules = {}
+    for key in RULES + RULE_COUNTS:
+        value = table.get(key) if isinstance(table, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ArrayError(f"kit rule file {path} has no number for {key}")
+        rules[key] = dbu(value) if key in RULES else int(value)
+    return rules
+
+
+# Cuts of one size at one spacing that fit in a length, all in dbu
+def fit(length, size, space):
+    if length < size:
+        return 0
+    return (length - size) // (size + space) + 1
+
+
+def contacts_needed(length, rules):
+    return fit(length, rules["Cnt_a"], rules["Cnt_b"])
+
+
+# V1.b1 holds in one direction only, in an array of more than V1_b1_nr rows and columns
+def via1_needed(length, width, rules):
+    size, space, wide = rules["V1_a"], rules["V1_b"], rules["V1_b1"]
+    rows, columns = fit(length, size, space), fit(width, size, space)
+    most = rules["V1_b1_nr"]
+    if rows > most and columns > most:
+        return max(max(fit(length, size, wide), most) * columns, rows * max(fit(width, size, wide), most))
+    return rows * columns
 
 
 # GDS
@@ -226,8 +292,14 @@ def measure_ring(cell, ring, rails, limits, failures):
 @dataclasses.dataclass(eq=False)
 class Strip:
     kind: str
+    box: db.Box
     contacts: list
-    drain: bool = False
+    drain: bool
+    span: tuple = None
+    cont: int = None
+    cont_needed: int = None
+    via1: int = None
+    via1_needed: int = None
     gap: float = math.inf
     nearest: db.Box = None
     line: int = None
@@ -235,19 +307,22 @@ class Strip:
 
     @property
     def x(self):
-        return (min(box.left for box in self.contacts) + max(box.right for box in self.contacts)) // 2
-
-    @property
-    def bottom(self):
-        return min(box.bottom for box in self.contacts)
-
-    @property
-    def top(self):
-        return max(box.top for box in self.contacts)
+        return (self.box.left + self.box.right) // 2
 
     @property
     def title(self):
         return f"{self.kind} {'drain' if self.drain else 'source'} strip at x {um(self.x)}"
+
+    @property
+    def place(self):
+        return f"from y {um(self.box.bottom)} to {um(self.box.top)}"
+
+
+# The strip furthest short of its count, as found and needed
+def shortest(strips, found, needed):
+    counted = [(getattr(strip, found), getattr(strip, needed)) for strip in strips
+               if getattr(strip, needed) is not None]
+    return max(counted, key=lambda pair: pair[1] - pair[0], default=None)
 
 
 @dataclasses.dataclass(eq=False)
@@ -276,16 +351,28 @@ class Array:
 
     @property
     def drain_gap(self):
-        return min((microns(strip.gap) for strip in self.drains), default=None)
+        return min((microns(strip.gap) for strip in self.drains if strip.contacts), default=None)
 
     @property
     def source_gap(self):
-        return min((microns(strip.gap) for strip in self.sources), default=None)
+        return min((microns(strip.gap) for strip in self.sources if strip.contacts), default=None)
 
     @property
     def drain_line(self):
         widths = [strip.line for strip in self.drains if strip.line is not None]
         return microns(min(widths)) if widths else None
+
+    @property
+    def drain_contacts(self):
+        return shortest(self.drains, "cont", "cont_needed")
+
+    @property
+    def source_contacts(self):
+        return shortest(self.sources, "cont", "cont_needed")
+
+    @property
+    def line_via1(self):
+        return shortest(self.drains, "via1", "via1_needed")
 
 
 def find_arrays(cell, rings):
@@ -348,36 +435,75 @@ def find_arrays(cell, rings):
     return sorted(arrays, key=lambda array: (array.box.bottom, array.box.left))
 
 
-def columns(contacts):
-    groups = []
-    for box in sorted(contacts, key=lambda box: (box.left, box.bottom)):
-        if groups and box.left < max(other.right for other in groups[-1]):
-            groups[-1].append(box)
-        else:
-            groups.append([box])
-    return groups
+# Least width of the Metal1 run through x, y, or None where no Metal1 lies
+def metal1_width(cell, x, y):
+    spot = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+    metal = cell.layers["Metal1"].interacting(spot)
+    if metal.is_empty():
+        return None
+    pieces = column(bands(cell, metal, "Metal1"), x)
+    index = next((i for i, box in enumerate(pieces) if box.bottom <= y <= box.top), None)
+    if index is None:
+        return None
+    low = high = index
+    while low > 0 and pieces[low - 1].top == pieces[low].bottom:
+        low -= 1
+    while high + 1 < len(pieces) and pieces[high + 1].bottom == pieces[high].top:
+        high += 1
+    return min(piece.width() for piece in pieces[low:high + 1])
 
 
-def measure_strips(cell, array, pad, limits, failures):
+# Counts come from the strip's Activ length, so Metal1 drawn short lowers no
+# count. Only a Cont under Metal1 counts, and only a Via1 between Metal1 and
+# Metal2.
+def count_cuts(cell, strip, rules, failures):
+    layers = cell.layers
+    box = strip.box
+    area = db.Region(box)
+    strip.cont = layers["Cont"].interacting(area).interacting(layers["Metal1"]).count()
+
+    # full contact column inside the Activ enclosure
+    strip.cont_needed = contacts_needed(box.height() - 2 * rules["Cnt_c"], rules)
+    if strip.cont < strip.cont_needed:
+        failures.append(f"output_array.contacts: {strip.title} {strip.place} has {strip.cont} Cont, "
+                        f"needs {strip.cont_needed}")
+
+    # Via1 in the endcaps of the shortest Metal1 that holds that column
+    reach = rules["Cnt_c"] - rules["M1_c1"] + rules["V1_c1"]
+    strip.span = (box.bottom + reach, box.top - reach)
+    if not strip.drain:
+        return
+    width = metal1_width(cell, strip.x, (box.bottom + box.top) // 2)
+    if width is None:
+        failures.append(f"output_array.via1: {strip.kind} drain strip at x {um(strip.x)} has no Metal1 over its centre")
+        return
+    via1 = layers["Via1"].interacting(area).interacting(layers["Metal1"]).interacting(layers["Metal2"])
+    strip.via1 = via1.count()
+    strip.via1_needed = via1_needed(strip.span[1] - strip.span[0], width - 2 * rules["V1_c"], rules)
+    if strip.via1 < strip.via1_needed:
+        failures.append(f"output_array.via1: {strip.kind} drain line at x {um(strip.x)} has {strip.via1} Via1 "
+                        f"on its strip {strip.place}, needs {strip.via1_needed}")
+
+
+def measure_strips(cell, array, rules, limits, failures):
     layers = cell.layers
     gates = layers["GatPoly"] & array.activ
     if gates.is_empty():
         raise cell.fault(f"{array.title} has no finger gates (GatPoly over its Activ)")
     gate_boxes = rectangles(gates)
-    on_pad = layers["Metal1"].interacting(layers["Via1"].interacting(pad))
 
-    # contact columns and their nearest gate
-    for polygon in array.activ.each():
-        contacts = layers["Cont"].interacting(db.Region(polygon))
-        drains = {contact.bbox() for contact in contacts.interacting(on_pad).each()}
-        for group in columns([contact.bbox() for contact in contacts.each()]):
-            strip = Strip(array.kind, group, drain=any(box in drains for box in group))
-            for box in group:
+    # strips between gates, a source strip at the left end of each row as layout/devices.rb draws them
+    for row in array.activ.each():
+        pieces = sorted((db.Region(row) - gates).each(), key=lambda polygon: polygon.bbox().left)
+        for index, piece in enumerate(pieces):
+            contacts = [cut.bbox() for cut in layers["Cont"].interacting(db.Region(piece)).each()]
+            strip = Strip(array.kind, piece.bbox(), contacts, drain=index % 2 == 1)
+            for box in sorted(contacts, key=lambda box: (box.bottom, box.left)):
                 gap = min(distance(box, gate) for gate in gate_boxes)
                 if gap < strip.gap:
                     strip.gap, strip.nearest = gap, box
             array.strips.append(strip)
-    array.strips.sort(key=lambda strip: (strip.x, strip.bottom))
+    array.strips.sort(key=lambda strip: (strip.x, strip.box.bottom))
 
     for strip in array.strips:
         rule = "drain_contact_gate" if strip.drain else "source_contact_gate"
@@ -386,10 +512,7 @@ def measure_strips(cell, array, pad, limits, failures):
             centre = strip.nearest.center()
             failures.append(f"output_array.{rule}: {strip.title} has a contact at {place(centre.x, centre.y)} "
                             f"{strip.gap * DBU:.3f} um from a gate, needs {least:.3f}")
-    if not array.drains:
-        failures.append(f"output_array.drain_line: {array.title} has no drain strip on the pad Metal2")
-    if not array.sources:
-        failures.append(f"output_array.source_contact_gate: {array.title} has no source strip")
+        count_cuts(cell, strip, rules, failures)
 
 
 # DRAIN LINES
@@ -397,13 +520,12 @@ def measure_strips(cell, array, pad, limits, failures):
 # KLayout's trapezoid decompositions join pieces across bands (a line's end
 # over the bus comes out as part of the line), so we cut the bands ourselves
 # from the vertical edges.
-def bands(cell, region):
+def bands(cell, region, what):
     edges = []
     for polygon in region.each():
         for edge in polygon.each_edge():
             if edge.dx() and edge.dy():
-                raise cell.fault(f"pad Metal2 at {extent(polygon.bbox())} is not Manhattan, "
-                                 f"so its drain lines cannot be sliced")
+                raise cell.fault(f"{what} at {extent(polygon.bbox())} is not Manhattan, so it cannot be sliced")
             if edge.dx() == 0:
                 edges.append((edge.p1.x, min(edge.p1.y, edge.p2.y), max(edge.p1.y, edge.p2.y)))
     levels = sorted({y for _, y0, y1 in edges for y in (y0, y1)})
@@ -427,6 +549,7 @@ def column(sliced, x):
 
 def measure_line(strip, sliced, others, pins):
     x = strip.x
+    low, high = strip.span
     pieces = column(sliced, x)
 
     def joins(box):
@@ -435,11 +558,21 @@ def measure_line(strip, sliced, others, pins):
         return any(min(box.right, pin.right) > max(box.left, pin.left) and
                    min(box.top, pin.top) > max(box.bottom, pin.bottom) for pin in pins)
 
-    over = [i for i, box in enumerate(pieces) if box.bottom < strip.top and box.top > strip.bottom]
+    over = [i for i, box in enumerate(pieces) if box.bottom < high and box.top > low]
     if not over:
-        return None, False
+        return None, False, []
     line = [pieces[i] for i in over]
     joined = any(joins(box) for box in line)
+
+    # stretches of the strip that the line leaves to its Metal1
+    gaps = []
+    edge = low
+    for box in line:
+        if box.bottom > edge:
+            gaps.append((edge, box.bottom))
+        edge = max(edge, box.top)
+    if edge < high:
+        gaps.append((edge, high))
 
     # away from the strip both ways, up to the first piece shared with another line or the pin
     for start, step in ((over[0], -1), (over[-1], 1)):
@@ -451,24 +584,28 @@ def measure_line(strip, sliced, others, pins):
                 break
             line.append(pieces[i])
             i += step
-    return min(line, key=lambda box: (box.width(), box.bottom)), joined
+    return min(line, key=lambda box: (box.width(), box.bottom)), joined, gaps
 
 
 def measure_lines(cell, arrays, pad, pins, limits, failures):
-    sliced = bands(cell, pad)
+    sliced = bands(cell, pad, "pad Metal2")
     others = {strip.x for array in arrays for strip in array.drains}
     least = dbu(limits["output_array.drain_line"])
     rule = "output_array.drain_line"
     found = []
     for array in arrays:
         for strip in array.drains:
-            box, joined = measure_line(strip, sliced, others, pins)
+            box, joined, gaps = measure_line(strip, sliced, others, pins)
+            low, high = strip.span
             if box is None:
                 found.append(f"{rule}: {strip.title} has no pad Metal2 over its centre "
-                             f"between y {um(strip.bottom)} and {um(strip.top)}")
+                             f"between y {um(low)} and {um(high)}")
                 continue
             strip.line, strip.narrowest = box.width(), box
             where = f"{array.kind} drain line at x {um(strip.x)}"
+            for bottom, top in gaps:
+                found.append(f"{rule}: {where} is open from y {um(bottom)} to {um(top)} over its strip, "
+                             f"where only the strip's Metal1 carries the current")
             if not joined:
                 found.append(f"{rule}: {where} reaches no pad bus at its centre x")
             if box.width() < least:
@@ -493,8 +630,9 @@ class Report:
         return [f"{self.path}: cell {self.cell}: {failure}" for failure in self.failures]
 
 
-def measure(path, limits=None):
+def measure(path, limits=None, rules=None):
     limits = read_limits() if limits is None else limits
+    rules = read_rules() if rules is None else rules
     cell = Cell(path)
     layers = cell.layers
 
@@ -524,13 +662,13 @@ def measure(path, limits=None):
     for ring in ordered:
         measure_ring(cell, ring, rails, limits, failures)
     for array in arrays:
-        measure_strips(cell, array, pad, limits, failures)
+        measure_strips(cell, array, rules, limits, failures)
     measure_lines(cell, arrays, pad, pins, limits, failures)
     return Report(pathlib.Path(path), cell.name, ordered, arrays, failures)
 
 
-def check(path, limits=None):
-    report = measure(path, limits)
+def check(path, limits=None, rules=None):
+    report = measure(path, limits, rules)
     if report.failures:
         raise ArrayError("\n".join(report.lines()), report)
     return report
@@ -547,15 +685,21 @@ def figure(value):
     return "-" if value is None else f"{value:.3f}"
 
 
+def share(pair):
+    return "-" if pair is None else f"{pair[0]}/{pair[1]}"
+
+
 def table(report):
     rings = [["array", "ring", "net", "Via1", "strap um", "sides", "Via2"]]
     for ring in report.rings:
         rings.append([ring.array, f"{ring.position} {ring.tap}", ring.net, str(ring.via1), f"{ring.strap:.3f}",
                       " ".join(ring.sides) or "none", str(ring.via2)])
-    arrays = [["array", "drains", "sources", "drain gap um", "source gap um", "drain line um"]]
+    arrays = [["array", "drains", "sources", "drain gap um", "source gap um", "drain line um",
+               "drain Cont", "source Cont", "line Via1"]]
     for array in report.arrays:
         arrays.append([array.kind, str(len(array.drains)), str(len(array.sources)), figure(array.drain_gap),
-                       figure(array.source_gap), figure(array.drain_line)])
+                       figure(array.source_gap), figure(array.drain_line), share(array.drain_contacts),
+                       share(array.source_contacts), share(array.line_via1)])
     return [report.cell, *aligned(rings), "", *aligned(arrays)]
 
 
@@ -566,6 +710,7 @@ def main(argv=None):
     failed = False
     try:
         limits = read_limits()
+        rules = read_rules()
     except ArrayError as error:
         print(f"arrays: {error}", file=sys.stderr)
         return 1
@@ -573,7 +718,7 @@ def main(argv=None):
         if number:
             print()
         try:
-            report = measure(path, limits)
+            report = measure(path, limits, rules)
         except ArrayError as error:
             print(f"FAIL {error}")
             failed = True

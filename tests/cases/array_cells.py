@@ -8,6 +8,7 @@ from rota import arrays
 
 LAYERS = arrays.LAYERS
 PIN, LABEL = 2, 25
+RULES = arrays.read_rules()
 
 CONT = 0.16
 CONT_PITCH = 0.36
@@ -24,10 +25,14 @@ SD_OVER = 0.1
 WELL_OVER = 0.62
 OUTER_STRAP = 1.5
 
-# Lower left corner of the finger Activ, the pad pin and the two rails
+# Lower left corner of the finger Activ, the pad pin, and the rail under the
+# array and the one above it
 ORIGIN = (24.0, 20.0)
 PAD = (10.0, 0.0, 45.0, 3.0)
-RAILS = {"iovss": (0.0, 14.0, 60.0, 36.0), "iovdd": (0.0, 40.0, 60.0, 48.0)}
+UNDER, ABOVE = (0.0, 14.0, 60.0, 36.0), (0.0, 40.0, 60.0, 48.0)
+TAPS = {"nmos": ("ptap", "ntap"), "pmos": ("ntap", "ptap")}
+NETS = {"ptap": "iovss", "ntap": "iovdd"}
+DRAIN_METAL, SOURCE_METAL = 0.9, 0.5
 
 # Share of a ring side a strap covers, low and high for two straps on one side
 WHOLE, LOW, HIGH = (0.0, 1.0), (0.0, 0.47), (0.53, 1.0)
@@ -35,6 +40,7 @@ WHOLE, LOW, HIGH = (0.0, 1.0), (0.0, 0.47), (0.53, 1.0)
 
 # Strips, drain lines and the inner ring's straps and Via1 as clean() sets
 # them from template.toml; every other field changes one thing from clean.
+# Strips carry the full columns of Cont and Via1 that the kit's rules allow.
 @dataclasses.dataclass(frozen=True)
 class Case:
     drain_strip: float
@@ -60,6 +66,14 @@ class Case:
     pad_label: bool = True
     rail_labels: tuple = ("iovss", "iovdd")
     spare_top: bool = False
+    kind: str = "nmos"
+    # strip index (0 is the left source strip) and how many cuts it loses
+    missing_contacts: tuple = ()
+    missing_via1: tuple = ()
+    # strip indices drawn without their Metal1
+    no_metal1: tuple = ()
+    # bottom and top of a hole through the first drain line and its Via1
+    hole: tuple = ()
 
 
 def clean(template):
@@ -111,6 +125,29 @@ def frame(outside, inside):
 
 # FINGERS
 
+def rule(key):
+    return RULES[key] * arrays.DBU
+
+
+# Lower edges of cuts of one size at one spacing from low up to high, in dbu
+def steps(low, high, size, space):
+    edges = []
+    while low + size <= high:
+        edges.append(low)
+        low += size + space
+    return edges
+
+
+def without(cuts, count):
+    middle = len(cuts) // 2
+    return cuts[:middle] + cuts[middle + count:]
+
+
+def rails(case):
+    inner, outer = TAPS[case.kind]
+    return {NETS[inner]: UNDER, NETS[outer]: ABOVE}
+
+
 def fingers(canvas, case):
     x, y = ORIGIN
     top = y + FINGER
@@ -124,7 +161,13 @@ def fingers(canvas, case):
                 canvas.box("GatPoly", x, y - ENDCAP, x + GATE, top + ENDCAP)
             x += GATE
     canvas.box("Activ", ORIGIN[0], y, x, top)
+    if case.kind == "pmos":
+        canvas.box("pSD", ORIGIN[0] - SD_OVER, y - SD_OVER, x + SD_OVER, top + SD_OVER)
 
+    missing_contacts = dict(case.missing_contacts)
+    missing_via1 = dict(case.missing_via1)
+    # Metal1 ends where its endcap just holds the first and last Cont
+    end = rule("Cnt_c") - rule("M1_c1")
     lines = iter(case.drain_lines)
     for i, (left, right) in enumerate(strips):
         middle = (left + right) / 2
@@ -133,33 +176,59 @@ def fingers(canvas, case):
             column = left + case.drain_gap
         if i == 2 and case.source_gap is not None:
             column = left + case.source_gap
-        count = math.floor((FINGER - 0.14 - CONT) / CONT_PITCH) + 1
-        for k in range(count):
-            bottom = y + 0.07 + k * CONT_PITCH
-            canvas.box("Cont", column, bottom, column + CONT, bottom + CONT)
+        contacts = steps(dbu(y + rule("Cnt_c")), dbu(top - rule("Cnt_c")), RULES["Cnt_a"], RULES["Cnt_b"])
+        for edge in without(contacts, missing_contacts.get(i, 0)):
+            canvas.shapes("Cont").insert(db.Box(dbu(column), edge, dbu(column) + RULES["Cnt_a"], edge + RULES["Cnt_a"]))
 
-        metal = 0.9 if i % 2 else 0.5
-        canvas.box("Metal1", middle - metal / 2, y + 0.02, middle + metal / 2, top - 0.02)
-        rows = [y + 0.5 + k * CUT_PITCH for k in range(int((FINGER - 1.0) / CUT_PITCH) + 1)]
-        for row in rows:
-            canvas.cut("Via1", middle, row, CUT)
+        metal = DRAIN_METAL if i % 2 else SOURCE_METAL
+        if i not in case.no_metal1:
+            canvas.box("Metal1", middle - metal / 2, y + end, middle + metal / 2, top - end)
         if i % 2:
-            # drain line from the pad pin up to the strip's top
-            width = next(lines)
-            stretches = [(width, PAD[1], top - 0.07)]
-            if i == 1 and case.neck:
-                narrow, low, high = case.neck
-                stretches = [(width, PAD[1], low), (narrow, low, high), (width, high, top - 0.07)]
-            for width, low, high in stretches:
-                left_edge = dbu(middle) - dbu(width) // 2
-                canvas.shapes("Metal2").insert(db.Box(left_edge, dbu(low), left_edge + dbu(width), dbu(high)))
+            via1(canvas, case, middle, y + end, top - end, missing_via1.get(i, 0), i == 1)
+            line(canvas, case, middle, next(lines), top - 0.07, i == 1)
         else:
+            rows = [y + 0.5 + k * CUT_PITCH for k in range(int((FINGER - 1.0) / CUT_PITCH) + 1)]
+            for row in rows:
+                canvas.cut("Via1", middle, row, CUT)
             canvas.box("Metal2", middle - 0.25, y, middle + 0.25, top)
             for row in rows[::4]:
                 canvas.cut("Via2", middle, row + CUT_PITCH / 2, CUT)
     if case.bus:
         canvas.box("Metal2", strips[1][0], case.bus[0], strips[-2][1], case.bus[1])
     return (ORIGIN[0], y, x, top)
+
+
+# Columns of Via1 across a drain strip's Metal1, each as long as its endcaps
+# allow, less count cuts from the middle of the first column
+def via1(canvas, case, middle, bottom, top, count, first):
+    size, space = RULES["V1_a"], RULES["V1_b"]
+    width = dbu(DRAIN_METAL) - 2 * RULES["V1_c"]
+    across = steps(0, width, size, space)
+    offset = dbu(middle) - dbu(DRAIN_METAL) // 2 + RULES["V1_c"] + (width - across[-1] - size) // 2
+    rows = steps(dbu(bottom) + RULES["V1_c1"], dbu(top) - RULES["V1_c1"], size, space)
+    for k, left in enumerate(across):
+        for edge in without(rows, count) if k == 0 else rows:
+            cut = db.Box(offset + left, edge, offset + left + size, edge + size)
+            if first and case.hole and dbu(case.hole[0]) < cut.top and cut.bottom < dbu(case.hole[1]):
+                continue
+            canvas.shapes("Via1").insert(cut)
+
+
+# A drain line from the pad pin up to the strip's top, with a neck or a hole
+# in the first line
+def line(canvas, case, middle, width, top, first):
+    stretches = [(width, PAD[1], top)]
+    if first and case.neck:
+        narrow, low, high = case.neck
+        stretches = [(width, PAD[1], low), (narrow, low, high), (width, high, top)]
+    metal = db.Region()
+    for stretch, low, high in stretches:
+        left_edge = dbu(middle) - dbu(stretch) // 2
+        metal.insert(db.Box(left_edge, dbu(low), left_edge + dbu(stretch), dbu(high)))
+    if first and case.hole:
+        reach = width / 2 + 0.1
+        metal -= db.Region(db.Box(dbu(middle - reach), dbu(case.hole[0]), dbu(middle + reach), dbu(case.hole[1])))
+    canvas.region("Metal2", metal)
 
 
 # RINGS
@@ -216,8 +285,12 @@ def strap(canvas, outside, side, slot, width, via1, rail, via2=True, reach=None)
 def rings(canvas, case, activ):
     inner = grow(activ, INNER_GAP + RING)
     outer = grow(inner, RING_GAP + RING)
+    inner_tap, outer_tap = TAPS[case.kind]
+    under, above = rails(case)[NETS[inner_tap]], rails(case)[NETS[outer_tap]]
     if "inner" in case.rings:
-        ring(canvas, inner, "ptap")
+        ring(canvas, inner, inner_tap)
+        if case.kind == "pmos":
+            canvas.box("NWell", *grow(inner, WELL_OVER))
         if case.ring_gap:
             middle = (inner[0] + inner[2]) / 2
             gap = db.Region(db.Box(*map(dbu, (middle - case.ring_gap / 2, inner[3] - RING - 0.1,
@@ -229,17 +302,16 @@ def rings(canvas, case, activ):
         first, second = (case.inner_via1 + 1) // 2, case.inner_via1 // 2
         half = case.strap / 2
         if case.one_side:
-            strap(canvas, inner, "left", LOW, half, first, RAILS["iovss"])
-            strap(canvas, inner, "left", HIGH, half, second, RAILS["iovss"])
+            strap(canvas, inner, "left", LOW, half, first, under)
+            strap(canvas, inner, "left", HIGH, half, second, under)
         else:
-            strap(canvas, inner, "left", WHOLE, half, first, RAILS["iovss"])
-            strap(canvas, inner, "right", WHOLE, half, second, RAILS["iovss"], via2=not case.bare_strap)
+            strap(canvas, inner, "left", WHOLE, half, first, under)
+            strap(canvas, inner, "right", WHOLE, half, second, under, via2=not case.bare_strap)
     if "outer" in case.rings:
-        ring(canvas, outer, "ntap")
-        rail = RAILS["iovdd"]
-        reach = rail[3] - 2.0
-        strap(canvas, outer, "left", WHOLE, OUTER_STRAP, (case.outer_via1 + 1) // 2, rail, reach=reach)
-        strap(canvas, outer, "right", WHOLE, OUTER_STRAP, case.outer_via1 // 2, rail, reach=reach)
+        ring(canvas, outer, outer_tap)
+        reach = above[3] - 2.0
+        strap(canvas, outer, "left", WHOLE, OUTER_STRAP, (case.outer_via1 + 1) // 2, above, reach=reach)
+        strap(canvas, outer, "right", WHOLE, OUTER_STRAP, case.outer_via1 // 2, above, reach=reach)
 
 
 # CELL
@@ -257,7 +329,7 @@ def write(path, case, name="rota_out2_dfg"):
     canvas.shapes("Metal2", PIN).insert(db.Box(*map(dbu, PAD)))
     if case.pad_label:
         canvas.label("Metal2", "pad", (PAD[0] + PAD[2]) / 2, (PAD[1] + PAD[3]) / 2)
-    for net, box in RAILS.items():
+    for net, box in rails(case).items():
         canvas.box("Metal3", *box)
         canvas.shapes("Metal3", PIN).insert(db.Box(*map(dbu, box)))
         if net in case.rail_labels:
@@ -269,3 +341,43 @@ def write(path, case, name="rota_out2_dfg"):
     path = pathlib.Path(path)
     layout.write(str(path))
     return path
+
+
+# FAULTS IN A DRAWN CELL
+
+def read(source):
+    layout = db.Layout()
+    layout.read(str(source))
+    return layout, layout.top_cell()
+
+
+def layer(layout, cell, name):
+    return cell.shapes(layout.layer(*LAYERS[name]))
+
+
+# Cuts a hole of the given height through the drain line centred at x, from
+# y up, and drops the Via1 under it, so only the strip's Metal1 bridges it
+def hole(layout, cell, x, y, height, width):
+    reach = dbu(width / 2 + 0.1)
+    gap = db.Region(db.Box(dbu(x) - reach, dbu(y), dbu(x) + reach, dbu(y + height)))
+    metal2 = layer(layout, cell, "Metal2")
+    kept = db.Region(metal2) - gap
+    metal2.clear()
+    metal2.insert(kept)
+    drop(layout, cell, "Via1", db.Region(layer(layout, cell, "Via1")).interacting(gap))
+
+
+# Drops the cut of a strip nearest its middle, from the cuts inside box (dbu)
+def middle_cut(layout, cell, name, box):
+    cuts = sorted(db.Region(layer(layout, cell, name)).inside(db.Region(box)).each(),
+                  key=lambda cut: cut.bbox().bottom)
+    middle = cuts[len(cuts) // 2]
+    drop(layout, cell, name, db.Region(middle))
+    return middle.bbox()
+
+
+def drop(layout, cell, name, region):
+    shapes = layer(layout, cell, name)
+    kept = db.Region(shapes).not_interacting(region)
+    shapes.clear()
+    shapes.insert(kept)
