@@ -10,7 +10,7 @@ SPEC_RUNS := build/signoff/rota/report.json
 
 .PHONY: all cell decks views test pytest signoff qa timing energy bench doc study clean
 
-all: $(GDS) $(CDL) build/lef/rota.lef $(EXTRACTED) timing bench
+all: $(GDS) $(CDL) build/lef/rota.lef $(EXTRACTED) timing energy bench
 
 build/gds/%.gds: layout/rota.rb layout/band.rb layout/devices.rb $(SOURCES)
 	@mkdir -p build/gds

@@ -218,35 +218,18 @@ It reads the rules at run time from libs.tech/klayout/tech/drc/rule_decks/sg13g2
 The counts come from the Activ length, so Metal1 drawn short lowers no count. The Metal1 width sets how many Via1 columns a drain line needs.
 Source straps carry one column of Via1 from the strip's Metal1 to their Metal2, which the measure does not count.
 
-Both drawn cells fall short of the full columns on every strip, because layout/devices.rb fills each cut grid at the array spacings Cnt.b1 (0.20 um) and V1.b1, which a column of one or two cuts does not need.
-``rota.arrays`` fails both cells on 105 strips and 52 drain lines, and tests/test_arrays.py keeps test_drawn_cells_pass as a listed miss (row plan:layout:cut_columns).
-A copy of rota_out2_dfg with one NMOS drain strip redrawn at 29 Cont and 2 columns of 24 Via1 passes signoff's drc, which runs the kit's main and maximal decks, and lvs, and the measure passes that strip.
-
-.. list-table::
-   :header-rows: 1
-
-   * - array
-     - drain strips
-     - source strips
-     - Cont per strip, drawn of full
-     - Via1 per drain line, drawn of full
-   * - NMOS
-     - 15
-     - 15
-     - 27 of 29
-     - 40 of 48
-   * - PMOS
-     - 37
-     - 38
-     - 27 of 29
-     - 40 of 48
+The first version of the count failed both drawn cells on every strip, with 27 of 29 Cont and 40 of 48 Via1, because layout/devices.rb filled each cut grid at the array spacings Cnt.b1 (0.20 um) and V1.b1 (0.29 um).
+Those rules hold only past 4 rows and 4 columns of Cont, or 3 of Via1, so a column of one or two cuts may sit at Cnt.b and V1.b.
+The cut grid now takes the plain spacing where it stays within those counts, for the contacts of every MOS strip and the Via1 of every output strip's strap.
+Both cells then carry 29 Cont on every strip, 48 Via1 on every drain line and 24 Via1 on every source strap, against 20 before, and pass signoff's drc and lvs.
+The guard-ring figures above do not change, because the ring taps and straps keep their spacing.
 
 Review of the repaired 2 mA pair (E1 to E7)
 -------------------------------------------
 
 The review measured the repaired pair at the ends of the ramp range, drew mutations of its layout and counted the energy of its pre-driver.
 We added the benches at both ends of the range, re-sized the ND side of rota_out2_dfg, and wrote the ramp-family study (doc/esd.rst).
-E2 is answered by the cut counts of the array measure, E3 comes with the pre-driver work that is still to come, and the review withdrew E5 and E6 itself.
+E2 is answered by the cut counts of the array measure and full cut columns in the layout, E3 by chains sized per grade and the energy run, and the review withdrew E5 and E6 itself.
 
 .. list-table::
    :header-rows: 1
@@ -265,13 +248,13 @@ E2 is answered by the cut counts of the array measure, E3 comes with the pre-dri
    * - E2
      - A drain line cut by a 2 um hole and single missing contacts or Via1 in the output arrays pass every check.
      - medium
-     - rota/arrays.py counts the Cont of every strip and the Via1 of every drain line against the full columns of the kit's rules, and fails a drain line that is open over its strip or cut off from the pad (see the figures above). The drawn cells are short of those columns (row plan:layout:cut_columns). Probes on copies of rota_out2_dfg, each with one fault: one Cont off an NMOS or PMOS drain or source strip, one Via1 off an NMOS drain line or source strap, and a 2 um hole through an NMOS drain line over its strip pass signoff's drc and lvs. A 2 um cut in a PMOS drain line between the pad bus and its strip fails lvs. All but the source strap Via1 fail the measure.
+     - rota/arrays.py counts the Cont of every strip and the Via1 of every drain line against the full columns of the kit's rules, and fails a drain line that is open over its strip or cut off from the pad (see the figures above). The drawn cells now carry those columns, which the plain cut spacing of layout/devices.rb makes room for (see above). Probes on copies of rota_out2_dfg, each with one fault: one Cont off an NMOS or PMOS drain or source strip, one Via1 off an NMOS drain line or source strap, and a 2 um hole through an NMOS drain line over its strip pass signoff's drc and lvs. A 2 um cut in a PMOS drain line between the pad bus and its strip fails lvs. All but the source strap Via1 fail the measure.
      - tests/test_arrays.py: generated NMOS and PMOS arrays at the full counts and one Cont short on a drain and a source strip, one Via1 short on a drain line, two strips short by 1 and 2 in both orders, and holes of 5 nm and 2 um in a drain line. One copy of the drawn rota_out2_dfg carries each fault on its own strip. A missing source strap Via1 stays in row plan:mutation:missing_via1.
    * - E3
      - rota_out2_dfg switches the middle stages of rota_out24's buffer chains, 20.9 pJ per cycle from IOVDD against 4.86 pJ for the kit's 4 mA cell.
      - medium
-     - Not done here. The chains will be sized per grade and the energy reported split into pad and pre-driver.
-     - The pre-driver work that is still to come. doc/predriver.rst does not yet report energy.
+     - Every chain stage is now sized from the grade's own fingers, with the wiring of each node between stages, and the timing run chooses one or three stages. It chose three for the 2 mA pair, because one stage met the target too but drew 1.25 mA from IOVDD with vdd absent against 0.16 mA. ``make energy`` gives 21.12 pJ per cycle from IOVDD with no load for the extracted rota_out2_dfg before the change and 18.08 pJ after, against 4.841 pJ for sg13g2_IOPadOut4mA. About 11.6 pJ of ours is the pad's own 1.0 to 1.1 pF, which the full finger array sets (doc/predriver.rst).
+     - ``make timing``, which fails when cells.toml's stage count is not the one the run chooses, and ``make energy``, which fails when the 10 pF energy is more than 2% off the no-load figure plus 10 pF times VDDIO squared. tests/test_timing.py and tests/test_energy.py.
    * - E4
      - A single worst point per mode chosen by turn-on misses a cell whose overdrive is small. With 0.3 pF more on ptie both 0.70 points of the review's stand-in gave 0 ns.
      - high

@@ -18,6 +18,12 @@ module Rota
     ["TopVia2", 0.9, 1.06, 0.5, 0.5]
   ]
 
+  # A grid of cuts only needs the array spacing above (Cnt.b1, V1.b1) when it
+  # runs past this many rows and columns, so thin columns take the plain one
+  PLAIN_SPACE = {
+    "Cont" => [0.18, 4], "Via1" => [0.22, 3], "Via2" => [0.22, 3], "Via3" => [0.22, 3], "Via4" => [0.22, 3]
+  }
+
   CONT = 0.16
   CONT_SPACE = 0.2
   CONT_ACTIV = 0.07
@@ -84,14 +90,22 @@ module Rota
 
   # Fills every polygon of allowed (in dbu) with the largest grid of cuts that
   # keeps the enclosure on all sides, centred in the polygon's box.
-  def self.cut_grid(cv, allowed, size, space, enclosure)
-    size, space, enclosure = cv.um(size), cv.um(space), cv.um(enclosure)
-    pitch = size + space
+  # With plain [space, limit] a grid that stays within limit rows or columns
+  # at that space keeps it.
+  def self.cut_grid(cv, allowed, size, space, enclosure, plain = nil)
+    size, array_space, enclosure = cv.um(size), cv.um(space), cv.um(enclosure)
     cuts = RBA::Region.new
     allowed.merged.each do |polygon|
       inner = RBA::Region.new(polygon).sized(-enclosure)
       next if inner.is_empty?
       bbox = inner.bbox
+      pitch = size + array_space
+      if plain
+        dense = size + cv.um(plain[0])
+        columns = (bbox.width - size) / dense + 1
+        rows = (bbox.height - size) / dense + 1
+        pitch = dense if columns <= plain[1] || rows <= plain[1]
+      end
       columns = (bbox.width - size) / pitch + 1
       rows = (bbox.height - size) / pitch + 1
       next if columns < 1 || rows < 1
@@ -110,22 +124,23 @@ module Rota
 
   # Stacks cuts from metal METALS[low] to METALS[high] over the area given in um,
   # drawing the metal of every level in between.
-  def self.stack(cv, low, high, x0, y0, x1, y1)
+  def self.stack(cv, low, high, x0, y0, x1, y1, plain: false)
     area = RBA::Region.new(RBA::Box.new(cv.um(x0), cv.um(y0), cv.um(x1), cv.um(y1)))
-    stack_region(cv, low, high, area)
+    stack_region(cv, low, high, area, plain: plain)
   end
 
   # Each polygon of area gets cuts on every level or nothing, so no metal is
   # left without a cut; cuts keep their spacing to cuts already drawn.
-  def self.stack_region(cv, low, high, area)
+  def self.stack_region(cv, low, high, area, plain: false)
     placed = 0
     opened = area.merged.sized(-99).sized(99) & area
     opened.merged.each do |polygon|
       piece = RBA::Region.new(polygon)
       levels = (low...high).map do |level|
         name, size, space, below, above = CUTS[level]
-        found = cut_grid(cv, piece, size, space, [below, above].max)
-        found.not_interacting(cv.region(name).sized(cv.um(space) - 1))
+        rule = plain ? PLAIN_SPACE[name] : nil
+        found = cut_grid(cv, piece, size, space, [below, above].max, rule)
+        found.not_interacting(cv.region(name).sized(cv.um(rule ? rule[0] : space) - 1))
       end
       next if levels.any?(&:is_empty?)
       (low...high).each_with_index do |level, i|
@@ -139,9 +154,9 @@ module Rota
   end
 
   # Contacts in a column or row over a box in um, centred, at the contact pitch.
-  def self.contacts(cv, x0, y0, x1, y1)
+  def self.contacts(cv, x0, y0, x1, y1, plain: false)
     area = RBA::Region.new(RBA::Box.new(cv.um(x0), cv.um(y0), cv.um(x1), cv.um(y1)))
-    cv.insert("Cont", cut_grid(cv, area, CONT, CONT_SPACE, 0))
+    cv.insert("Cont", cut_grid(cv, area, CONT, CONT_SPACE, 0, plain ? PLAIN_SPACE["Cont"] : nil))
   end
 
   # TRANSISTORS
@@ -173,7 +188,7 @@ module Rota
     top = y + w - CONT_ACTIV
     strips.each_with_index do |sx, i|
       metal = i.even? ? metal_width : drain_metal
-      contacts(cv, sx - CONT / 2.0, bottom, sx + CONT / 2.0, top)
+      contacts(cv, sx - CONT / 2.0, bottom, sx + CONT / 2.0, top, plain: true)
       cv.box("Metal1", sx - metal / 2.0, bottom - M1_END, sx + metal / 2.0, top + M1_END)
     end
     if type == :p

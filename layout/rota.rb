@@ -93,7 +93,7 @@ def strip_straps(row, drain_from, drain_to, source_net)
   row.strips.each_with_index do |sx, i|
     y0, y1 = row.activ[1] + 0.07, row.activ[3] - 0.07
     metal = i.odd? ? DRAIN_METAL : STRAP
-    Rota.stack(CV, 0, 1, sx - metal / 2.0, y0, sx + metal / 2.0, y1)
+    Rota.stack(CV, 0, 1, sx - metal / 2.0, y0, sx + metal / 2.0, y1, plain: true)
     if i.odd?
       m2("pad", sx - DRAIN_LINE / 2.0, drain_from, sx + DRAIN_LINE / 2.0, drain_to)
       lines << sx

@@ -450,31 +450,19 @@ def drawn(drawn_gds):
     return {name: arrays.measure(path, LIMITS, RULES) for name, path in drawn_gds.items()}
 
 
-# layout/devices.rb fills every strip with its array spacing, Cnt.b1 and
-# V1.b1, where a column of one or two cuts needs only Cnt.b and V1.b.
-@pytest.mark.xfail(strict=True, reason="every drawn strip carries 27 Cont where the kit's rules fit 29, and every "
-                                       "drain line 40 Via1 where they fit 48 (two columns of 24)")
 @pytest.mark.parametrize("name", ["rota_out2_dfg", "rota_out2_gc"])
 def test_drawn_cells_pass(drawn, name):
     assert drawn[name].failures == []
 
 
-# Until the layout carries full columns, the drawn cells fail on cut counts
-# alone, with one count on every strip of a kind, so a cut lost from one
-# strip still shows.
-def test_drawn_cells_short_only_of_cuts(drawn):
+# Every strip of a kind carries one count, so a cut lost from one strip shows
+def test_drawn_cells_carry_full_columns(drawn):
     for report in drawn.values():
         assert [array.kind for array in report.arrays] == ["nmos", "pmos"]
-        assert [(ring.array, ring.position, ring.net) for ring in report.rings] == [
-            ("nmos", "inner", "iovss"), ("nmos", "outer", "iovdd"),
-            ("pmos", "inner", "iovdd"), ("pmos", "outer", "iovss"),
-        ]
-        assert {failure.split(":")[0] for failure in report.failures} <= {"output_array.contacts", "output_array.via1"}
         strips = [strip for array in report.arrays for strip in array.strips]
         drains = [strip for strip in strips if strip.drain]
-        assert len({(strip.cont, strip.cont_needed) for strip in strips}) == 1
-        assert len({(strip.via1, strip.via1_needed) for strip in drains}) == 1
-        assert all(strip.line is not None for strip in drains)
+        assert {(strip.cont, strip.cont_needed) for strip in strips} == {(29, 29)}
+        assert {(strip.via1, strip.via1_needed) for strip in drains} == {(48, 48)}
 
 
 def strip_named(report, kind, drain, number):
@@ -483,7 +471,7 @@ def strip_named(report, kind, drain, number):
 
 
 # One copy of rota_out2_dfg with each fault on its own strip: a 2 um hole
-# over an NMOS strip, where the line runs on to the pin below and the bus
+# over an NMOS strip, which also loses the Via1 under it, where the line runs on to the pin below and the bus
 # above; a PMOS line cut between the bus and its strip, which also cuts off
 # the strip of the upper row on that line; one Cont off a drain and a source
 # strip of each array; one Via1 off an NMOS and a PMOS drain line.
@@ -524,5 +512,10 @@ def test_faults_in_a_drawn_cell(drawn_gds, drawn, tmp_path):
     for strip in lines:
         expected.add(f"output_array.via1: {strip.kind} drain line at x {arrays.um(strip.x)} has {strip.via1 - 1} Via1 "
                      f"on its strip {strip.place}, needs {strip.via1_needed}")
-    assert expected <= set(failures)
-    assert len(failures) == len(clean.failures) + 3
+    # the hole also takes the Via1 under it off the line
+    holed = f"output_array.via1: nmos drain line at x {arrays.um(hole.x)} has "
+    [short] = [failure for failure in failures if failure.startswith(holed)]
+    assert int(short[len(holed):].split()[0]) < hole.via1
+    expected.add(short)
+    assert clean.failures == []
+    assert sorted(failures) == sorted(expected)

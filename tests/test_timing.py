@@ -112,30 +112,48 @@ def test_stage_count_other_than_one_or_three_fails(stages):
 FIT = {"rise_ns": 1.0, "fall_ns": 1.0, **FLIPPED}
 
 
-def results_for(name, one, three):
+# Each count's delay values, its IOVDD charge per cycle at every corner and
+# its IOVDD current with vdd absent in both latch states
+def results_for(name, one, three, absent=(1e-4, 1e-4)):
     results = {}
-    for stages, (values, charge) in ((1, one), (3, three)):
+    for stages, (values, charge), current in ((1, one, absent[0]), (3, three, absent[1])):
         for corner in CORNERS.values():
             results[f"schematic_{name}_{stages}_{corner.name}"] = dict(values, iovdd_charge=-charge, vdd_charge=-1e-13)
+        for state in (0, 1):
+            results[f"absent_{name}_{stages}_{state}"] = {"absent_iovdd": -current / (state + 1), "absent_pad_v": 0.0}
     return results
 
 
 @pytest.mark.parametrize("one, three, chosen", ((7.1e-12, 7.2e-12, 1), (7.2e-12, 7.1e-12, 3), (7.1e-12, 7.1e-12, 1)))
-def test_least_iovdd_energy_is_chosen(one, three, chosen):
+def test_least_iovdd_energy_breaks_a_tie_on_the_absent_current(one, three, chosen):
     results = results_for("cell", (FIT, one), (FIT, three))
     assert timing.choose_stages("cell", results, CORNERS) == chosen
+
+
+@pytest.mark.parametrize("absent, chosen", (((1.8e-3, 0.6e-4), 3), ((0.6e-4, 1.8e-3), 1)))
+def test_least_iovdd_current_with_vdd_absent_is_chosen(absent, chosen):
+    results = results_for("cell", (FIT, 7.1e-12), (FIT, 7.2e-12), absent)
+    assert timing.choose_stages("cell", results, CORNERS) == chosen
+
+
+# The worse latch state counts, here the one steered with lsa high
+def test_absent_current_is_the_worse_latch_state():
+    results = results_for("cell", (FIT, 7e-12), (FIT, 7e-12), (2e-3, 1e-3))
+    assert timing.absent_ma("cell", 1, results) == pytest.approx(2.0)
+    results["absent_cell_1_1"]["absent_iovdd"] = -3e-3
+    assert timing.absent_ma("cell", 1, results) == pytest.approx(3.0)
 
 
 @pytest.mark.parametrize("slow, chosen", ((1, 3), (3, 1)))
 def test_count_that_misses_the_delay_is_not_chosen(slow, chosen):
     late = dict(FIT, fall_ns=1.2001)
     one, three = (late, 1e-12) if slow == 1 else (FIT, 9e-12), (late, 1e-12) if slow == 3 else (FIT, 9e-12)
-    assert timing.choose_stages("cell", results_for("cell", one, three), CORNERS) == chosen
+    assert timing.choose_stages("cell", results_for("cell", one, three, (1e-5, 1e-5)), CORNERS) == chosen
 
 
 def test_count_that_does_not_flip_is_not_chosen():
     stuck = dict(FIT, lsb_high_min=2.0)
-    assert timing.choose_stages("cell", results_for("cell", (stuck, 1e-12), (FIT, 9e-12)), CORNERS) == 3
+    assert timing.choose_stages("cell", results_for("cell", (stuck, 1e-12), (FIT, 9e-12), (1e-5, 1e-3)), CORNERS) == 3
 
 
 def test_no_count_meeting_the_target_fails():
@@ -205,3 +223,30 @@ def test_load_too_strong_for_its_pull_down_fails_the_run(tmp_path):
     job = timing.Job("weak", deck, timing.delay_names(True, True))
     with pytest.raises(spice.SpiceError, match="fall_s"):
         timing.run_job(job, tmp_path)
+
+
+def absent(tmp_path, stages, state):
+    tt = CORNERS["tt"]
+    cell = cell_with(stages, "rota_out2_gc")
+    text = spice.corner_lib_lines(tt.name) + timing.schematic(cell, TEMPLATE, 4.66)
+    deck = timing.absent_deck("vdd absent", text, cell["name"], tt, state)
+    job = timing.Job(f"absent_{stages}_{state}", deck, ("absent_iovdd", "absent_pad_v"))
+    return timing.run_job(job, tmp_path)[1]
+
+
+# With lsb high the pad is driven to IOVDD, and IOVDD's current is almost all
+# the pad's, 10 kOhm from 1.65 V
+def test_current_with_vdd_absent_matches_the_pad_current(tmp_path):
+    values = absent(tmp_path, 3, 1)
+    assert values["absent_pad_v"] > 3.2
+    pad_ma = (values["absent_pad_v"] - 1.65) / 10
+    assert -values["absent_iovdd"] * 1e3 == pytest.approx(pad_ma, rel=0.02)
+
+
+# With lsa high the pad sits low, and the one wide stage that reads the
+# floating lsb conducts far more than the small first stage of three
+def test_one_wide_stage_draws_more_with_vdd_absent(tmp_path):
+    one = absent(tmp_path, 1, 0)
+    three = absent(tmp_path, 3, 0)
+    assert three["absent_pad_v"] < 0.1
+    assert -one["absent_iovdd"] > 10 * -three["absent_iovdd"]

@@ -7,7 +7,7 @@ import pathlib
 import sys
 import tomllib
 
-from rota import netlist, spice
+from rota import netlist, spice, supply_order
 
 REPOSITORY = netlist.REPOSITORY
 RUN_FOLDER = REPOSITORY / "build" / "timing"
@@ -195,6 +195,35 @@ def drive_deck(title, models, cell, corner):
     ])
 
 
+# IOVDD up with vdd absent leaves both shifter inputs at 0 V, so the latch
+# node steered low floats and couples up with the IOVDD ramp. The stage that
+# reads it then conducts from IOVDD to IOVSS, more the wider that stage is.
+def absent_deck(title, models, cell, corner, state):
+    high, low = ("lsa", "lsb") if state == 0 else ("lsb", "lsa")
+    return "\n".join([
+        f"* {title}",
+        models.rstrip("\n"),
+        f".temp {corner.temp:g}",
+        ".options method=gear",
+        "vvss vss 0 0",
+        "vvdd vdd 0 0",
+        "viovss iovss 0 0",
+        f"viovdd iovdd 0 pwl(0 0 {supply_order.IOVDD_UP_US:g}u {corner.vddio:g})",
+        "vc2p c2p 0 0",
+        f"xcell vss vdd iovss iovdd c2p pad {cell}",
+        f"vother other 0 {supply_order.OTHER_CHIP_V:g}",
+        f"rother other pad {supply_order.OTHER_CHIP_OHM:g}",
+        f".ic v(xcell.{high})={supply_order.STEER_V:g} v(xcell.{low})=0",
+        ".control",
+        f"tran 10n {supply_order.EARLY_US:g}u",
+        f"meas tran absent_iovdd find i(viovdd) at={supply_order.EARLY_US:g}u",
+        f"meas tran absent_pad_v find v(pad) at={supply_order.EARLY_US:g}u",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
 def gate_deck(corner, finger):
     area = finger["w"] * finger["l"]
     return "\n".join([
@@ -336,6 +365,12 @@ def plan_jobs(template, found_corners, gate_ff, extracted_folder=EXTRACTED):
                 deck = delay_deck(f"{cell['name']} schematic with {stages} chain stages, c2p to pad", text, cell["name"],
                                   corner, LOAD_PF, split_supply=True)
                 jobs.append(Job(f"schematic_{cell['name']}_{stages}_{corner.name}", deck, delay_names(True, True)))
+                if corner.name != "tt":
+                    continue
+                for state in (0, 1):
+                    deck = absent_deck(f"{cell['name']} schematic with {stages} chain stages, vdd absent", text,
+                                       cell["name"], corner, state)
+                    jobs.append(Job(f"absent_{cell['name']}_{stages}_{state}", deck, ("absent_iovdd", "absent_pad_v")))
 
         for name in DRAWN:
             text = models + extracted(name, extracted_folder)
@@ -399,8 +434,15 @@ def energy_pj(values, corner):
     return {"iovdd": -values["iovdd_charge"] * corner.vddio * 1e12, "vdd": -values["vdd_charge"] * corner.vdd * 1e12}
 
 
-# The stage count whose schematic meets the delay target at tt and flips at
-# both corners with the least IOVDD energy per cycle at tt
+# IOVDD current with vdd absent, mA, in the worse of the two latch states
+def absent_ma(name, stages, results):
+    # ngspice counts a supply's delivered current as negative
+    return max(-results[f"absent_{name}_{stages}_{state}"]["absent_iovdd"] * 1e3 for state in (0, 1))
+
+
+# Of the stage counts whose schematic meets the delay target at tt and flips
+# at both corners, the one that draws least from IOVDD while vdd is absent,
+# and then least IOVDD energy per cycle at tt
 def choose_stages(name, results, found_corners):
     tt = found_corners["tt"]
     fitting = {}
@@ -415,10 +457,11 @@ def choose_stages(name, results, found_corners):
         if problems:
             misses.append(f"{stages} stages: " + "; ".join(problems))
         else:
-            fitting[stages] = energy_pj(results[f"schematic_{name}_{stages}_tt"], tt)["iovdd"]
+            energy = energy_pj(results[f"schematic_{name}_{stages}_tt"], tt)["iovdd"]
+            fitting[stages] = (absent_ma(name, stages, results), energy, stages)
     if not fitting:
         raise TimingError(f"{name}: no chain stage count meets the target in the schematic: " + " | ".join(misses))
-    return min(fitting, key=lambda stages: (fitting[stages], stages))
+    return min(fitting, key=fitting.get)
 
 
 def report(results, found_corners, gate_ff, template):
@@ -448,6 +491,12 @@ def report(results, found_corners, gate_ff, template):
                 lines += [f"{prefix}.iovdd_na_{state} = {-values[f'iovdd_{state}'] * 1e9:.4g}" for state in ("high", "low")]
                 lines += [f"{prefix}.shifter_pa_{state} = {values[f'shifter_{state}'] * 1e12:.4g}" for state in ("high", "low")]
                 lines.append(f"{prefix}.flips = {'no' if judge_flip(values, corner.vddio) else 'yes'}")
+                if corner.name == "tt":
+                    for state in (0, 1):
+                        absent = results[f"absent_{name}_{stages}_{state}"]
+                        steered = ("lsa", "lsb")[state]
+                        lines += [f"{prefix}.vdd_absent.{steered}_high.iovdd_ma = {-absent['absent_iovdd'] * 1e3:.4g}",
+                                  f"{prefix}.vdd_absent.{steered}_high.pad_v = {absent['absent_pad_v']:.4g}"]
         for name in DRAWN:
             values = results[f"extracted_{name}_{corner.name}"]
             prefix = f"extracted.{name}.{corner.name}"

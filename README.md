@@ -21,7 +21,7 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 | --- | --- |
-| `make` | builds every cell from source (layout, CDL, LEF), extracts it, and runs the pre-driver timing run and the bench run |
+| `make` | builds every cell from source (layout, CDL, LEF), extracts it, and runs the pre-driver timing run, the energy run and the bench run |
 | `make test` | runs the tests, rebuilds both cells and the bench decks from source, runs `signoff run signoff/rota.toml`, then the QA deck, the timing run, the energy run and the bench run |
 
 `make` does not write Liberty yet, because the characteriser is not written (see signoff/pending).
@@ -33,7 +33,7 @@ On a fresh machine, from the repository's root:
 `make qa` runs our QA deck, qa/rota_qa.drc, on every output cell. It fails when an output finger's gate sits on a rail or carries a body tap, when diffusion with no gate joins two nets, or when an output array lacks its double guard ring or a ring is not tied along its whole length (doc/qa.rst).
 `make cell CELL=rota_out2_dfg` rebuilds one cell's layout, schematic and extraction.
 `make views` copies the rebuilt CDL, LEF and bench decks over the committed ones after a change.
-`python3 -m rota.arrays build/gds/*.gds` prints each cell's guard-ring ties, contact-to-gate spacings, drain-line widths and the cuts of every output strip and drain line. It fails below the limits in template.toml, below the full Cont and Via1 columns that the kit's cut rules fit (read from the kit's DRC rule file), and on a drain line that is open over its strip or cut off from the pad. Both drawn cells fail it today on the cut counts (row plan:layout:cut_columns, doc/design_review.rst).
+`python3 -m rota.arrays build/gds/*.gds` prints each cell's guard-ring ties, contact-to-gate spacings, drain-line widths and the cuts of every output strip and drain line. It fails below the limits in template.toml, below the full Cont and Via1 columns that the kit's cut rules fit (read from the kit's DRC rule file), and on a drain line that is open over its strip or cut off from the pad.
 
 `.ci/run` prints its wall time and CPU time at its end. On a clean clone of 025a88b it took 5.9 minutes on this 8-core machine and 13.0 minutes under `taskset -c 0,1` on 2 cores, with 21 and 23 CPU minutes. CPU time varies by up to a third between runs of the same code (doc/esd.rst).
 
