@@ -248,7 +248,7 @@ E2 is answered by the cut counts of the array measure and full cut columns in th
    * - E2
      - A drain line cut by a 2 um hole and single missing contacts or Via1 in the output arrays pass every check.
      - medium
-     - rota/arrays.py counts the Cont of every strip and the Via1 of every drain line against the full columns of the kit's rules, and fails a drain line that is open over its strip or cut off from the pad (see the figures above). The drawn cells now carry those columns, which the plain cut spacing of layout/devices.rb makes room for (see above). Probes on copies of rota_out2_dfg, each with one fault: one Cont off an NMOS or PMOS drain or source strip, one Via1 off an NMOS drain line or source strap, and a 2 um hole through an NMOS drain line over its strip pass signoff's drc and lvs. A 2 um cut in a PMOS drain line between the pad bus and its strip fails lvs. All but the source strap Via1 fail the measure.
+     - rota/arrays.py counts the Cont of every strip and the Via1 of every drain line against the full columns of the kit's rules, and fails a drain line that is open over its strip or cut off from the pad (see the figures above). The drawn cells now carry those columns, which the plain cut spacing of layout/devices.rb makes room for (see above). Probes on copies of rota_out2_dfg from before that change, each with one fault: one Cont off an NMOS or PMOS drain or source strip, one Via1 off an NMOS drain line or source strap, and a 2 um hole through an NMOS drain line over its strip pass signoff's drc and lvs. A 2 um cut in a PMOS drain line between the pad bus and its strip fails lvs. All but the source strap Via1 fail the measure.
      - tests/test_arrays.py: generated NMOS and PMOS arrays at the full counts and one Cont short on a drain and a source strip, one Via1 short on a drain line, two strips short by 1 and 2 in both orders, and holes of 5 nm and 2 um in a drain line. One copy of the drawn rota_out2_dfg carries each fault on its own strip. A missing source strap Via1 stays in row plan:mutation:missing_via1.
    * - E3
      - rota_out2_dfg switches the middle stages of rota_out24's buffer chains, 20.9 pJ per cycle from IOVDD against 4.86 pJ for the kit's 4 mA cell.

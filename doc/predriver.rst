@@ -68,7 +68,7 @@ Every ngspice run has its own folder under build/timing, one thread, and the kit
 Results
 -------
 
-Figures from ``make timing`` on the layout and CDL of the commit that sized the chains per grade.
+Figures from ``make timing`` on the layout and CDL of bc23cd0, which sized the chains per grade. The run inside .ci/run on a clean clone of bc23cd0 printed the same figures.
 
 .. list-table:: Stage count, schematic at tt with 1 pF
    :header-rows: 1
@@ -306,7 +306,7 @@ The run fails when an extracted netlist is missing, when a run of our cells fail
 Results
 ~~~~~~~
 
-The figures after the change come from ``make energy`` on the layout and CDL of the commit that sized the chains per grade. The figures before it come from ``python3 -m rota.bench.energy --out build/energy --workers 3`` on 5fab23d, with the netlists that ``make build/extracted/rota_out2_dfg.spice build/extracted/rota_out2_gc.spice`` extracted there. 5fab23d changes no layout, CDL, grade or template against 3f40f20. That run took 28 s of wall time and 78 CPU s with 3 workers on a shared 8-core machine, for 16 ngspice runs. Every run here passed every check.
+The figures after the change come from ``make energy`` on the layout and CDL of bc23cd0, and the run inside .ci/run on a clean clone of bc23cd0 printed the same figures. The figures before it come from ``python3 -m rota.bench.energy --out build/energy --workers 3`` on 5fab23d, with the netlists that ``make build/extracted/rota_out2_dfg.spice build/extracted/rota_out2_gc.spice`` extracted there. 5fab23d changes no layout, CDL, grade or template against 3f40f20. That run took 28 s of wall time and 78 CPU s with 3 workers on a shared 8-core machine, for 16 ngspice runs. Every run here passed every check.
 
 .. list-table:: Energy per cycle at 10 MHz, pJ
    :header-rows: 1
