@@ -257,7 +257,7 @@ DRAWN_FAILING = {
     "ring_cut": (["nmos_inner_ring"], "NMOS output array is not inside a closed ptap ring on iovss"),
     "pmos_outer_deleted": (["pmos_outer_ring"] * 2, "PMOS output array's ntap ring is not inside a closed ptap ring on iovss"),
     "mdn_without_gate": (["gate_on_rail"] * 27 + ["diffusion_short"],
-                         "diffusion with no gate joins iovss and ntie"),
+                         "rota_qa: FAIL diffusion_short in rota_out2_dfg at (7.325, 122.980): diffusion with no gate joins iovss and ntie"),
     "ptap_on_ntie": (["gate_on_body"], "gate net ntie of an output finger has a ptap"),
     "nmos_inner_side_bare": (["nmos_inner_ring"], "ptap ring on iovss is closed, but a stretch of 0.600 x 11.460 um"),
 }

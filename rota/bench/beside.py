@@ -256,12 +256,7 @@ def main(argv=None):
     except (BesideError, timing.TimingError, spice.SpiceError, measure.MeasureError, figures.BenchError, netlist.NetlistError) as error:
         print(f"bench run failed: {error}", file=sys.stderr)
         return 1
-    text = "\n".join(lines) + "\n"
-    (arguments.out / "report.txt").write_text(text)
-    print(text, end="")
-    for problem in problems:
-        print(f"check failed: {problem}", file=sys.stderr)
-    return 1 if problems else 0
+    return timing.finish(arguments.out, lines, problems, "check failed")
 
 
 if __name__ == "__main__":

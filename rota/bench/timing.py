@@ -542,6 +542,16 @@ def report(results, found_corners, gate_ff, template):
     return lines, problems
 
 
+# Writes report.txt, prints it and each problem, and gives the exit status
+def finish(folder, lines, problems, label):
+    text = "\n".join(lines) + "\n"
+    (pathlib.Path(folder) / "report.txt").write_text(text)
+    print(text, end="")
+    for problem in problems:
+        print(f"{label}: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rota.bench.timing")
     parser.add_argument("--out", type=pathlib.Path, default=RUN_FOLDER, help="run folders and report.txt")
@@ -560,12 +570,7 @@ def main(argv=None):
     except (TimingError, spice.SpiceError, netlist.NetlistError) as error:
         print(f"timing run failed: {error}", file=sys.stderr)
         return 1
-    text = "\n".join(lines) + "\n"
-    (arguments.out / "report.txt").write_text(text)
-    print(text, end="")
-    for problem in problems:
-        print(f"target missed: {problem}", file=sys.stderr)
-    return 1 if problems else 0
+    return finish(arguments.out, lines, problems, "target missed")
 
 
 if __name__ == "__main__":
