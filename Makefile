@@ -7,10 +7,12 @@ CDL := $(CELLS:%=build/cdl/%.cdl)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := template.toml cells.toml rota/template.py rota/kitlef.py rota/netlist.py
 SPEC_RUNS := build/signoff/rota/report.json
+LIBERTY := build/lib/rota_tt_1p2V_3p3V_25C.lib build/lib/rota_ss_1p08V_3p0V_125C.lib
+VIEWS := $(LIBERTY) build/verilog/rota.v build/doc/datasheet.rst
 
 .PHONY: all cell decks views test pytest signoff qa timing energy bench doc study clean
 
-all: $(GDS) $(CDL) build/lef/rota.lef $(EXTRACTED) timing energy bench
+all: $(GDS) $(CDL) build/lef/rota.lef $(EXTRACTED) $(VIEWS) timing energy bench
 
 build/gds/%.gds: layout/rota.rb layout/band.rb layout/devices.rb $(SOURCES)
 	@mkdir -p build/gds
@@ -24,6 +26,20 @@ build/lef/rota.lef: $(GDS) rota/lef.py rota/gds.py rota/kitlef.py
 
 build/extracted/%.spice: build/gds/%.gds cdl/%.cdl signoff/rota.toml
 	signoff extract signoff/rota.toml $*
+
+# CHARACTERISATION AND VIEWS
+
+build/char/tt.json: $(EXTRACTED) rota/char/characterise.py
+	$(PYTHON) -m rota.char.characterise --out build/char
+
+$(LIBERTY) &: build/char/tt.json rota/char/liberty.py lef/rota.lef
+	$(PYTHON) -m rota.char.liberty --out build/lib build/char
+
+build/verilog/rota.v: build/lib/rota_tt_1p2V_3p3V_25C.lib rota/char/verilog.py rota/char/tables.py
+	$(PYTHON) -m rota.char.verilog --out $@ $<
+
+build/doc/datasheet.rst: $(LIBERTY) rota/char/datasheet.py rota/char/tables.py cells.toml lef/rota.lef
+	$(PYTHON) -m rota.char.datasheet --out $@ $(LIBERTY)
 
 # signoff's runs of the bench decks, which the bench run and the plot read.
 # make test leaves them from its whole signoff run, so this runs only where
@@ -70,19 +86,22 @@ cell:
 	signoff extract signoff/rota.toml $(CELL)
 
 # copy the views and decks just built over the committed ones
-views: $(CDL) build/lef/rota.lef decks
+views: $(CDL) build/lef/rota.lef decks $(VIEWS)
 	cp $(CDL) cdl/
 	cp build/lef/rota.lef lef/rota.lef
 	cp build/benches/*.sp benches/
+	cp $(LIBERTY) lib/
+	cp build/verilog/rota.v verilog/rota.v
+	cp build/doc/datasheet.rst doc/datasheet.rst
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: $(GDS) $(CDL) build/lef/rota.lef decks
+signoff: $(GDS) $(CDL) build/lef/rota.lef decks $(VIEWS)
 	signoff run signoff/rota.toml
 
 test: pytest
-	rm -rf build/gds build/cdl build/lef build/extracted build/benches
+	rm -rf build/gds build/cdl build/lef build/extracted build/benches build/char build/lib build/verilog build/doc
 	$(MAKE) signoff
 	$(MAKE) qa
 	$(MAKE) timing

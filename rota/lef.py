@@ -22,14 +22,16 @@ LABEL = 25
 BOUNDARY = (189, 4)
 DBU = 0.001
 
-# Direction and use of each port as in the kit's sg13g2_IOPadOut4mA
+# Direction and use of each port as in the kit's sg13g2_IOPadOut4mA, except
+# pad. The kit's LEF makes it INOUT where its Liberty makes it an output, and
+# signoff's liberty check wants the views to agree, so ours is an OUTPUT.
 PINS = {
     "vss": ("INOUT", "GROUND"),
     "vdd": ("INOUT", "POWER"),
     "iovss": ("INOUT", "GROUND"),
     "iovdd": ("INOUT", "POWER"),
     "c2p": ("INPUT", "SIGNAL"),
-    "pad": ("INOUT", "SIGNAL"),
+    "pad": ("OUTPUT", "SIGNAL"),
 }
 
 # Pad and supply pins join by abutment and the bond pad, not through the core

@@ -120,14 +120,17 @@ def test_both_clean_cells_take_the_kit_obs(tmp_path, template):
         assert written(tmp_path, name=name)["obs"] == kit["obs"]
 
 
-def test_directions_and_uses_match_kit():
+# pad is an OUTPUT, as in the kit's Liberty, where the kit's LEF has INOUT
+def test_directions_and_uses_match_kit_but_pad():
     text = FIXTURE.read_text()
     block = text[text.index("MACRO sg13g2_IOPadOut4mA\n"):text.index("END sg13g2_IOPadOut4mA\n")]
     kit = {
         name: (direction, use)
         for name, direction, use in re.findall(r"PIN (\w+)\s+DIRECTION (\w+) ;\s+USE (\w+) ;", block)
     }
-    assert kit == lef.PINS
+    assert kit["pad"] == ("INOUT", "SIGNAL")
+    assert lef.PINS["pad"] == ("OUTPUT", "SIGNAL")
+    assert {name: pin for name, pin in kit.items() if name != "pad"} == {name: pin for name, pin in lef.PINS.items() if name != "pad"}
 
 
 def test_two_cells_in_given_order(tmp_path):
