@@ -34,12 +34,15 @@ On a fresh machine, from the repository's root:
 `make cell CELL=rota_out2_dfg` rebuilds one cell's layout, schematic and extraction.
 `make views` copies the rebuilt CDL, LEF and bench decks over the committed ones after a change.
 `python3 -m rota.arrays build/gds/*.gds` prints each cell's guard-ring ties, contact-to-gate spacings, drain-line widths and the cuts of every output strip and drain line. It fails below the limits in template.toml, below the full Cont and Via1 columns that the kit's cut rules fit (read from the kit's DRC rule file), and on a drain line that is open over its strip or cut off from the pad.
+`python3 -m rota.char.verilog --out verilog/rota.v lib/rota_tt_1p2V_3p3V_25C.lib` writes the Verilog view, one module per cell of the tt Liberty, with each cell's cell_rise and cell_fall at 0.5 ns and 10 pF as its specify delays. Simulators apply them only where asked (`iverilog -gspecify`).
+`python3 -m rota.char.datasheet --out doc/datasheet.rst lib/rota_tt_1p2V_3p3V_25C.lib lib/rota_ss_1p08V_3p0V_125C.lib` writes the datasheet from the Liberty files, cells.toml and lef/rota.lef. It fails when the views disagree on a cell, its size or its drive current.
+Neither view is committed yet, because no Liberty file is written.
 
 `.ci/run` prints its wall time and CPU time at its end. On a clean clone of 025a88b it took 5.9 minutes on this 8-core machine and 13.0 minutes under `taskset -c 0,1` on 2 cores, with 21 and 23 CPU minutes. CPU time varies by up to a third between runs of the same code (doc/esd.rst).
 
 ## Tools
 
-The project needs the machine's KLayout, Magic, Netgen, ngspice, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
+The project needs the machine's KLayout, Magic, Netgen, ngspice, Icarus Verilog (iverilog and vvp, for the tests of the Verilog view), Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
 The Python packages it imports (pytest, KLayout's klayout module, and matplotlib for `make doc`) are pinned in requirements.txt, which .ci/run installs.
 It also needs `signoff`, the sign-off command, which runs the kit's DRC and LVS, extraction, the LEF and view checks, the specification rows, our bench decks and the planted faults, two of which our QA deck must catch.
 Only a run whose last line is SIGNOFF PASS is signed off.
@@ -56,6 +59,7 @@ Every ngspice run sets PDK=ihp-sg13g2, because the machine's default PDK names a
 | rota/ | kit LEF reader, sizing run, netlist and LEF writers, output array and guard-ring measure, ngspice runner, supply-order study |
 | rota/bench/ | bench deck writer, waveform measures, the figures that signoff's benches print, the pre-driver timing run, the bench run beside the kit, and the energy run |
 | rota/study/ | studies whose results go into doc/, so far the ramp-family study |
+| rota/char/ | Liberty reader, Verilog and datasheet writers |
 | benches/ | ngspice decks of the signoff benches, written by rota/bench/decks.py |
 | qa/ | the QA deck, a KLayout Ruby deck run as `klayout -b -r qa/rota_qa.drc -rd input=GDS -rd report=FILE` |
 | layout/ | KLayout Ruby macros, run as `klayout -b -r layout/rota.rb -rd cell=NAME -rd out=build/gds/NAME.gds` |
