@@ -24,7 +24,7 @@ On a fresh machine, from the repository's root:
 | `make` | builds every cell from source (layout, CDL, LEF), extracts it, and runs the pre-driver timing run, the energy run and the bench run |
 | `make test` | runs the tests, rebuilds both cells and the bench decks from source, runs `signoff run signoff/rota.toml`, then the QA deck, the timing run, the energy run and the bench run |
 
-`make` does not write Liberty yet, because the characteriser is not written (see signoff/pending).
+`make` does not write Liberty yet. `python3 -m rota.char.characterise --out build/char` runs ngspice on both extracted cells at tt and ss over the 3 by 4 grid of the plan and writes build/char/CORNER.json, and `python3 -m rota.char.liberty --out build/lib build/char` writes the two libraries that lib/ holds (doc/characterisation.rst). The characteriser fails on a missing netlist, a failed run, a measure that does not fire, a garbled value, a pad that does not settle, or a delay table that is negative or does not grow with the load.
 `make timing` runs `python3 -m rota.bench.timing`, which simulates the schematic and the extracted cells at tt and ss beside sg13g2_IOPadOut4mA, writes build/timing/report.txt, and fails when the delay target or a shifter flip is missed.
 `make energy` runs `python3 -m rota.bench.energy`, which drives c2p of the extracted cells and of the kit's sg13g2_IOPadOut4mA with a 10 MHz square wave at tt, with 0 and 10 pF on the pad, and measures the energy per cycle from IOVDD and vdd and the pad and c2p capacitance. It writes build/energy/report.txt, and fails when an extracted netlist is missing, when a run of our cells fails or prints a garbled measure, or when a check of doc/predriver.rst is missed.
 `make bench` runs `python3 -m rota.bench.beside`, which puts the kit's sg13g2_IOPadOut4mA through the tri-state and drive decks and runs the models deck. It reads the ESD, tri-state and drive runs that signoff's spec check left in build/signoff/rota/spec, so each signoff deck runs once, and cross-checks them as doc/esd.rst says. It writes build/bench/report.txt, and fails when a cross-check is missed or a run of signoff is missing. Where no signoff run has left a report, it first runs `signoff run signoff/rota.toml --only spec`.
@@ -56,11 +56,12 @@ Every ngspice run sets PDK=ihp-sg13g2, because the machine's default PDK names a
 | rota/ | kit LEF reader, sizing run, netlist and LEF writers, output array and guard-ring measure, ngspice runner, supply-order study |
 | rota/bench/ | bench deck writer, waveform measures, the figures that signoff's benches print, the pre-driver timing run, the bench run beside the kit, and the energy run |
 | rota/study/ | studies whose results go into doc/, so far the ramp-family study |
+| rota/char/ | characteriser and Liberty writer |
 | benches/ | ngspice decks of the signoff benches, written by rota/bench/decks.py |
 | qa/ | the QA deck, a KLayout Ruby deck run as `klayout -b -r qa/rota_qa.drc -rd input=GDS -rd report=FILE` |
 | layout/ | KLayout Ruby macros, run as `klayout -b -r layout/rota.rb -rd cell=NAME -rd out=build/gds/NAME.gds` |
-| cdl/, lef/ | committed views, each generated and saying so |
+| cdl/, lef/, lib/ | committed views, each generated and saying so |
 | signoff/ | rota.toml, the locked limits copy rota.limits.toml, and pending |
-| doc/ | design review table, output finger sizing, pre-driver timing, the QA deck and the ESD, tri-state and drive benches, with the kit's cells beside ours |
+| doc/ | design review table, output finger sizing, pre-driver timing, characterisation, the QA deck and the ESD, tri-state and drive benches, with the kit's cells beside ours |
 | tests/ | pytest; tests/cases for inputs we write, tests/fixtures for copies of kit files, tests/faults for planted faults |
 | .ci/run | installs what CI uses, prints the open items and runs `make test` |
