@@ -21,10 +21,10 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 | --- | --- |
-| `make` | builds every cell from source (layout, CDL, LEF), extracts it, and runs the pre-driver timing run, the energy run and the bench run |
-| `make test` | runs the tests, rebuilds both cells and the bench decks from source, runs `signoff run signoff/rota.toml`, then the QA deck, the timing run, the energy run and the bench run |
+| `make` | builds every cell from source (layout, CDL, LEF), extracts and characterises it, writes the Liberty, Verilog and datasheet views, and runs the pre-driver timing run, the energy run and the bench run |
+| `make test` | runs the tests, rebuilds both cells, the bench decks and the views from source, runs `signoff run signoff/rota.toml`, then the QA deck, the timing run, the energy run and the bench run |
 
-`make` does not write Liberty yet. `python3 -m rota.char.characterise --out build/char` runs ngspice on both extracted cells at tt and ss over the 3 by 4 grid of the plan and writes build/char/CORNER.json, and `python3 -m rota.char.liberty --out build/lib build/char` writes the two libraries that lib/ holds (doc/characterisation.rst). The characteriser fails on a missing netlist, a failed run, a measure that does not fire, a garbled value, a pad that does not settle, or a delay table that is negative or does not grow with the load.
+`python3 -m rota.char.characterise --out build/char` runs ngspice on both extracted cells at tt and ss over the 3 by 4 grid of the plan and writes build/char/CORNER.json, and `python3 -m rota.char.liberty --out build/lib build/char` writes the two libraries that lib/ holds (doc/characterisation.rst). The characteriser fails on a missing netlist, a failed run, a measure that does not fire, a garbled value, a pad that does not settle, or a delay table that is negative or does not grow with the load.
 `make timing` runs `python3 -m rota.bench.timing`, which simulates the schematic and the extracted cells at tt and ss beside sg13g2_IOPadOut4mA, writes build/timing/report.txt, and fails when the delay target or a shifter flip is missed.
 `make energy` runs `python3 -m rota.bench.energy`, which drives c2p of the extracted cells and of the kit's sg13g2_IOPadOut4mA with a 10 MHz square wave at tt, with 0 and 10 pF on the pad, and measures the energy per cycle from IOVDD and vdd and the pad and c2p capacitance. It writes build/energy/report.txt, and fails when an extracted netlist is missing, when a run of our cells fails or prints a garbled measure, or when a check of doc/predriver.rst is missed.
 `make bench` runs `python3 -m rota.bench.beside`, which puts the kit's sg13g2_IOPadOut4mA through the tri-state and drive decks and runs the models deck. It reads the ESD, tri-state and drive runs that signoff's spec check left in build/signoff/rota/spec, so each signoff deck runs once, and cross-checks them as doc/esd.rst says. It writes build/bench/report.txt, and fails when a cross-check is missed or a run of signoff is missing. Where no signoff run has left a report, it first runs `signoff run signoff/rota.toml --only spec`.
@@ -32,11 +32,10 @@ On a fresh machine, from the repository's root:
 `make study` runs the ramp-family study (`python3 -m rota.study.ramp_family`), 60 ESD runs of rota_out2_dfg over the ramp range of the plan, outside CI. It writes build/study/ramp_family/table.rst and fails when a run fails or an inner point of the range is worse than both ends (doc/esd.rst).
 `make qa` runs our QA deck, qa/rota_qa.drc, on every output cell. It fails when an output finger's gate sits on a rail or carries a body tap, when diffusion with no gate joins two nets, or when an output array lacks its double guard ring or a ring is not tied along its whole length (doc/qa.rst).
 `make cell CELL=rota_out2_dfg` rebuilds one cell's layout, schematic and extraction.
-`make views` copies the rebuilt CDL, LEF and bench decks over the committed ones after a change.
+`make views` copies the rebuilt CDL, LEF, bench decks, Liberty, Verilog and datasheet over the committed ones after a change. signoff's rebuilt check fails while a committed view differs from the rebuilt one.
 `python3 -m rota.arrays build/gds/*.gds` prints each cell's guard-ring ties, contact-to-gate spacings, drain-line widths and the cuts of every output strip and drain line. It fails below the limits in template.toml, below the full Cont and Via1 columns that the kit's cut rules fit (read from the kit's DRC rule file), and on a drain line that is open over its strip or cut off from the pad.
 `python3 -m rota.char.verilog --out verilog/rota.v lib/rota_tt_1p2V_3p3V_25C.lib` writes the Verilog view, one module per cell of the tt Liberty, with each cell's cell_rise and cell_fall at 0.5 ns and 10 pF as its specify delays. Simulators apply them only where asked (`iverilog -gspecify`).
 `python3 -m rota.char.datasheet --out doc/datasheet.rst lib/rota_tt_1p2V_3p3V_25C.lib lib/rota_ss_1p08V_3p0V_125C.lib` writes the datasheet from the Liberty files, cells.toml and lef/rota.lef. It fails when the views disagree on a cell, its size or its drive current.
-Neither view is committed yet, because no Liberty file is written.
 
 `.ci/run` prints its wall time and CPU time at its end. On a clean clone of 025a88b it took 5.9 minutes on this 8-core machine and 13.0 minutes under `taskset -c 0,1` on 2 cores, with 21 and 23 CPU minutes. CPU time varies by up to a third between runs of the same code (doc/esd.rst).
 
