@@ -170,3 +170,14 @@ Synthetic waveforms give a crossing just past and just short of each level, both
 tests/cases/rc_stub.sp stands in for a cell: its pad charges through 101 Ohm and discharges through 201 Ohm onto 0.5 pF and the load, and its c2p carries 20 fF.
 Its whole grid at tt must give R C ln 2 and R C ln 9 within 1% at every point, 0.5 pF times vddio squared on the rising edge from iovdd and nothing else, 20 fF on c2p, and the vdd leakage of its 12 kOhm.
 The Liberty tests check every group of both cells in the writer's output and in lib/, and read each library with Yosys and OpenSTA, which must print nothing.
+
+Sign-off
+--------
+
+``signoff run signoff/rota.toml`` (``make signoff``) reads lib/ at each corner, with verilog/rota.v and pad levels of 10% and 90% of vddio, and simulates again.
+On the commit that committed these views its liberty check passed 30 of 30 items, logic 9 of 9 and arcs 32 of 32, and rebuilt found lib/, verilog/rota.v and doc/datasheet.rst equal to the rebuilt ones.
+
+- The arcs check measures the pad against vddio, so the Liberty thresholds serve a pad cell as they stand and no 'tool:' row is needed.
+- Its delays and slews agree with our tables within 0.5%, its c2p capacitance within 0.1%, and its rise plus fall energy within 0.1%.
+- Its leakage agrees within 0.3% at ss in both states and at tt with c2p low. At tt with c2p high it counts 385.7 pW from all sources against our 262.3 pW from iovdd and vdd, which it still passes. We have not traced the 123 pW, which is about 100 pA at the c2p source's 1.2 V.
+- The LEF now gives pad as an OUTPUT, as the Liberty and Verilog do, because the liberty check failed every corner while the LEF kept the kit's INOUT.
