@@ -179,5 +179,5 @@ On the commit that committed these views its liberty check passed 30 of 30 items
 
 - The arcs check measures the pad against vddio, so the Liberty thresholds serve a pad cell as they stand and no 'tool:' row is needed.
 - Its delays and slews agree with our tables within 0.5%, its c2p capacitance within 0.1%, and its rise plus fall energy within 0.1%.
-- Its leakage agrees within 0.3% at ss in both states and at tt with c2p low. At tt with c2p high it counts 385.7 pW from all sources against our 262.3 pW from iovdd and vdd, which it still passes. We have not traced the 123 pW, which is about 100 pA at the c2p source's 1.2 V.
+- Its leakage agrees within 0.3% at ss in both states and at tt with c2p low. At tt with c2p high it counts 385.7 pW from all sources against our 262.3 pW from iovdd and vdd, which it still passes. We have not traced the 123 pW.
 - The LEF now gives pad as an OUTPUT, as the Liberty and Verilog do, because the liberty check failed every corner while the LEF kept the kit's INOUT.
