@@ -30,7 +30,7 @@ First review (R1 to R8)
      - The ESD runs and the characterisation grid took 110 to 140 CPU minutes before DRC and LVS, against 120 core minutes in an hour on 2 cores, and ngspice 45 started two threads per run.
      - high
      - Fine step only over the ramp, a 3 by 4 grid with both edges in one transient, per-cell fault builds, one thread per run, and a measured 2-core run.
-     - rota/spice.py sets ``num_threads=1`` in every run folder, and signoff's own runs set it too. ``make cell CELL=NAME`` rebuilds one cell. The ESD decks hold a 0.05 ns step to 25 ns with breakpoints and 0.5 ns after, and ``make bench`` fails when the turn-on of rota_out2_dfg at tt differs by more than 1% from a run at 0.05 ns throughout (doc/esd.rst). ``.ci/run`` on a clean clone of 025a88b under ``taskset -c 0,1`` took 13.0 minutes of wall time and 23.2 CPU minutes (doc/esd.rst, CI time).
+     - rota/spice.py sets ``num_threads=1`` in every run folder, and signoff's own runs set it too. ``make cell CELL=NAME`` rebuilds one cell. The ESD decks hold a 0.05 ns step to 25 ns with breakpoints and 0.5 ns after, and ``make bench`` fails when the turn-on of rota_out2_dfg at tt differs by more than 1% from a run at 0.05 ns throughout (doc/esd.rst). ``.ci/run`` on a clean clone of 025a88b under ``taskset -c 0,1`` took 13.0 minutes of wall time and 23.2 CPU minutes, and on one of 5a86c18, which adds the characterisation and the views, 20.6 minutes and 37.2 CPU minutes (doc/esd.rst, CI time).
    * - R4
      - The demonstrator would report a 66% driver area saving that the silicon does not have, since every output cell has the same drawn area.
      - medium
