@@ -1,6 +1,7 @@
 CELLS := rota_out2_dfg rota_out2_gc
 PYTHON := python3
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=build/cdl/%.cdl)
@@ -10,7 +11,7 @@ SPEC_RUNS := build/signoff/rota/report.json
 LIBERTY := build/lib/rota_tt_1p2V_3p3V_25C.lib build/lib/rota_ss_1p08V_3p0V_125C.lib
 VIEWS := $(LIBERTY) build/verilog/rota.v build/doc/datasheet.rst
 
-.PHONY: all cell decks views test pytest signoff qa timing energy bench doc study clean
+.PHONY: all cell decks views test pytest signoff qa timing energy bench doc study ring clean
 
 all: $(GDS) $(CDL) build/lef/rota.lef $(EXTRACTED) $(VIEWS) timing energy bench
 
@@ -78,6 +79,13 @@ doc: | $(SPEC_RUNS)
 # turn-on and overdrive of rota_out2_dfg over the ramp range of the plan, outside CI
 study: build/extracted/rota_out2_dfg.spice
 	$(PYTHON) -m rota.study.ramp_family --out build/study/ramp_family
+
+# a pad ring of both cells among the kit's supply pads, placed by OpenROAD's
+# pad commands and checked site by site
+ring:
+	$(PYTHON) -m rota.ring plan --out build/ring
+	RING_RUN=build/ring openroad -exit -no_init -no_splash -log build/ring/openroad.log flow/ring.tcl
+	$(PYTHON) -m rota.ring check build/ring
 
 # one cell's layout, schematic and extraction, as a planted fault needs
 cell:

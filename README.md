@@ -31,6 +31,7 @@ On a fresh machine, from the repository's root:
 `make doc` draws the PS-mode gate of both 2 mA cells from signoff's runs into build/doc/esd_ps_ntie.png.
 `make study` runs the ramp-family study (`python3 -m rota.study.ramp_family`), 60 ESD runs of rota_out2_dfg over the ramp range of the plan, outside CI. It writes build/study/ramp_family/table.rst and fails when a run fails or an inner point of the range is worse than both ends (doc/esd.rst).
 `make qa` runs our QA deck, qa/rota_qa.drc, on every output cell. It fails when an output finger's gate sits on a rail or carries a body tap, when diffusion with no gate joins two nets, or when an output array lacks its double guard ring or a ring is not tied along its whole length (doc/qa.rst).
+`make ring` places a pad ring of both cells among the kit's four supply pads with OpenROAD's pad commands (flow/ring.tcl) and checks the placed DEF, build/ring/ring.def, site by site (doc/ring.rst). It fails when an instance is off its site or its side's orientation, when two overlap, when a side has a gap, when a planned pad is missing, when a kit pad touches another kit cell, or when a rail is not one net around the ring.
 `make cell CELL=rota_out2_dfg` rebuilds one cell's layout, schematic and extraction.
 `make views` copies the rebuilt CDL, LEF, bench decks, Liberty, Verilog and datasheet over the committed ones after a change. signoff's rebuilt check fails while a committed view differs from the rebuilt one.
 `python3 -m rota.arrays build/gds/*.gds` prints each cell's guard-ring ties, contact-to-gate spacings, drain-line widths and the cuts of every output strip and drain line. It fails below the limits in template.toml, below the full Cont and Via1 columns that the kit's cut rules fit (read from the kit's DRC rule file), and on a drain line that is open over its strip or cut off from the pad.
@@ -41,7 +42,7 @@ On a fresh machine, from the repository's root:
 
 ## Tools
 
-The project needs the machine's KLayout, Magic, Netgen, ngspice, Icarus Verilog (iverilog and vvp, for the tests of the Verilog view), Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
+The project needs the machine's KLayout, Magic, Netgen, ngspice, Icarus Verilog (iverilog and vvp, for the tests of the Verilog view), OpenROAD with the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow, for the ring placement), Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
 The Python packages it imports (pytest, KLayout's klayout module, and matplotlib for `make doc`) are pinned in requirements.txt, which .ci/run installs.
 It also needs `signoff`, the sign-off command, which runs the kit's DRC and LVS, extraction, the LEF and view checks, the specification rows, our bench decks and the planted faults, two of which our QA deck must catch.
 Only a run whose last line is SIGNOFF PASS is signed off.
@@ -55,15 +56,16 @@ Every ngspice run sets PDK=ihp-sg13g2, because the machine's default PDK names a
 | path | contents |
 | --- | --- |
 | template.toml, cells.toml | template and grade table |
-| rota/ | kit LEF reader, sizing run, netlist and LEF writers, output array and guard-ring measure, ngspice runner, supply-order study |
+| rota/ | kit LEF reader, sizing run, netlist and LEF writers, output array and guard-ring measure, ngspice runner, supply-order study, ring plan and its check, DEF reader |
 | rota/bench/ | bench deck writer, waveform measures, the figures that signoff's benches print, the pre-driver timing run, the bench run beside the kit, and the energy run |
 | rota/study/ | studies whose results go into doc/, so far the ramp-family study |
 | rota/char/ | characteriser, Liberty writer and reader, Verilog and datasheet writers |
 | benches/ | ngspice decks of the signoff benches, written by rota/bench/decks.py |
+| flow/ | ring.tcl, the OpenROAD script of the ring placement, run with `RING_RUN` naming a folder that `python3 -m rota.ring plan` wrote |
 | qa/ | the QA deck, a KLayout Ruby deck run as `klayout -b -r qa/rota_qa.drc -rd input=GDS -rd report=FILE` |
 | layout/ | KLayout Ruby macros, run as `klayout -b -r layout/rota.rb -rd cell=NAME -rd out=build/gds/NAME.gds` |
 | cdl/, lef/, lib/ | committed views, each generated and saying so |
 | signoff/ | rota.toml, the locked limits copy rota.limits.toml, and pending |
-| doc/ | design review table, output finger sizing, pre-driver timing, characterisation, the QA deck and the ESD, tri-state and drive benches, with the kit's cells beside ours |
+| doc/ | design review table, output finger sizing, pre-driver timing, characterisation, the QA deck, the ring placement and the ESD, tri-state and drive benches, with the kit's cells beside ours |
 | tests/ | pytest; tests/cases for inputs we write, tests/fixtures for copies of kit files, tests/faults for planted faults |
 | .ci/run | installs what CI uses, prints the open items and runs `make test` |
