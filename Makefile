@@ -1,4 +1,6 @@
-CELLS := rota_out2_dfg rota_out2_gc
+OUTPUTS := rota_out2_dfg rota_out2_gc
+SPACERS := rota_fill rota_corner
+CELLS := $(OUTPUTS) $(SPACERS)
 PYTHON := python3
 export PDK_ROOT ?= /opt/pdk
 
@@ -14,7 +16,7 @@ VIEWS := $(LIBERTY) build/verilog/rota.v build/doc/datasheet.rst
 
 all: $(GDS) $(CDL) build/lef/rota.lef $(EXTRACTED) $(VIEWS) timing energy bench
 
-build/gds/%.gds: layout/rota.rb layout/band.rb layout/devices.rb $(SOURCES)
+build/gds/%.gds: layout/rota.rb layout/band.rb layout/devices.rb layout/spacers.rb $(SOURCES)
 	@mkdir -p build/gds
 	klayout -b -r layout/rota.rb -rd cell=$* -rd out=$@
 
@@ -53,8 +55,8 @@ decks:
 
 # undriven finger gates, body taps, gateless diffusion and the tied double
 # guard rings of every output cell
-qa: $(GDS)
-	@status=0; for cell in $(CELLS); do \
+qa: $(OUTPUTS:%=build/gds/%.gds)
+	@status=0; for cell in $(OUTPUTS); do \
 	  klayout -b -r qa/rota_qa.drc -rd input=build/gds/$$cell.gds -rd report=build/qa/$$cell.lyrdb || status=1; \
 	done; exit $$status
 

@@ -75,10 +75,10 @@ module Rota
       @cell.shapes(layer(name)).insert(region)
     end
 
-    def pin(metal, x0, y0, x1, y1, net)
+    def pin(metal, x0, y0, x1, y1, net, labelled: true)
       box(metal, x0, y0, x1, y1)
       @cell.shapes(layer(metal, 2)).insert(RBA::Box.new(um(x0), um(y0), um(x1), um(y1)))
-      label(metal, net, (x0 + x1) / 2.0, (y0 + y1) / 2.0)
+      label(metal, net, (x0 + x1) / 2.0, (y0 + y1) / 2.0) if labelled
     end
 
     def label(metal, net, x, y)

@@ -35,6 +35,8 @@ SMALL_GAP = 0.5
 NMOS_Y = 8.0
 PMOS_Y = 70.5
 PAD_BUS = [61.0, 63.5]
+# where rails of one net on stacked layers meet
+PATCHES = [10.0, 40.0, 70.0]
 
 layout = RBA::Layout.new
 layout.dbu = 0.001
@@ -123,6 +125,15 @@ def ring_cuts(net, ring)
   Rota.stack_region(CV, 0, 2, clear_of_others(net, region & $rails[[net, "Metal3"]]))
 end
 
+# FILL AND CORNER
+
+# They carry only rails and taps, so the run ends once spacers.rb has drawn them
+unless CELL["kind"] == "output"
+  load File.join(File.dirname(__FILE__), "spacers.rb")
+  layout.write($out)
+  exit
+end
+
 # CELL OUTLINE, RAILS AND PINS
 
 CV.box("prBoundary", 0, 0, WIDTH, HEIGHT)
@@ -145,7 +156,6 @@ c2p_top = KIT["c2p"].find { |pin| pin["layer"] == "Metal3" }
 Rota.stack(CV, 1, 2, [C2P["x0"], c2p_top["x0"]].max, c2p_top["y0"], [C2P["x1"], c2p_top["x1"]].min, c2p_top["y1"])
 
 # rails of one net on stacked layers meet through patches of cuts
-PATCHES = [10.0, 40.0, 70.0]
 (2...6).each do |level|
   $rails.keys.map(&:first).uniq.each do |net|
     shared = $rails[[net, Rota::METALS[level]]] & $rails[[net, Rota::METALS[level + 1]]]

@@ -10,11 +10,15 @@ REPOSITORY = pathlib.Path(__file__).resolve().parents[1]
 # Coordinates are compared to a millionth of a micron, far below the 1 nm grid
 TOLERANCE = 1e-6
 
-KIT_KEYS = ("name", "io_lef", "site", "rail_cell", "pad_cell", "tri_cell", "rail_nets")
+KIT_KEYS = ("name", "io_lef", "site", "rail_cell", "pad_cell", "tri_cell", "corner_cell", "rail_nets")
 STATEMENTS_AT_TOP = ("VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NAMESCASESENSITIVE")
 STATEMENTS_IN_SITE = ("CLASS", "SYMMETRY")
 STATEMENTS_IN_MACRO = ("CLASS", "FOREIGN", "SYMMETRY", "SITE")
 STATEMENTS_IN_PIN = ("DIRECTION", "USE", "SHAPE")
+KEPT_IN_MACRO = ("CLASS", "SITE")
+
+# Two edges of a cell that meet at one of its corners
+CORNER_EDGES = ({"left", "bottom"}, {"left", "top"}, {"right", "bottom"}, {"right", "top"})
 
 
 class KitError(Exception):
@@ -124,7 +128,7 @@ def pin(tokens, name, inside):
 
 def macro(tokens, name, start):
     inside = f"MACRO {name}"
-    cell = {"size": None, "origin": [0.0, 0.0], "pins": {}, "obs": None}
+    cell = {"size": None, "origin": [0.0, 0.0], "pins": {}, "obs": None, "class": None, "site": None}
     while True:
         word, line = tokens.next(inside)
         if word == "END":
@@ -147,7 +151,9 @@ def macro(tokens, name, start):
                 raise tokens.fail(line, f"{inside} has ORIGIN {' '.join(words)!r}")
             cell["origin"] = [number(tokens, value, line, "ORIGIN") for value in words]
         elif word in STATEMENTS_IN_MACRO:
-            tokens.statement(inside)
+            words = tokens.statement(inside)
+            if word in KEPT_IN_MACRO:
+                cell[word.lower()] = " ".join(words)
         else:
             raise tokens.fail(line, f"cannot read {word!r} in {inside}")
     if cell["size"] is None:
@@ -263,6 +269,50 @@ def obstructions(cell, cell_name, source):
     return shifted(cell, cell["obs"])
 
 
+def stated(cell, cell_name, key, source):
+    if not cell[key]:
+        raise KitError(f"{source}: MACRO {cell_name} has no {key.upper()}")
+    return cell[key]
+
+
+# Edges of the cell that its pins touch
+def pin_edges(cell, cell_name, source):
+    width, height = cell["size"]
+    found = set()
+    for rectangle in shifted(cell, [rectangle for ports in cell["pins"].values() for port in ports for rectangle in port]):
+        touches = {
+            "left": math.isclose(rectangle["x0"], 0.0, abs_tol=TOLERANCE),
+            "bottom": math.isclose(rectangle["y0"], 0.0, abs_tol=TOLERANCE),
+            "right": math.isclose(rectangle["x1"], width, abs_tol=TOLERANCE),
+            "top": math.isclose(rectangle["y1"], height, abs_tol=TOLERANCE),
+        }
+        if not any(touches.values()):
+            raise KitError(
+                f"{source}: the {rectangle['layer']} pin of MACRO {cell_name} at {rectangle['x0']} {rectangle['y0']} "
+                f"{rectangle['x1']} {rectangle['y1']} touches no edge"
+            )
+        found |= {edge for edge, touching in touches.items() if touching}
+    if found not in CORNER_EDGES:
+        raise KitError(
+            f"{source}: the pins of MACRO {cell_name} touch the edges {', '.join(sorted(found)) or 'none'}, "
+            "not two edges that meet at a corner"
+        )
+    return sorted(found)
+
+
+def corner_values(text, path, cell, cell_name):
+    site_name = stated(cell, cell_name, "site", path)
+    sites, _ = parse(text, path, [site_name], [])
+    return {
+        "class": stated(cell, cell_name, "class", path),
+        "site": site_name,
+        "site_size": sites[site_name],
+        "size": cell["size"],
+        "edges": pin_edges(cell, cell_name, path),
+        "obs": obstructions(cell, cell_name, path),
+    }
+
+
 def read(template, lef=None, pdk_root=None):
     kit = kit_section(template)
     path = pathlib.Path(lef) if lef is not None else lef_path(template, pdk_root)
@@ -273,8 +323,8 @@ def read(template, lef=None, pdk_root=None):
     except (OSError, UnicodeDecodeError) as error:
         raise KitError(f"kit LEF {path} cannot be read: {error}") from error
 
-    rail_cell, pad_cell, tri_cell = kit["rail_cell"], kit["pad_cell"], kit["tri_cell"]
-    sites, macros = parse(text, path, [kit["site"]], [rail_cell, pad_cell, tri_cell])
+    rail_cell, pad_cell, tri_cell, corner_cell = kit["rail_cell"], kit["pad_cell"], kit["tri_cell"], kit["corner_cell"]
+    sites, macros = parse(text, path, [kit["site"]], [rail_cell, pad_cell, tri_cell, corner_cell])
     site_width, height = sites[kit["site"]]
 
     # RAILS
@@ -310,6 +360,12 @@ def read(template, lef=None, pdk_root=None):
         "obs": obstructions(macros[pad_cell], pad_cell, path),
         "pad_width": pad_width,
         "pad_height": pad_height,
+        "filler": {
+            "class": stated(macros[rail_cell], rail_cell, "class", path),
+            "width": width,
+            "obs": obstructions(macros[rail_cell], rail_cell, path),
+        },
+        "corner": corner_values(text, path, macros[corner_cell], corner_cell),
     }
 
 

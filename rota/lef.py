@@ -92,43 +92,85 @@ def boundary(layout, top, where):
     return box
 
 
-def probes_of(name, cells, where):
+def role_of(name, cells, models, where):
+    """The kit model, ports and probe nets of a cell, by its kind."""
     try:
         cell = netlist.find_cell(cells, name)
     except netlist.NetlistError as error:
         raise LefError(f"{where}: {error}") from None
-    tie = cell.get("tie")
-    if tie not in netlist.PROBES:
+    kind = cell.get("kind")
+    if kind not in models:
+        raise LefError(f"{where}: cells.toml gives {name} the kind {kind}, which has no LEF")
+    if kind == "output" and cell.get("tie") not in netlist.PROBES:
         raise LefError(f"{where}: cells.toml gives {name} no tie style, so its probe nets are unknown")
-    if cell.get("kind") != "output":
-        raise LefError(f"{where}: cells.toml gives {name} the kind {cell.get('kind')}, not output")
-    return netlist.PROBES[tie]
+    return models[kind], netlist.ports_of(cell), netlist.probes_of(cell)
 
 
 # KIT
 
-def kit_pad_cell(template):
+def layered(rectangles):
+    obstructions = {}
+    for rectangle in rectangles:
+        obstructions.setdefault(rectangle["layer"], []).append(box_of(rectangle))
+    return obstructions
+
+
+# The kit's filler is one sg13g2_ioSite wide, and each of its OBS rectangles
+# must span that width to stretch across a fill
+def stretched(filler, width, name):
+    found = []
+    for rectangle in filler["obs"]:
+        spans = abs(rectangle["x0"]) < kitlef.TOLERANCE and abs(rectangle["x1"] - filler["width"]) < kitlef.TOLERANCE
+        if not spans:
+            raise LefError(
+                f"OBS of {name} on {rectangle['layer']} runs from x {rectangle['x0']} to {rectangle['x1']}, "
+                f"not across its width {filler['width']}, so it cannot be stretched across a fill"
+            )
+        found.append(dict(rectangle, x1=width))
+    return found
+
+
+def kit_models(template, pitch, site, corner_site):
+    """For each kind of cell, its footprint, class and site, and the kit cell whose OBS it takes."""
     try:
         kit = kitlef.read(template)
     except kitlef.KitError as error:
         raise LefError(str(error)) from None
-    obstructions = {}
-    for rectangle in kit["obs"]:
-        obstructions.setdefault(rectangle["layer"], []).append(box_of(rectangle))
-    return {
-        "name": template["kit"]["pad_cell"],
-        "site_height": kit["height"],
-        "width": round(kit["pad_width"] / DBU),
-        "height": round(kit["pad_height"] / DBU),
-        "obstructions": obstructions,
+    names = template["kit"]
+    height = round(kit["height"] / DBU)
+    corner = kit["corner"]
+    if [round(value / DBU) for value in corner["size"]] != [height, height]:
+        raise LefError(
+            f"{names['corner_cell']} is {corner['size'][0]:.3f} by {corner['size'][1]:.3f}, not the "
+            f"{kit['height']:.3f} by {kit['height']:.3f} of {corner_site}, so its OBS does not fit"
+        )
+    return kit["height"], {
+        "output": {
+            "class": "PAD OUTPUT", "site": site,
+            "width": round(kit["pad_width"] / DBU), "height": round(kit["pad_height"] / DBU),
+            "footprint": f"{names['pad_cell']}, whose OBS it takes",
+            "obstructions": layered(kit["obs"]),
+        },
+        "spacer": {
+            "class": kit["filler"]["class"], "site": site,
+            "width": round(pitch / DBU), "height": height,
+            "footprint": f"one {site}",
+            "obstructions": layered(stretched(kit["filler"], pitch, names["rail_cell"])),
+        },
+        "corner": {
+            "class": corner["class"], "site": corner_site,
+            "width": height, "height": height,
+            "footprint": f"{names['corner_cell']}, whose OBS it takes",
+            "obstructions": layered(corner["obs"]),
+        },
     }
 
 
-def kit_footprint(box, pad_cell, where):
-    if (box.width(), box.height()) != (pad_cell["width"], pad_cell["height"]):
+def kit_footprint(box, model, where):
+    if (box.width(), box.height()) != (model["width"], model["height"]):
         raise LefError(
             f"{where}: prBoundary is {microns(box.width())} by {microns(box.height())}, not the "
-            f"{microns(pad_cell['width'])} by {microns(pad_cell['height'])} of {pad_cell['name']}, whose OBS it takes"
+            f"{microns(model['width'])} by {microns(model['height'])} of {model['footprint']}"
         )
 
 
@@ -143,15 +185,15 @@ def open_shapes(pins, obstructions):
 
 # MACRO
 
-def macro(path, cells, pad_cell):
+def macro(path, cells, models):
     layout, top = load(path)
     name = top.name
     where = f"{path}: cell {name}"
     box = boundary(layout, top, where)
-    kit_footprint(box, pad_cell, where)
-    probes = probes_of(name, cells, where)
+    model, ports, probes = role_of(name, cells, models, where)
+    kit_footprint(box, model, where)
     problems = []
-    pins = {port: {} for port in netlist.PORTS}
+    pins = {port: {} for port in ports}
     extras = {}
 
     for layer, number in METALS.items():
@@ -166,7 +208,7 @@ def macro(path, cells, pad_cell):
 
         # LABELS
         for text in texts:
-            if text.string not in netlist.PORTS and text.string not in probes:
+            if text.string not in ports and text.string not in probes:
                 problems.append(
                     f"label {text.string} on {layer} at {place(text.position())} names neither a port "
                     f"nor a probe net of {name}"
@@ -183,7 +225,7 @@ def macro(path, cells, pad_cell):
                 problems.append(f"{at} has no label")
             elif len(inside) > 1:
                 problems.append(f"{at} carries the labels {', '.join(inside)}")
-            elif inside[0] not in netlist.PORTS:
+            elif inside[0] not in ports:
                 problems.append(f"{at} carries the label {inside[0]}, which is not a port")
             else:
                 pins[inside[0]].setdefault(layer, db.Region()).insert(polygon)
@@ -193,13 +235,13 @@ def macro(path, cells, pad_cell):
 
         # METAL OUTSIDE THE KIT'S OBS
         covered = db.Region()
-        for obstruction in pad_cell["obstructions"].get(layer, []):
+        for obstruction in model["obstructions"].get(layer, []):
             covered.insert(obstruction)
         remaining = rectangles(drawing - pin_region - covered)
         if remaining:
             extras[layer] = remaining
 
-    for port in netlist.PORTS:
+    for port in ports:
         if not pins[port]:
             problems.append(f"port {port} has no labelled pin shape")
     if problems:
@@ -208,7 +250,7 @@ def macro(path, cells, pad_cell):
     pins = {port: {layer: rectangles(region) for layer, region in layers.items()} for port, layers in pins.items()}
 
     # OBSTRUCTIONS
-    obstructions = {layer: list(boxes) for layer, boxes in pad_cell["obstructions"].items()}
+    obstructions = {layer: list(boxes) for layer, boxes in model["obstructions"].items()}
     for layer, boxes in extras.items():
         obstructions.setdefault(layer, []).extend(boxes)
     for port in ROUTED_PINS:
@@ -217,17 +259,17 @@ def macro(path, cells, pad_cell):
                 f"{where}: OBS of the same layer overlaps every shape of pin {port}, so the core router cannot reach it"
             )
 
-    return {"name": name, "box": box, "pins": pins, "obstructions": obstructions}
+    return {"name": name, "box": box, "class": model["class"], "site": model["site"], "pins": pins, "obstructions": obstructions}
 
 
 # LEF TEXT
 
-def site_text(name, pitch, height):
+def site_text(name, width, height):
     return [
         f"SITE {name}",
         "    CLASS PAD ;",
         "    SYMMETRY R90 ;",
-        f"    SIZE {pitch:.3f} BY {height:.3f} ;",
+        f"    SIZE {width:.3f} BY {height:.3f} ;",
         f"END {name}",
         "",
     ]
@@ -241,18 +283,18 @@ def layer_text(layers, indent):
     return lines
 
 
-def macro_text(cell, site):
+def macro_text(cell):
     name, box = cell["name"], cell["box"]
     lines = [
         f"MACRO {name}",
-        "    CLASS PAD OUTPUT ;",
+        f"    CLASS {cell['class']} ;",
         "    ORIGIN 0.000 0.000 ;",
         f"    FOREIGN {name} 0.000 0.000 ;",
         f"    SIZE {microns(box.width())} BY {microns(box.height())} ;",
         "    SYMMETRY X Y R90 ;",
-        f"    SITE {site} ;",
+        f"    SITE {cell['site']} ;",
     ]
-    for port in netlist.PORTS:
+    for port in cell["pins"]:
         direction, use = PINS[port]
         lines += [
             f"  PIN {port}",
@@ -274,22 +316,24 @@ def library(gds_paths, template=None, cells=None):
         raise LefError("no GDS file given")
     try:
         footprint = template["footprint"]
-        pitch, site = float(footprint["pitch"]), footprint["site"]
+        pitch, site, corner_site = float(footprint["pitch"]), footprint["site"], footprint["corner_site"]
     except (KeyError, TypeError, ValueError) as error:
-        raise LefError(f"template [footprint] has no usable pitch or site ({error})") from None
-    pad_cell = kit_pad_cell(template)
+        raise LefError(f"template [footprint] has no usable pitch, site or corner_site ({error})") from None
+    height, models = kit_models(template, pitch, site, corner_site)
 
     macros = []
     for path in gds_paths:
-        cell = macro(path, cells, pad_cell)
+        cell = macro(path, cells, models)
         if any(other["name"] == cell["name"] for other in macros):
             raise LefError(f"{path}: cell {cell['name']} is given twice")
         macros.append(cell)
 
     lines = ["# Generated by rota/lef.py from the GDS of each cell; do not edit", "VERSION 5.7 ;", ""]
-    lines += site_text(site, pitch, pad_cell["site_height"])
+    lines += site_text(site, pitch, height)
+    if any(cell["site"] == corner_site for cell in macros):
+        lines += site_text(corner_site, height, height)
     for cell in macros:
-        lines += macro_text(cell, site)
+        lines += macro_text(cell)
     lines.append("END LIBRARY")
     return "\n".join(lines) + "\n"
 

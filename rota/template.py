@@ -14,8 +14,8 @@ def resolve(name):
         "template": template,
         "kit": kitlef.read(template),
         "cell": cell,
-        "probes": netlist.PROBES[cell["tie"]],
-        "ports": netlist.PORTS,
+        "probes": netlist.probes_of(cell),
+        "ports": netlist.ports_of(cell),
         "devices": {device.name: dataclasses.asdict(device) for device in devices},
     }
 

@@ -128,3 +128,12 @@ def test_every_esd_bench_reads_its_own_kind():
         benches = {bench["name"]: bench for bench in tomllib.load(file)["bench"]}
     for name, *_ in decks.esd_benches():
         assert benches[name]["post"] == f"python3 -m rota.bench.figures {name.split('_')[0]}"
+
+
+def test_rails_deck_holds_every_rail_at_its_supply_and_sums_their_currents():
+    body = lines(DECKS["rails_fill.sp"])
+    assert body[0] == "xdut vss vdd iovss iovdd rota_fill"
+    assert body[1:5] == ["vvss vss 0 0", "vvdd vdd 0 {vdd}", "viovss iovss 0 0", "viovdd iovdd 0 {vddio}"]
+    assert "let current_na = (abs(i(vvss)) + abs(i(vvdd)) + abs(i(viovss)) + abs(i(viovdd))) * 1e9" in body
+    assert "rails_corner.sp" in DECKS
+    assert not any(name.endswith("_fill.sp") or name.endswith("_corner.sp") for name in DECKS if not name.startswith("rails_"))

@@ -73,6 +73,18 @@ def test_fixture_obs_in_file_order(template):
     assert kitlef.read(template, FIXTURE)["obs"] == expected
 
 
+def test_filler_and_corner_classes_sites_and_edges(template):
+    values = kitlef.read(template, FIXTURE)
+    assert values["filler"]["class"] == "PAD SPACER"
+    assert values["filler"]["width"] == 1.0
+    assert values["filler"]["obs"][-3] == {"layer": "TopMetal2", "x0": 0.0, "y0": 8.5, "x1": 1.0, "y1": 132.5}
+    corner = values["corner"]
+    assert (corner["class"], corner["site"], corner["site_size"], corner["size"]) == (
+        "PAD SPACER", "sg13g2_cornerSite", [180.0, 180.0], [180.0, 180.0])
+    assert corner["edges"] == ["right", "top"]
+    assert corner["obs"][0] == {"layer": "Metal1", "x0": 0.0, "y0": 0.0, "x1": 180.0, "y1": 180.0}
+
+
 def test_obs_shifts_by_origin(template, tmp_path):
     path = edited(tmp_path, "MACRO sg13g2_IOPadOut4mA", "ORIGIN 0.000 0.000 ;", "ORIGIN 1.000 -2.000 ;")
     values = kitlef.read(template, path)
@@ -122,6 +134,17 @@ def test_garbled_case_fails(template):
         ("MACRO sg13g2_IOPadOut4mA", "LAYER Via2 ;", "LAYER Via2 Via1 ;",
          "cannot read 'LAYER Via2 Via1' in OBS of MACRO sg13g2_IOPadOut4mA"),
         ("MACRO sg13g2_IOPadOut4mA", "  OBS\n    LAYER Metal1 ;\n", "  OBS\n", "RECT before any LAYER in OBS"),
+        ("MACRO sg13g2_Corner", "RECT 178.000 66.000 180.000 91.500", "RECT 178.000 66.000 179.999 91.500",
+         "the Metal3 pin of MACRO sg13g2_Corner at 178.0 66.0 179.999 91.5 touches no edge"),
+        ("MACRO sg13g2_Corner", "RECT 7.000 178.000 32.500 180.000", "RECT 0.000 178.000 32.500 180.000",
+         "touch the edges left, right, top, not two edges that meet at a corner"),
+        ("MACRO sg13g2_Corner", "RECT 93.500 178.000 119.000 180.000", "RECT 93.500 177.000 119.000 179.000",
+         "at 93.5 177.0 119.0 179.0 touches no edge"),
+        ("MACRO sg13g2_Corner", "    SITE sg13g2_cornerSite ;\n", "", "MACRO sg13g2_Corner has no SITE"),
+        ("MACRO sg13g2_Corner", "    CLASS PAD SPACER ;\n", "", "MACRO sg13g2_Corner has no CLASS"),
+        ("SITE sg13g2_cornerSite", "sg13g2_cornerSite", "sg13g2_cornerSiteX", "no SITE sg13g2_cornerSite"),
+        ("MACRO sg13g2_Filler200", "    CLASS PAD SPACER ;\n", "", "MACRO sg13g2_Filler200 has no CLASS"),
+        ("MACRO sg13g2_Corner", "sg13g2_Corner", "sg13g2_CornerX", "no MACRO sg13g2_Corner"),
     ],
 )
 def test_edited_fixture_fails(template, tmp_path, head, old, new, message):

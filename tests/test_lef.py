@@ -14,15 +14,22 @@ from rota import kitlef, lef, netlist
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests" / "fixtures" / "sg13g2_io.lef"
 
-spec = importlib.util.spec_from_file_location("lef_cells", ROOT / "tests" / "cases" / "lef_cells.py")
-lef_cells = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(lef_cells)
+def case_module(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "tests" / "cases" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+lef_cells = case_module("lef_cells")
+rail_cells = case_module("rail_cells")
 
 CELLS = {
     "cell": [
         {"name": "rota_out2_dfg", "kind": "output", "tie": "dfg"},
         {"name": "rota_out2_gc", "kind": "output", "tie": "gc"},
         {"name": "rota_fill", "kind": "spacer"},
+        {"name": "rota_corner", "kind": "corner"},
     ]
 }
 
@@ -329,15 +336,96 @@ def test_cell_not_in_grade_table_fails(tmp_path):
 
 
 def test_cell_without_tie_fails(tmp_path):
-    fails(tmp_path, [gds(tmp_path, name="rota_fill")], "gives rota_fill no tie style")
+    cells = {"cell": [{"name": "rota_out2_dfg", "kind": "output"}]}
+    fails(tmp_path, [gds(tmp_path)], "gives rota_out2_dfg no tie style", cells=cells)
 
 
 def test_cell_of_another_kind_fails(tmp_path):
-    cells = {"cell": [{"name": "rota_out2_dfg", "kind": "spacer", "tie": "dfg"}]}
-    fails(tmp_path, [gds(tmp_path)], "cells.toml gives rota_out2_dfg the kind spacer, not output", cells=cells)
+    cells = {"cell": [{"name": "rota_out2_dfg", "kind": "bondpad", "tie": "dfg"}]}
+    fails(tmp_path, [gds(tmp_path)], "cells.toml gives rota_out2_dfg the kind bondpad, which has no LEF", cells=cells)
+
+
+def test_output_cell_drawn_as_a_fill_fails(tmp_path):
+    cells = {"cell": [{"name": "rota_out2_dfg", "kind": "spacer"}]}
+    fails(tmp_path, [gds(tmp_path)], "label c2p on Metal2 .* names neither a port nor a probe net of rota_out2_dfg", cells=cells)
 
 
 def test_kit_not_installed_fails(tmp_path, template):
     other = copy.deepcopy(template)
     other["kit"]["name"] = "nokit"
     fails(tmp_path, [gds(tmp_path)], "kit nokit", template=other)
+
+
+# FILL AND CORNER
+
+def rail_cell(tmp_path, name, variant="clean"):
+    return rail_cells.write(tmp_path / f"{name}_{variant}.gds", name, variant)
+
+
+def test_fill_is_a_spacer_with_the_filler_obs_across_its_width(tmp_path, template):
+    text = lef.write([rail_cell(tmp_path, "rota_fill")], tmp_path / "out.lef", cells=CELLS).read_text()
+    _, macros = parsed(text, ["rota_fill"])
+    cell = macros["rota_fill"]
+    kit = kitlef.read(template)
+    assert (cell["class"], cell["site"], cell["size"]) == (kit["filler"]["class"], "rota_padSite", [80.0, 180.0])
+    assert list(cell["pins"]) == list(netlist.RAILS)
+    assert cell["obs"] == [dict(rectangle, x1=80.0) for rectangle in kit["filler"]["obs"]]
+    assert "SITE rota_cornerSite" not in text
+
+
+def test_corner_sits_on_its_own_site_with_the_kit_corner_obs(tmp_path, template):
+    paths = [rail_cell(tmp_path, "rota_fill"), rail_cell(tmp_path, "rota_corner")]
+    text = lef.write(paths, tmp_path / "out.lef", cells=CELLS).read_text()
+    sites, macros = kitlef.parse(text, "out.lef", ["rota_padSite", "rota_cornerSite"], ["rota_corner"])
+    cell = macros["rota_corner"]
+    kit = kitlef.read(template)["corner"]
+    assert sites["rota_cornerSite"] == [180.0, 180.0]
+    assert "SITE rota_cornerSite\n    CLASS PAD ;\n    SYMMETRY R90 ;\n" in text
+    assert (cell["class"], cell["site"], cell["size"]) == (kit["class"], "rota_cornerSite", [180.0, 180.0])
+    assert list(cell["pins"]) == list(netlist.RAILS)
+    assert cell["obs"] == kit["obs"]
+    assert boxes(cell["pins"]["iovss"][0]) == {"Metal3": [db.Box(7000, 7000, 32500, 180000), db.Box(32500, 7000, 180000, 32500)]}
+
+
+@pytest.mark.parametrize(
+    "name, variant, message",
+    [
+        ("rota_corner", "short_boundary", "prBoundary is 180.000 by 179.999, not the 180.000 by 180.000 of sg13g2_Corner"),
+        ("rota_fill", "short_boundary", "prBoundary is 80.000 by 179.999, not the 80.000 by 180.000 of one rota_padSite"),
+        ("rota_fill", "core_pin_label", r"label c2p on Metal1 at \(40.000, 19.750\) names neither a port nor a probe net"),
+        ("rota_corner", "no_vdd_label", "port vdd has no labelled pin shape"),
+    ],
+)
+def test_rail_cell_faults(tmp_path, name, variant, message):
+    fails(tmp_path, [rail_cell(tmp_path, name, variant)], message)
+
+
+def kit_edited(monkeypatch, tmp_path, template, head, old, new):
+    text = FIXTURE.read_text()
+    start = text.index(f"{head}\n")
+    end = text.index(f"END {head.split()[1]}\n", start)
+    assert old in text[start:end]
+    path = tmp_path / "pdk" / template["kit"]["name"] / template["kit"]["io_lef"]
+    path.parent.mkdir(parents=True)
+    path.write_text(text[:start] + text[start:end].replace(old, new) + text[end:])
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+
+
+def test_filler_obs_short_of_its_width_fails(tmp_path, template, monkeypatch):
+    kit_edited(monkeypatch, tmp_path, template, "MACRO sg13g2_Filler200",
+               "RECT 0.000 8.500 1.000 132.500 ;", "RECT 0.000 8.500 0.999 132.500 ;")
+    fails(tmp_path, [rail_cell(tmp_path, "rota_fill")], "OBS of sg13g2_Filler200 on TopMetal2 .* cannot be stretched")
+
+
+# Shifted by its origin, so its pins still reach its edges
+def test_kit_corner_of_another_size_fails(tmp_path, template, monkeypatch):
+    header = "ORIGIN {0} {0} ;\n    FOREIGN sg13g2_Corner 0.000 0.000 ;\n    SIZE {1} BY {1} ;"
+    kit_edited(monkeypatch, tmp_path, template, "MACRO sg13g2_Corner",
+               header.format("0.000", "180.000"), header.format("0.001", "180.001"))
+    fails(tmp_path, [rail_cell(tmp_path, "rota_fill")], "sg13g2_Corner is 180.001 by 180.001, not the 180.000 by 180.000 of rota_cornerSite")
+
+
+def test_template_without_corner_site_fails(tmp_path, template):
+    other = copy.deepcopy(template)
+    del other["footprint"]["corner_site"]
+    fails(tmp_path, [rail_cell(tmp_path, "rota_fill")], "template \\[footprint\\] has no usable pitch, site or corner_site", template=other)

@@ -426,8 +426,18 @@ def test_datasheet_holds_each_figure_of_the_case_files(tmp_path):
         assert rows[2][2:] == [f"{DELAYS_TT[name][1]:g}", f"{DELAYS_SS[name][1]:g}"]
 
 
+# The committed LEF less some of its cells
+def lef_without(tmp_path, names):
+    text = LEF.read_text()
+    for name in names:
+        text = text[:text.index(f"MACRO {name}\n")] + text[text.index(f"END {name}\n") + len(f"END {name}\n"):]
+    path = tmp_path / "less.lef"
+    path.write_text(text)
+    return path
+
+
 def test_datasheet_gives_thresholds_and_placement(tmp_path):
-    text = written_datasheet(tmp_path)
+    text = written_datasheet(tmp_path, lef=lef_without(tmp_path, ["rota_fill", "rota_corner"]))
     assert "Delay runs from 50% of vdd on c2p to 50% of iovdd on pad, and transition from 10% to 90% of iovdd." in text
     placement = text.split("Placement\n---------\n", 1)[1]
     assert "one rota_padSite of 80 x 180 um" in placement
@@ -437,11 +447,7 @@ def test_datasheet_gives_thresholds_and_placement(tmp_path):
 
 
 def test_datasheet_names_a_fill_that_the_lef_carries(tmp_path):
-    text = LEF.read_text()
-    block = text[text.index("MACRO rota_out2_gc\n"):text.index("END rota_out2_gc\n") + len("END rota_out2_gc\n")]
-    lef = tmp_path / "fill.lef"
-    lef.write_text(text.replace("END LIBRARY", block.replace("rota_out2_gc", "rota_fill") + "\nEND LIBRARY"))
-    placement = written_datasheet(tmp_path, lef=lef).split("Placement\n---------\n", 1)[1]
+    placement = written_datasheet(tmp_path, lef=lef_without(tmp_path, ["rota_corner"])).split("Placement\n---------\n", 1)[1]
     assert "Keep a ROTA output cell or rota_fill between any two kit cells." in placement
     assert "cells.toml lists rota_corner, which lef/rota.lef does not carry yet." in placement
 

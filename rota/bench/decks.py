@@ -235,11 +235,27 @@ def drive_deck(cell):
     return deck(f"{cell} sinking at VOL {VOL:g} V with c2p low and sourcing at VOH {VOH:g} V with c2p high", body, control)
 
 
+# RAIL CELLS
+
+# A fill or corner at the corner's supplies. rota/bench/rails.py then counts
+# the devices and stray nets of its extraction from the run's folder.
+def rails_deck(cell):
+    body = [instance(cell, ports=netlist.RAILS), "", "* SUPPLIES", *supplies()]
+    total = " + ".join(f"abs(i(v{port}))" for port in netlist.RAILS)
+    control = ["op", f"let current_na = ({total}) * 1e9", "print current_na"]
+    return deck(f"{cell} with every rail at the corner's supply, and the current that the supplies give it", body, control)
+
+
 # THE SIGNOFF BENCHES
 
 def output_cells(cells=None):
     cells = cells or netlist.load(REPOSITORY / "cells.toml")
     return [cell["name"] for cell in cells.get("cell", []) if cell.get("kind") == "output"]
+
+
+def rail_cells(cells=None):
+    cells = cells or netlist.load(REPOSITORY / "cells.toml")
+    return [cell["name"] for cell in cells.get("cell", []) if cell.get("kind") in netlist.RAIL_KINDS]
 
 
 def short(cell):
@@ -275,6 +291,8 @@ def bench_decks(cells=None):
     for cell in output_cells(cells):
         decks[f"tri_{short(cell)}.sp"] = tri_deck(cell, OUR_GATES, finger)
         decks[f"drive_{short(cell)}.sp"] = drive_deck(cell)
+    for cell in rail_cells(cells):
+        decks[f"rails_{short(cell)}.sp"] = rails_deck(cell)
     return decks
 
 
