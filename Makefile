@@ -1,6 +1,7 @@
 OUTPUTS := rota_out2_dfg rota_out2_gc
 SPACERS := rota_fill rota_corner
 CELLS := $(OUTPUTS) $(SPACERS)
+SAMPLE := rota_ring_sample
 PYTHON := python3
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
@@ -23,6 +24,13 @@ build/gds/%.gds: layout/rota.rb layout/band.rb layout/devices.rb layout/spacers.
 
 build/cdl/%.cdl: $(SOURCES)
 	$(PYTHON) -m rota.netlist $* --out build/cdl
+
+# the abutted sample, from our cells' GDS and the kit's own
+build/gds/$(SAMPLE).gds: layout/ring_sample.rb layout/devices.rb rota/sample.py cells.toml $(GDS)
+	klayout -b -r layout/ring_sample.rb -rd out=$@
+
+build/cdl/$(SAMPLE).cdl: rota/sample.py cells.toml $(CELLS:%=cdl/%.cdl)
+	$(PYTHON) -m rota.sample --out build/cdl
 
 build/lef/rota.lef: $(GDS) rota/lef.py rota/gds.py rota/kitlef.py
 	$(PYTHON) -m rota.lef --out $@ $(GDS)
@@ -55,11 +63,12 @@ decks:
 	$(PYTHON) -m rota.bench.decks --out build/benches
 
 # undriven finger gates, body taps, gateless diffusion and the tied double
-# guard rings of every output cell
-qa: $(OUTPUTS:%=build/gds/%.gds)
+# guard rings of every output cell, and the rails of the abutted sample
+qa: $(OUTPUTS:%=build/gds/%.gds) build/gds/$(SAMPLE).gds
 	@status=0; for cell in $(OUTPUTS); do \
 	  klayout -b -r qa/rota_qa.drc -rd input=build/gds/$$cell.gds -rd report=build/qa/$$cell.lyrdb || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) -m rota.sample --rails build/gds/$(SAMPLE).gds || status=1; exit $$status
 
 # pre-driver delays and shifter flips, schematic and extracted, beside the kit's cell
 timing: $(EXTRACTED)
@@ -96,8 +105,8 @@ cell:
 	signoff extract signoff/rota.toml $(CELL)
 
 # copy the views and decks just built over the committed ones
-views: $(CDL) build/lef/rota.lef decks $(VIEWS)
-	cp $(CDL) cdl/
+views: $(CDL) build/cdl/$(SAMPLE).cdl build/lef/rota.lef decks $(VIEWS)
+	cp $(CDL) build/cdl/$(SAMPLE).cdl cdl/
 	cp build/lef/rota.lef lef/rota.lef
 	cp build/benches/*.sp benches/
 	cp $(LIBERTY) lib/
@@ -107,7 +116,7 @@ views: $(CDL) build/lef/rota.lef decks $(VIEWS)
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: $(GDS) $(CDL) build/lef/rota.lef decks $(VIEWS)
+signoff: $(GDS) $(CDL) build/gds/$(SAMPLE).gds build/cdl/$(SAMPLE).cdl build/lef/rota.lef decks $(VIEWS)
 	signoff run signoff/rota.toml
 
 test: pytest

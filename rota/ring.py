@@ -25,15 +25,14 @@ CORE_MARGIN = 20.0
 OFFSET = 0.0
 
 # MASTERS AND SITES
-# The kit's corner and fillers stand in until rota_corner and rota_fill are
-# in lef/rota.lef. The kit's fillers are narrower than rota_padSite, so the
-# east and west rows, where the gaps are, stay on the kit's 1 um site.
-CORNER = "sg13g2_Corner"
-CORNER_SITE = "sg13g2_cornerSite"
-FILL = ("sg13g2_Filler10000", "sg13g2_Filler4000", "sg13g2_Filler2000",
-        "sg13g2_Filler1000", "sg13g2_Filler400", "sg13g2_Filler200")
+# Every row is on our sites, with rota_corner in the corners and the 80 um
+# rota_fill in the gaps. place_io_fill counts a filler in whole sites, and a
+# kit filler on a rota_padSite row crashed OpenROAD 26Q2 (doc/ring.rst).
+CORNER = "rota_corner"
+CORNER_SITE = "rota_cornerSite"
+FILL = ("rota_fill",)
 NORTH_SOUTH_SITE = "rota_padSite"
-EAST_WEST_SITE = "sg13g2_ioSite"
+EAST_WEST_SITE = "rota_padSite"
 
 # RING
 # Every kit pad stands between two ROTA cells, since two kit cells side by

@@ -211,6 +211,15 @@ def rail_nets(path):
     return found
 
 
+# Pieces over all four rails, four when each is one net, and pairs of rails
+# that share a net
+def rail_figures(found):
+    pieces = sum(len(found.get(name, set())) for name in RAILS)
+    joined = sum(1 for name in RAILS for other in RAILS
+                 if name < other and found.get(name, set()) & found.get(other, set()))
+    return {"rail_pieces": pieces, "rails_joined": joined}
+
+
 def check_rails(found):
     problems = []
     for name in RAILS:
@@ -234,7 +243,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.rails:
-            problems = check_rails(rail_nets(args.rails))
+            found = rail_nets(args.rails)
+            problems = check_rails(found)
+            for name, value in rail_figures(found).items():
+                print(f"{name} = {value}")
             for problem in problems:
                 print(f"sample rails: {problem}", file=sys.stderr)
             if not problems:

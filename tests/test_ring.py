@@ -95,7 +95,7 @@ def test_unknown_master_and_site_fail():
 
 def test_fill_narrower_than_its_site_is_refused():
     with pytest.raises(ring.RingError, match="sg13g2_Filler10000 \\(50 um\\) is narrower than rota_padSite"):
-        ring.make_plan(east_west_site=ring.NORTH_SOUTH_SITE)
+        ring.make_plan(fill=["sg13g2_Filler10000"])
 
 
 def test_fill_off_its_site_width_is_refused():

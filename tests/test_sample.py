@@ -102,17 +102,20 @@ def test_abutted_rails_are_one_net_each(tmp_path):
     found = sample.rail_nets(sample_rails.write(tmp_path / "clean.gds"))
     assert sample.check_rails(found) == []
     assert all(len(found[net]) == 1 for net in sample.RAILS)
+    assert sample.rail_figures(found) == {"rail_pieces": 4, "rails_joined": 0}
 
 
 # A 1 um gap at the junction splits iovdd into its two cells' pieces
 def test_rail_cut_at_a_junction_fails(tmp_path):
-    problems = sample.check_rails(sample.rail_nets(sample_rails.write(tmp_path / "cut.gds", cut="iovdd")))
-    assert problems == ["iovdd is 2 pieces of metal, not one"]
+    found = sample.rail_nets(sample_rails.write(tmp_path / "cut.gds", cut="iovdd"))
+    assert sample.check_rails(found) == ["iovdd is 2 pieces of metal, not one"]
+    assert sample.rail_figures(found) == {"rail_pieces": 5, "rails_joined": 0}
 
 
 def test_rails_bridged_through_a_via_fail(tmp_path):
-    problems = sample.check_rails(sample.rail_nets(sample_rails.write(tmp_path / "bridge.gds", bridge=True)))
-    assert problems == ["vdd and vss are one net in metal"]
+    found = sample.rail_nets(sample_rails.write(tmp_path / "bridge.gds", bridge=True))
+    assert sample.check_rails(found) == ["vdd and vss are one net in metal"]
+    assert sample.rail_figures(found) == {"rail_pieces": 4, "rails_joined": 1}
 
 
 def test_rail_without_a_label_fails(tmp_path):
