@@ -40,7 +40,7 @@ First review (R1 to R8)
      - Two kit cells side by side leave 0.175 um between contacts against the 0.18 um of Cnt.b.
      - medium
      - A ROTA cell stands between every two kit cells in the ring sample, and the datasheet says so.
-     - DRC of rota_ring_sample in signoff, still to come (row plan:cell:rota_ring_sample).
+     - DRC of rota_ring_sample in signoff, which passes with every kit cell between two ROTA cells. signoff cannot extract the sample, because the kit's cells tie vss to the substrate that iovss taps, so its LVS waits in signoff/pending as a 'tool:' row and our rail check stands in (rota/sample.py, ``make qa``).
    * - R6
      - Labels on the probe nets would give rota_out2_dfg 12 LEF pins against 6 ports.
      - medium
@@ -76,7 +76,7 @@ The supply-order runs use gear integration, because with ngspice's default trape
      - ``python3 -m rota.supply_order`` runs the case at tt on cdl/rota_out2_dfg.cdl and on the kit's sg13g2_IOPadOut4mA and sg13g2_IOPadTriOut4mA. IOVDD ramps to 3.3 V in 1 us with vdd at 0, c2p and c2p_en low, and the pad on 10 kOhm to 1.65 V. Each cell starts once from each latch state, and vdd ramps to 1.2 V from 2 to 3 us. With vdd absent, the losing latch node strands at 1.19 to 1.70 V, which the next stage reads as high, so no cell follows its starting state. rota_out2_dfg pulls the pad to 15 mV and sinks 0.16 mA. The kit's sg13g2_IOPadTriOut4mA drives the pad to 3.26 V with c2p_en low from both states, and goes high impedance only once vdd is up. The case holds, and the kit's own tri-state cell has it too. rota_out8_tri must force its enable shifter off from the iovdd domain while vdd is absent (row plan:cell:rota_out8_tri).
    * - S2
      - The only ROTA fill is 80 um wide, so a ring whose gaps are off the 80 um pitch must put a kit filler against a kit supply pad, which breaks Cnt.b.
-     - Not simulated, as no fill cell exists yet. The kit-to-kit spacing is the one of R5. rota_fill will also come at 2, 3, 5, 10, 20 and 50 um (C5), and the ring sample will hold gaps off the pitch (row plan:case:narrow_fill).
+     - Not simulated. rota_fill exists at 80 um only (doc/spacers.rst), and the ring placement (doc/ring.rst) fills its gaps with it. The kit-to-kit spacing is the one of R5. rota_fill will also come at 2, 3, 5, 10, 20 and 50 um (C5), and the ring sample will hold gaps off the pitch (row plan:case:narrow_fill).
    * - S3
      - The disable arcs measure the 10 kOhm test load. 10 kOhm x 10 pF x ln(1/0.9) is 10.5 ns before the pad moves 10% of vddio, even with an instant turn-off.
      - Checked by the arithmetic above, not simulated. A measure of the driver's current at the pad port sees the pad capacitance instead (C4), so the disable arc of rota_out8_tri will end when the driven gate crosses its Vth (row plan:case:disable_arc).
@@ -158,7 +158,7 @@ C4 and C5 wait for cells not drawn yet.
      - A 1 um fill has TopMetal1 and TopMetal2 rails 1.0 um wide, under TM1.a (1.64 um) and TM2.a (2.0 um).
      - medium
      - The plan has fills of 2, 3, 5, 10, 20, 50 and 80 um, and no 1 um gap.
-     - DRC of every fill and of the ring sample, not built (row plan:case:narrow_fill).
+     - DRC of rota_fill at 80 um and of the ring sample in signoff. The narrower fills are not drawn (row plan:case:narrow_fill).
 
 ``python3 -m rota.arrays build/gds/rota_out2_dfg.gds build/gds/rota_out2_gc.gds`` gives the same figures for both cells.
 

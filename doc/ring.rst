@@ -21,13 +21,13 @@ Pads run from west to east and from south to north.
      - rota_padSite
      - rota_out2_dfg, sg13g2_IOPadIOVdd, rota_out2_gc, sg13g2_IOPadIOVss, rota_out2_dfg
    * - east
-     - sg13g2_ioSite
+     - rota_padSite
      - rota_out2_gc, rota_out2_dfg, and 240 um of fill
    * - south
      - rota_padSite
      - rota_out2_gc, sg13g2_IOPadVdd, rota_out2_dfg, sg13g2_IOPadVss, rota_out2_gc
    * - west
-     - sg13g2_ioSite
+     - rota_padSite
      - rota_out2_dfg, rota_out2_gc, and 240 um of fill
 
 The netlist ties only pad and c2p of our cells, to ports.
@@ -61,9 +61,8 @@ What the check asks
 Results
 -------
 
-In our run, with OpenROAD 26Q2, the check passed.
+``make ring`` on the commit that drew rota_corner and rota_fill passed the check with OpenROAD 26Q2, with rota_corner on rota_cornerSite in every corner row and rota_fill on every gap.
 place_pads printed ``Placed 5 pads in IO_NORTH.``, ``Placed 2 pads in IO_EAST.`` and the same for south and west, and neither place_corners nor place_io_fill printed anything.
-OpenROAD took about 0.3 s.
 
 .. list-table::
    :header-rows: 1
@@ -73,27 +72,23 @@ OpenROAD took about 0.3 s.
    * - IO_NORTH
      - 2 rota_out2_dfg, 1 rota_out2_gc, 1 sg13g2_IOPadIOVdd, 1 sg13g2_IOPadIOVss
    * - IO_EAST
-     - 1 rota_out2_dfg, 1 rota_out2_gc, 3 sg13g2_Filler10000, 3 sg13g2_Filler4000, 3 sg13g2_Filler2000
+     - 1 rota_out2_dfg, 1 rota_out2_gc, 3 rota_fill
    * - IO_SOUTH
      - 1 rota_out2_dfg, 2 rota_out2_gc, 1 sg13g2_IOPadVdd, 1 sg13g2_IOPadVss
    * - IO_WEST
-     - 1 rota_out2_dfg, 1 rota_out2_gc, 3 sg13g2_Filler10000, 3 sg13g2_Filler4000, 3 sg13g2_Filler2000
+     - 1 rota_out2_dfg, 1 rota_out2_gc, 3 rota_fill
    * - each corner row
-     - 1 sg13g2_Corner
+     - 1 rota_corner
 
-place_pads spaced the two pads of the east and west sides evenly, leaving three gaps of 80 um, and place_io_fill closed each with 50, 20 and 10 um fillers.
+place_pads spaced the two pads of the east and west sides evenly, leaving three gaps of 80 um, and place_io_fill closed each with one rota_fill.
 Each rail came out as one special net, named after the north-west corner (IO_CORNER_NORTH_WEST_INST.iovdd_RING and so on).
 
-Stand-ins and their limits
---------------------------
+Before our corner and fill were drawn
+-------------------------------------
 
-lef/rota.lef holds neither rota_corner, rota_fill nor rota_cornerSite yet.
-Until it does, the kit's sg13g2_Corner on sg13g2_cornerSite and the kit's sg13g2_Filler* stand in, and the test's name lists the masters it ran with.
+The first version of the placement ran with the kit's sg13g2_Corner on sg13g2_cornerSite and the kit's sg13g2_Filler* in their place, and passed the same check.
 
-- OpenROAD 26Q2 crashes in place_io_fill (``Signal 11 received``, with a stack through ``pad::ICeWall::placeFiller`` and ``odb::dbInst::setOrient``) when a fill master is narrower than its row's site. We saw it with every kit filler on a rota_padSite row. OpenROAD's public source counts each master's width in whole sites, so a 50 um filler on an 80 um site counts as none and is created again at one spot until the name repeats. No kit filler is 80 um wide, so the stand-ins cannot fill a rota_padSite row, and the plan step refuses a fill master narrower than, or not a whole number of, the site of a side that has a gap.
-- That is why the east and west rows, where the gaps are, use the kit's 1 um sg13g2_ioSite today, while the north and south rows, which the pads fill, use rota_padSite.
+- OpenROAD 26Q2 crashes in place_io_fill (``Signal 11 received``, with a stack through ``pad::ICeWall::placeFiller`` and ``odb::dbInst::setOrient``) when a fill master is narrower than its row's site. We saw it with every kit filler on a rota_padSite row. OpenROAD's public source counts each master's width in whole sites, so a 50 um filler on an 80 um site counts as none and is created again at one spot until the name repeats. The plan step therefore refuses a fill master narrower than, or not a whole number of, the site of a side that has a gap.
+- The east and west rows, where the gaps are, took the kit's 1 um sg13g2_ioSite then, and the kit's fillers closed each 80 um gap with 50, 20 and 10 um.
 - make_io_sites leaves the east and west rows unturned when their site differs from the north and south site. Without a turn, the pads on those sides stood upright, two corners were skipped (``[WARNING PAD-0044] Skipping corner cell placement in IO_CORNER_NORTH_WEST due to overlapping instances``), and the fill failed (``[ERROR PAD-0030] Unable to fill gap completely 180.000um -> 253.000um in row IO_EAST``). flow/ring.tcl therefore passes ``-rotation_horizontal MXR90`` when the two sites differ, which gives the east and west rows the orientations W and FW that they get when the sites are the same.
-
-When rota_corner, rota_cornerSite and an 80 um rota_fill are in lef/rota.lef, CORNER, CORNER_SITE and FILL in rota/ring.py take them, and EAST_WEST_SITE can become rota_padSite, since the east and west gaps are whole pad sites.
-A trial plan with both sites on rota_padSite, kept outside the repository and with rota_out2_gc given as the only fill master for want of an 80 um filler, placed and passed the check with no turn given.
-The narrower rota_fill widths need the 1 um site for the same reason as the kit's fillers.
+- The narrower rota_fill widths of the plan (row plan:case:narrow_fill) will need a 1 um site, for the same reason as the kit's fillers.

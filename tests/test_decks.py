@@ -21,10 +21,14 @@ def test_every_deck_opens_with_a_title_and_says_it_is_written():
         assert written == decks.WRITTEN, name
 
 
+# A bench runs either a deck we write or a command of ours
 def test_every_signoff_bench_has_its_written_deck():
     with open(netlist.REPOSITORY / "signoff" / "rota.toml", "rb") as file:
         benches = tomllib.load(file)["bench"]
-    assert {bench["deck"].removeprefix("benches/") for bench in benches} <= set(DECKS)
+    assert all(("deck" in bench) != ("command" in bench) for bench in benches)
+    assert {bench["deck"].removeprefix("benches/") for bench in benches if "deck" in bench} <= set(DECKS)
+    assert [bench["command"] for bench in benches if "command" in bench] == [
+        "python3 -m rota.sample --rails build/gds/rota_ring_sample.gds"]
 
 
 @pytest.mark.parametrize("mode, grounded, floating, sign", (

@@ -550,3 +550,11 @@ def test_datasheet_puts_the_kit_figures_beside_ours(tmp_path):
 def test_wrong_kit_fails():
     with pytest.raises(datasheet.DatasheetError, match="nokit"):
         datasheet.kit_libraries([tables.read(TT)], "nokit")
+
+
+def test_datasheet_lists_the_fill_and_corner_of_the_lef(tmp_path):
+    text = datasheet.text([TT, SS], datasheet.REPOSITORY / "cells.toml", datasheet.REPOSITORY / "lef" / "rota.lef")
+    section = text[text.index("Fill and corner"):text.index("Placement")]
+    assert "   * - rota_fill\n     - spacer\n     - 80 x 180\n" in section
+    assert "   * - rota_corner\n     - corner\n     - 180 x 180\n" in section
+    assert "rota_ring_sample" not in text

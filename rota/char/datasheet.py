@@ -317,8 +317,25 @@ def kit_section(libraries, kit_found):
     ]
 
 
+# The fill and corner cells of the ring, which have no Liberty cell
+def ring_cells_section(grades, sizes):
+    uses = {"spacer": "closes an 80 um gap and carries the ring rails and their taps across it",
+            "corner": "turns the ring rails round a corner of the ring, from its right edge to its top edge"}
+    rows = [[name, cell["kind"], size(sizes[name]), uses[cell["kind"]]]
+            for name, cell in grades.items() if cell["kind"] in uses and name in sizes]
+    if not rows:
+        return []
+    return [
+        *heading("Fill and corner", "-"),
+        "These cells hold the ring rails and the substrate and well taps under them, and no device, so they have no "
+        "Liberty or Verilog view.",
+        "",
+        *list_table(["cell", "kind", "size um", "use"], rows),
+    ]
+
+
 def placement_section(grades, site, sizes):
-    spacers = [name for name, cell in grades.items() if cell["kind"] != "output"]
+    spacers = [name for name, cell in grades.items() if cell["kind"] in ("spacer", "corner")]
     placed = [name for name in spacers if name in sizes]
     absent = [name for name in spacers if name not in sizes]
     between = "a ROTA output cell" + "".join(f" or {name}" for name in placed if grades[name]["kind"] == "spacer")
@@ -330,7 +347,11 @@ def placement_section(grades, site, sizes):
         "sg13g2_IOPadIOVdd stop 0.175 um from those of any neighbour, against the 0.18 um of the rule (design review R5). "
         f"Keep {between} between any two kit cells.",
         "- Leave no 1 um gap. A 1 um fill would carry TopMetal1 and TopMetal2 rails 1.0 um wide, under the 1.64 um of "
-        "TM1.a and the 2.0 um of TM2.a (design review C5).",
+        "TM1.a and the 2.0 um of TM2.a (design review C5). rota_fill comes at 80 um only so far, so gaps off the 80 um "
+        "pitch have no ROTA fill yet.",
+        "- In OpenROAD, make the IO rows on rota_padSite with rota_cornerSite at the corners, and give place_corners "
+        "rota_corner and place_io_fill rota_fill. place_io_fill with a kit filler on a rota_padSite row crashed "
+        "OpenROAD 26Q2 in our ring placement (doc/ring.rst).",
     ]
     if absent:
         lines.append(f"- cells.toml lists {' and '.join(absent)}, which lef/rota.lef does not carry yet.")
@@ -392,6 +413,7 @@ def text(liberty_paths, cells_path, lef_path, kit=spice.KIT):
             *grades_section(libraries, grades),
             *figures_section(libraries, limits),
             *kit_section(libraries, kit_found),
+            *ring_cells_section(grades, sizes),
             *placement_section(grades, site, sizes),
         ]
     except (tables.LibertyError, verilog.VerilogError) as error:

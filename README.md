@@ -10,6 +10,9 @@ The gc cells tie it straight to the opposite rail.
 | --- | --- | --- | --- |
 | rota_out2_dfg | 2 mA | dfg network, with MK2 on the PMOS side | drawn, DRC, LVS and QA deck clean, ESD benches at 8.0 V and at both ends of the ramp range, tri-state and drive benches met |
 | rota_out2_gc | 2 mA | gc tie | drawn, DRC, LVS and QA deck clean, ESD benches at 8.0 V and at the high end of the ramp range, tri-state and drive benches met |
+| rota_fill | 80 um spacer | no fingers | drawn, DRC, LVS and LEF clean, rails bench met (doc/spacers.rst) |
+| rota_corner | corner | no fingers | drawn, DRC, LVS and LEF clean, rails bench met (doc/spacers.rst) |
+| rota_ring_sample | abutment sample with the kit's supply pads and sg13g2_IOPadIn | not a library cell | DRC clean, rails one net each in metal. signoff cannot extract it (signoff/pending) |
 
 The drawn pair follows the plan's layout rules for guard-ring ties, drain ballast, drain-line width, LEF obstructions and the c2p pin, and its pre-driver timing target (doc/predriver.rst).
 Its ESD-mode, tri-state and drive figures stand beside the kit's sg13g2_IOPadOut4mA in doc/esd.rst.
@@ -30,8 +33,8 @@ On a fresh machine, from the repository's root:
 `make bench` runs `python3 -m rota.bench.beside`, which puts the kit's sg13g2_IOPadOut4mA through the tri-state and drive decks and runs the models deck. It reads the ESD, tri-state and drive runs that signoff's spec check left in build/signoff/rota/spec, so each signoff deck runs once, and cross-checks them as doc/esd.rst says. It writes build/bench/report.txt, and fails when a cross-check is missed or a run of signoff is missing. Where no signoff run has left a report, it first runs `signoff run signoff/rota.toml --only spec`.
 `make doc` draws the PS-mode gate of both 2 mA cells from signoff's runs into build/doc/esd_ps_ntie.png.
 `make study` runs the ramp-family study (`python3 -m rota.study.ramp_family`), 60 ESD runs of rota_out2_dfg over the ramp range of the plan, outside CI. It writes build/study/ramp_family/table.rst and fails when a run fails or an inner point of the range is worse than both ends (doc/esd.rst).
-`make qa` runs our QA deck, qa/rota_qa.drc, on every output cell. It fails when an output finger's gate sits on a rail or carries a body tap, when diffusion with no gate joins two nets, or when an output array lacks its double guard ring or a ring is not tied along its whole length (doc/qa.rst).
-`make ring` places a pad ring of both cells among the kit's four supply pads with OpenROAD's pad commands (flow/ring.tcl) and checks the placed DEF, build/ring/ring.def, site by site (doc/ring.rst). It fails when an instance is off its site or its side's orientation, when two overlap, when a side has a gap, when a planned pad is missing, when a kit pad touches another kit cell, or when a rail is not one net around the ring.
+`make qa` runs our QA deck, qa/rota_qa.drc, on every output cell. It fails when an output finger's gate sits on a rail or carries a body tap, when diffusion with no gate joins two nets, or when an output array lacks its double guard ring or a ring is not tied along its whole length (doc/qa.rst). It then runs `python3 -m rota.sample --rails build/gds/rota_ring_sample.gds`, which fails unless each of vss, vdd, iovss and iovdd is one net in metal across the abutted sample and no two are joined.
+`make ring` places a pad ring of both cells among the kit's four supply pads, with rota_corner at the corners and rota_fill in the gaps, with OpenROAD's pad commands (flow/ring.tcl) and checks the placed DEF, build/ring/ring.def, site by site (doc/ring.rst). It fails when an instance is off its site or its side's orientation, when two overlap, when a side has a gap, when a planned pad is missing, when a kit pad touches another kit cell, or when a rail is not one net around the ring.
 `make cell CELL=rota_out2_dfg` rebuilds one cell's layout, schematic and extraction.
 `make views` copies the rebuilt CDL, LEF, bench decks, Liberty, Verilog and datasheet over the committed ones after a change. signoff's rebuilt check fails while a committed view differs from the rebuilt one.
 `python3 -m rota.arrays build/gds/*.gds` prints each cell's guard-ring ties, contact-to-gate spacings, drain-line widths and the cuts of every output strip and drain line. It fails below the limits in template.toml, below the full Cont and Via1 columns that the kit's cut rules fit (read from the kit's DRC rule file), and on a drain line that is open over its strip or cut off from the pad.
@@ -56,7 +59,7 @@ Every ngspice run sets PDK=ihp-sg13g2, because the machine's default PDK names a
 | path | contents |
 | --- | --- |
 | template.toml, cells.toml | template and grade table |
-| rota/ | kit LEF reader, sizing run, netlist and LEF writers, output array and guard-ring measure, ngspice runner, supply-order study, ring plan and its check, DEF reader |
+| rota/ | kit LEF reader, sizing run, netlist and LEF writers, output array and guard-ring measure, ngspice runner, supply-order study, ring plan and its check, DEF reader, ring sample placement, schematic and rail check |
 | rota/bench/ | bench deck writer, waveform measures, the figures that signoff's benches print, the pre-driver timing run, the bench run beside the kit, and the energy run |
 | rota/study/ | studies whose results go into doc/, so far the ramp-family study |
 | rota/char/ | characteriser, Liberty writer and reader, Verilog and datasheet writers |
