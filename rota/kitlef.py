@@ -28,16 +28,21 @@ class KitError(Exception):
 # TOKENS
 
 class Tokens:
+    error = KitError
+
     def __init__(self, text, source):
         self.source = source
         self.words = []
         self.position = 0
         for line_number, line in enumerate(text.splitlines(), start=1):
-            line = line.split("#", 1)[0].replace(";", " ; ")
+            line = self.uncommented(line).replace(";", " ; ")
             self.words.extend((word, line_number) for word in line.split())
 
+    def uncommented(self, line):
+        return line.split("#", 1)[0]
+
     def fail(self, line, message):
-        return KitError(f"{self.source}:{line}: {message}")
+        return self.error(f"{self.source}:{line}: {message}")
 
     def next(self, inside):
         if self.position >= len(self.words):

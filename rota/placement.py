@@ -1,5 +1,7 @@
 import pathlib
 
+from . import kitlef
+
 ORIENTATIONS = ("N", "S", "E", "W", "FN", "FS", "FE", "FW")
 PLACED = ("PLACED", "FIXED", "COVER")
 STATEMENTS = ("VERSION", "DIVIDERCHAR", "BUSBITCHARS", "TECHNOLOGY", "TRACKS", "GCELLGRID", "HISTORY")
@@ -16,41 +18,15 @@ class PlacementError(Exception):
 
 # TOKENS
 
-class Tokens:
-    def __init__(self, text, source):
-        self.source = source
-        self.words = []
-        self.position = 0
-        for line_number, line in enumerate(text.splitlines(), start=1):
-            if line.lstrip().startswith("#"):
-                continue
-            line = line.replace(";", " ; ")
-            self.words.extend((word, line_number) for word in line.split())
+# DEF reads as LEF does, but only whole lines are comments
+class Tokens(kitlef.Tokens):
+    error = PlacementError
 
-    def fail(self, line, message):
-        return PlacementError(f"{self.source}:{line}: {message}")
-
-    def more(self):
-        return self.position < len(self.words)
+    def uncommented(self, line):
+        return "" if line.lstrip().startswith("#") else line
 
     def peek(self):
         return self.words[self.position][0] if self.more() else None
-
-    def next(self, inside):
-        if not self.more():
-            line = self.words[-1][1] if self.words else 0
-            raise self.fail(line, f"file ends inside {inside}")
-        word = self.words[self.position]
-        self.position += 1
-        return word
-
-    def statement(self, inside):
-        words = []
-        while True:
-            word, line = self.next(inside)
-            if word == ";":
-                return words
-            words.append(word)
 
     def expect(self, expected, inside):
         word, line = self.next(inside)
