@@ -175,7 +175,7 @@ Sign-off
 --------
 
 ``signoff run signoff/rota.toml`` (``make signoff``) reads lib/ at each corner, with verilog/rota.v and pad levels of 10% and 90% of vddio, and simulates again.
-On the commit that committed these views its liberty check passed 30 of 30 items, logic 9 of 9 and arcs 32 of 32, and rebuilt found lib/, verilog/rota.v and doc/datasheet.rst equal to the rebuilt ones.
+In the CI run on a clean clone of 5a86c18, which committed these views, its liberty check passed 30 of 30 items, logic 9 of 9 and arcs 32 of 32, and rebuilt found lib/, verilog/rota.v and doc/datasheet.rst equal to the rebuilt ones.
 
 - The arcs check measures the pad against vddio, so the Liberty thresholds serve a pad cell as they stand and no 'tool:' row is needed.
 - Its delays and slews agree with our tables within 0.5%, its c2p capacitance within 0.1%, and its rise plus fall energy within 0.1%.

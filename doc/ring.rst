@@ -61,7 +61,7 @@ What the check asks
 Results
 -------
 
-``make ring`` on the commit that drew rota_corner and rota_fill passed the check with OpenROAD 26Q2, with rota_corner on rota_cornerSite in every corner row and rota_fill on every gap.
+``make ring`` on 3a44211, which gave the ring rota_corner and rota_fill, passed the check with OpenROAD 26Q2, with rota_corner on rota_cornerSite in every corner row and rota_fill on every gap.
 place_pads printed ``Placed 5 pads in IO_NORTH.``, ``Placed 2 pads in IO_EAST.`` and the same for south and west, and neither place_corners nor place_io_fill printed anything.
 
 .. list-table::

@@ -72,12 +72,14 @@ Its post, ``python3 -m rota.bench.rails CELL``, reads the extracted netlist from
      - 0
      - 0
 
+The figures above come from ``signoff run signoff/rota.toml --only logic,liberty,arcs`` on cbf46a2, the commit that drew both cells, and the CI run on a clean clone of 13d8439 met the same rows.
 verilog/rota.v, which rota/char/verilog.py writes from the Liberty, has no module for either cell, so their [[cell]] entries set ``verilog = ""``.
 Their rails come in pieces that the ring joins, so their entries give ``joined`` for all four ports.
 
 Abutment
 --------
 
+These probes ran outside the repository on the cells of cbf46a2, with the layouts written to a scratch folder.
 We laid rota_out2_dfg, rota_fill and rota_out2_gc in a row, and rota_corner with rota_out2_dfg in R0 on its right edge and rota_out2_gc on its top edge, once in MXR90 and once in R270.
 We ran the kit's KLayout decks on each layout with the switches that signoff uses, the main deck's front-end run in deep mode, its back-end run and sg13g2_maximal.drc.
 
