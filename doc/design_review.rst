@@ -73,7 +73,7 @@ The supply-order runs use gear integration, because with ngspice's default trape
      - what we ran or read, and where it stands
    * - S1
      - With IOVDD up and vdd at 0 the input inverter gives 0 V on both inputs of the level shifter, so the latch settles by leakage and rota_out8_tri could be enabled while c2p_en is low.
-     - ``python3 -m rota.supply_order`` runs the case at tt on cdl/rota_out2_dfg.cdl and on the kit's sg13g2_IOPadOut4mA and sg13g2_IOPadTriOut4mA. IOVDD ramps to 3.3 V in 1 us with vdd at 0, c2p and c2p_en low, and the pad on 10 kOhm to 1.65 V. Each cell starts once from each latch state, and vdd ramps to 1.2 V from 2 to 3 us. With vdd absent, the losing latch node strands at 1.19 to 1.70 V, which the next stage reads as high, so no cell follows its starting state. rota_out2_dfg pulls the pad to 15 mV and sinks 0.16 mA. The kit's sg13g2_IOPadTriOut4mA drives the pad to 3.26 V with c2p_en low from both states, and goes high impedance only once vdd is up. The case holds, and the kit's own tri-state cell has it too. rota_out8_tri must force its enable shifter off from the iovdd domain while vdd is absent (row plan:cell:rota_out8_tri).
+     - ``python3 -m rota.study.supply_order`` runs the case at tt on cdl/rota_out2_dfg.cdl and on the kit's sg13g2_IOPadOut4mA and sg13g2_IOPadTriOut4mA. IOVDD ramps to 3.3 V in 1 us with vdd at 0, c2p and c2p_en low, and the pad on 10 kOhm to 1.65 V. Each cell starts once from each latch state, and vdd ramps to 1.2 V from 2 to 3 us. With vdd absent, the losing latch node strands at 1.19 to 1.70 V, which the next stage reads as high, so no cell follows its starting state. rota_out2_dfg pulls the pad to 15 mV and sinks 0.16 mA. The kit's sg13g2_IOPadTriOut4mA drives the pad to 3.26 V with c2p_en low from both states, and goes high impedance only once vdd is up. The case holds, and the kit's own tri-state cell has it too. rota_out8_tri must force its enable shifter off from the iovdd domain while vdd is absent (row plan:cell:rota_out8_tri).
    * - S2
      - The only ROTA fill is 80 um wide, so a ring whose gaps are off the 80 um pitch must put a kit filler against a kit supply pad, which breaks Cnt.b.
      - Not simulated. rota_fill exists at 80 um only (doc/spacers.rst), and the ring placement (doc/ring.rst) fills its gaps with it. The kit-to-kit spacing is the one of R5. rota_fill will also come at 2, 3, 5, 10, 20 and 50 um (C5), and the ring sample will hold gaps off the pitch (row plan:case:narrow_fill).

@@ -101,6 +101,7 @@ Figures from ``make timing`` on the layout and CDL of bc23cd0, which sized the c
 
 - With lsb high the pad sits at 3.28 V and sources 0.16 mA into the 10 kOhm, which is nearly all of that current. With lsa high the pad sits low and the current is the first stage's.
 - rota_out2_gc gives the same figures within 1 ps, 0.01 pJ and 1 uA, and the run chooses three stages for it too.
+- The timing run builds these decks with the supply-order study's own deck writer (rota/study/supply_order.py). The study itself, run on cdl/rota_out2_dfg.cdl without wiring allowances on the commit that moved it into rota/study, gives 0.059 mA from IOVDD with lsa high and 0.163 mA with lsb high, where sg13g2_IOPadOut4mA draws 0.448 and 0.161 mA.
 - Every count of every cell flips at both corners.
 - One stage is faster and cheaper per cycle in the 2 mA cells, because the wiring of the two extra nodes outweighs the smaller gate area in front of the last stage. Three stages cost 0.6 pJ more per cycle, but with lsa high they draw 0.018 mA with vdd absent against 1.249 mA, so the run chooses three.
 - We drew the 2 mA pair with one stage before the run read the current with vdd absent. Its extracted rota_out2_dfg rose in 0.984 ns and fell in 0.878 ns at tt, and drew 17.50 pJ per cycle with no load in the energy run below.

@@ -2,7 +2,8 @@ import dataclasses
 
 import pytest
 
-from rota import spice, supply_order
+from rota import spice
+from rota.study import supply_order
 
 OURS, KIT_OUT, KIT_TRI = supply_order.study_cells()
 
@@ -12,7 +13,8 @@ def lines_of(cell, state):
 
 
 def good_output(**changes):
-    values = {"pad_v_early": 0.015, "pad_ma_early": 0.1635, "pad_v_late": 0.015, "pad_ma_late": 0.1635}
+    values = {"pad_v_early": 0.015, "pad_ma_early": 0.1635, "pad_v_late": 0.015, "pad_ma_late": 0.1635,
+              "iovdd_ma_early": 0.02, "iovdd_ma_late": 0.0}
     for time in ("early", "late"):
         values.update({f"high0_{time}": 3.3, f"low0_{time}": 1.2})
     values.update({"high0_start": 0.3, "low0_start": 0.0})
@@ -83,6 +85,7 @@ def test_good_output_reads():
     ({"pad_ma_early": "0.16.3"}, "garbled"),
     ({"low0_late": "failed"}, "garbled"),
     ({"pad_v_late": None}, "lacks pad_v_late"),
+    ({"iovdd_ma_early": None}, "lacks iovdd_ma_early"),
     ({"high0_start": None}, "lacks high0_start"),
     ({"high0_start": 0.0}, "did not take"),
 ))

@@ -120,7 +120,7 @@ def results_for(name, one, three, absent=(1e-4, 1e-4)):
         for corner in CORNERS.values():
             results[f"schematic_{name}_{stages}_{corner.name}"] = dict(values, iovdd_charge=-charge, vdd_charge=-1e-13)
         for state in (0, 1):
-            results[f"absent_{name}_{stages}_{state}"] = {"absent_iovdd": -current / (state + 1), "absent_pad_v": 0.0}
+            results[f"absent_{name}_{stages}_{state}"] = {"iovdd_ma_early": current * 1e3 / (state + 1), "pad_v_early": 0.0}
     return results
 
 
@@ -140,7 +140,7 @@ def test_least_iovdd_current_with_vdd_absent_is_chosen(absent, chosen):
 def test_absent_current_is_the_worse_latch_state():
     results = results_for("cell", (FIT, 7e-12), (FIT, 7e-12), (2e-3, 1e-3))
     assert timing.absent_ma("cell", 1, results) == pytest.approx(2.0)
-    results["absent_cell_1_1"]["absent_iovdd"] = -3e-3
+    results["absent_cell_1_1"]["iovdd_ma_early"] = 3.0
     assert timing.absent_ma("cell", 1, results) == pytest.approx(3.0)
 
 
@@ -226,11 +226,9 @@ def test_load_too_strong_for_its_pull_down_fails_the_run(tmp_path):
 
 
 def absent(tmp_path, stages, state):
-    tt = CORNERS["tt"]
     cell = cell_with(stages, "rota_out2_gc")
-    text = spice.corner_lib_lines(tt.name) + timing.schematic(cell, TEMPLATE, 4.66)
-    deck = timing.absent_deck("vdd absent", text, cell["name"], tt, state)
-    job = timing.Job(f"absent_{stages}_{state}", deck, ("absent_iovdd", "absent_pad_v"))
+    deck = timing.absent_deck(timing.schematic(cell, TEMPLATE, 4.66), cell["name"], state)
+    job = timing.Job(f"absent_{stages}_{state}", deck, timing.ABSENT_NAMES)
     return timing.run_job(job, tmp_path)[1]
 
 
@@ -238,9 +236,9 @@ def absent(tmp_path, stages, state):
 # the pad's, 10 kOhm from 1.65 V
 def test_current_with_vdd_absent_matches_the_pad_current(tmp_path):
     values = absent(tmp_path, 3, 1)
-    assert values["absent_pad_v"] > 3.2
-    pad_ma = (values["absent_pad_v"] - 1.65) / 10
-    assert -values["absent_iovdd"] * 1e3 == pytest.approx(pad_ma, rel=0.02)
+    assert values["pad_v_early"] > 3.2
+    pad_ma = (values["pad_v_early"] - 1.65) / 10
+    assert values["iovdd_ma_early"] == pytest.approx(pad_ma, rel=0.02)
 
 
 # With lsa high the pad sits low, and the one wide stage that reads the
@@ -248,5 +246,5 @@ def test_current_with_vdd_absent_matches_the_pad_current(tmp_path):
 def test_one_wide_stage_draws_more_with_vdd_absent(tmp_path):
     one = absent(tmp_path, 1, 0)
     three = absent(tmp_path, 3, 0)
-    assert three["absent_pad_v"] < 0.1
-    assert -one["absent_iovdd"] > 10 * -three["absent_iovdd"]
+    assert three["pad_v_early"] < 0.1
+    assert one["iovdd_ma_early"] > 10 * three["iovdd_ma_early"]

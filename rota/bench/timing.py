@@ -7,7 +7,8 @@ import pathlib
 import sys
 import tomllib
 
-from rota import netlist, spice, supply_order
+from rota import netlist, spice
+from rota.study import supply_order
 
 REPOSITORY = netlist.REPOSITORY
 RUN_FOLDER = REPOSITORY / "build" / "timing"
@@ -195,33 +196,17 @@ def drive_deck(title, models, cell, corner):
     ])
 
 
-# IOVDD up with vdd absent leaves both shifter inputs at 0 V, so the latch
-# node steered low floats and couples up with the IOVDD ramp. The stage that
-# reads it then conducts from IOVDD to IOVSS, more the wider that stage is.
-def absent_deck(title, models, cell, corner, state):
-    high, low = ("lsa", "lsb") if state == 0 else ("lsb", "lsa")
-    return "\n".join([
-        f"* {title}",
-        models.rstrip("\n"),
-        f".temp {corner.temp:g}",
-        ".options method=gear",
-        "vvss vss 0 0",
-        "vvdd vdd 0 0",
-        "viovss iovss 0 0",
-        f"viovdd iovdd 0 pwl(0 0 {supply_order.IOVDD_UP_US:g}u {corner.vddio:g})",
-        "vc2p c2p 0 0",
-        f"xcell vss vdd iovss iovdd c2p pad {cell}",
-        f"vother other 0 {supply_order.OTHER_CHIP_V:g}",
-        f"rother other pad {supply_order.OTHER_CHIP_OHM:g}",
-        f".ic v(xcell.{high})={supply_order.STEER_V:g} v(xcell.{low})=0",
-        ".control",
-        f"tran 10n {supply_order.EARLY_US:g}u",
-        f"meas tran absent_iovdd find i(viovdd) at={supply_order.EARLY_US:g}u",
-        f"meas tran absent_pad_v find v(pad) at={supply_order.EARLY_US:g}u",
-        ".endc",
-        ".end",
-        "",
-    ])
+# The supply-order study's case on a schematic. IOVDD up with vdd absent
+# leaves both shifter inputs at 0 V, so the latch node steered low floats and
+# couples up with the IOVDD ramp. The stage that reads it then conducts from
+# IOVDD to IOVSS, more the wider that stage is.
+def absent_deck(schematic_text, cell, state):
+    study = supply_order.Cell(cell, None, netlist.PORTS, (cell,), ("lsa", "lsb"))
+    models = spice.corner_lib_lines(supply_order.CORNER) + schematic_text
+    return supply_order.deck(study, state, (models, [("x1.lsa", "x1.lsb")]))
+
+
+ABSENT_NAMES = ("iovdd_ma_early", "pad_v_early")
 
 
 def gate_deck(corner, finger):
@@ -368,9 +353,8 @@ def plan_jobs(template, found_corners, gate_ff, extracted_folder=EXTRACTED):
                 if corner.name != "tt":
                     continue
                 for state in (0, 1):
-                    deck = absent_deck(f"{cell['name']} schematic with {stages} chain stages, vdd absent", text,
-                                       cell["name"], corner, state)
-                    jobs.append(Job(f"absent_{cell['name']}_{stages}_{state}", deck, ("absent_iovdd", "absent_pad_v")))
+                    deck = absent_deck(schematic(with_stages(cell, stages), template, gate_ff), cell["name"], state)
+                    jobs.append(Job(f"absent_{cell['name']}_{stages}_{state}", deck, ABSENT_NAMES))
 
         for name in DRAWN:
             text = models + extracted(name, extracted_folder)
@@ -436,8 +420,7 @@ def energy_pj(values, corner):
 
 # IOVDD current with vdd absent, mA, in the worse of the two latch states
 def absent_ma(name, stages, results):
-    # ngspice counts a supply's delivered current as negative
-    return max(-results[f"absent_{name}_{stages}_{state}"]["absent_iovdd"] * 1e3 for state in (0, 1))
+    return max(results[f"absent_{name}_{stages}_{state}"]["iovdd_ma_early"] for state in (0, 1))
 
 
 # Of the stage counts whose schematic meets the delay target at tt and flips
@@ -495,8 +478,8 @@ def report(results, found_corners, gate_ff, template):
                     for state in (0, 1):
                         absent = results[f"absent_{name}_{stages}_{state}"]
                         steered = ("lsa", "lsb")[state]
-                        lines += [f"{prefix}.vdd_absent.{steered}_high.iovdd_ma = {-absent['absent_iovdd'] * 1e3:.4g}",
-                                  f"{prefix}.vdd_absent.{steered}_high.pad_v = {absent['absent_pad_v']:.4g}"]
+                        lines += [f"{prefix}.vdd_absent.{steered}_high.iovdd_ma = {absent['iovdd_ma_early']:.4g}",
+                                  f"{prefix}.vdd_absent.{steered}_high.pad_v = {absent['pad_v_early']:.4g}"]
         for name in DRAWN:
             values = results[f"extracted_{name}_{corner.name}"]
             prefix = f"extracted.{name}.{corner.name}"

@@ -6,7 +6,7 @@ import sys
 
 from rota import netlist, spice
 
-REPOSITORY = pathlib.Path(__file__).resolve().parents[1]
+REPOSITORY = pathlib.Path(__file__).resolve().parents[2]
 RUN_FOLDER = REPOSITORY / "build" / "supply_order"
 
 CORNER = "tt"
@@ -166,10 +166,12 @@ def bench_sources(ports):
 
 
 def measure_lines(nodes):
-    lines = ["let pad_ma = -i(vother) * 1000\n"]
+    # ngspice counts a supply's delivered current as negative
+    lines = ["let pad_ma = -i(vother) * 1000\n", "let iovdd_ma = -i(viovdd) * 1000\n"]
     for label, at in READ_TIMES.items():
         lines.append(f"meas tran pad_v_{label} find v(pad) at={at}u\n")
         lines.append(f"meas tran pad_ma_{label} find pad_ma at={at}u\n")
+        lines.append(f"meas tran iovdd_ma_{label} find iovdd_ma at={at}u\n")
         lines += [f"meas tran {name}_{label} find v({node}) at={at}u\n" for name, node in nodes.items()]
     lines += [f"let {name}_start = v({node})[0]\n" for name, node in nodes.items()]
     lines.append("print " + " ".join(f"{name}_start" for name in nodes) + "\n")
@@ -214,6 +216,7 @@ def deck(cell, state, prepared=None):
 def figures(output, count):
     labels = [f"{kind}{index}" for index in range(count) for kind in ("high", "low")]
     names = [f"pad_{quantity}_{label}" for label in READ_TIMES for quantity in ("v", "ma")]
+    names += [f"iovdd_ma_{label}" for label in READ_TIMES]
     names += [f"{label}_{time}" for label in labels for time in (*READ_TIMES, "start")]
     values = spice.require(spice.measures(output), names)
 
@@ -257,8 +260,8 @@ def latch_text(run, time):
 
 def table_lines(runs):
     lines = [
-        f"{'':34}{'vdd absent, 1.9 us':40}{'both up, 4 us'}",
-        (f"{'cell':24}{'high':10}" + f"{'pad V':>7}{'pad mA':>9}  {'latch high/low V':22}" * 2).rstrip(),
+        f"{'':34}{'vdd absent, 1.9 us':50}{'both up, 4 us'}",
+        (f"{'cell':24}{'high':10}" + f"{'pad V':>7}{'pad mA':>9}{'IOVDD mA':>10}  {'latch high/low V':22}" * 2).rstrip(),
     ]
     for run in runs:
         line = f"{run.cell.name:24}{run.high:10}"
@@ -266,7 +269,8 @@ def table_lines(runs):
             lines.append(line + "run failed")
             continue
         for time in READ_TIMES:
-            line += f"{run.values[f'pad_v_{time}']:7.3f}{run.values[f'pad_ma_{time}']:9.4f}  {latch_text(run, time):22}"
+            line += (f"{run.values[f'pad_v_{time}']:7.3f}{run.values[f'pad_ma_{time}']:9.4f}"
+                     f"{run.values[f'iovdd_ma_{time}']:10.4f}  {latch_text(run, time):22}")
         lines.append(line.rstrip())
 
     lines += ["", "worst state with vdd absent, pad mA into the cell"]

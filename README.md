@@ -59,9 +59,9 @@ Every ngspice run sets PDK=ihp-sg13g2, because the machine's default PDK names a
 | path | contents |
 | --- | --- |
 | template.toml, cells.toml | template and grade table |
-| rota/ | kit LEF reader, sizing run, netlist and LEF writers, output array and guard-ring measure, ngspice runner, supply-order study, ring plan and its check, DEF reader, ring sample placement, schematic and rail check |
+| rota/ | kit LEF reader, sizing run, netlist and LEF writers, output array and guard-ring measure, ngspice runner, ring plan and its check, DEF reader, ring sample placement, schematic and rail check |
 | rota/bench/ | bench deck writer, waveform measures, the figures that signoff's benches print, the pre-driver timing run, the bench run beside the kit, and the energy run |
-| rota/study/ | studies whose results go into doc/, so far the ramp-family study |
+| rota/study/ | studies whose results go into doc/, the ramp-family and supply-order studies |
 | rota/char/ | characteriser, Liberty writer and reader, Verilog and datasheet writers |
 | benches/ | ngspice decks of the signoff benches, written by rota/bench/decks.py |
 | flow/ | ring.tcl, the OpenROAD script of the ring placement, run with `RING_RUN` naming a folder that `python3 -m rota.ring plan` wrote |
