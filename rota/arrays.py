@@ -159,10 +159,7 @@ class Cell:
         self.layers = {name: self.region(*pair) for name, pair in LAYERS.items()}
 
     def region(self, layer, datatype):
-        index = self.layout.find_layer(layer, datatype)
-        if index is None:
-            return db.Region()
-        return db.Region(self.top.begin_shapes_rec(index)).merged()
+        return gds.merged(self.layout, self.top, layer, datatype)
 
     def labels(self, layer, datatype, string):
         index = self.layout.find_layer(layer, datatype)

@@ -21,3 +21,10 @@ def load(path, error):
         names = ", ".join(sorted(cell.name for cell in tops)) or "none"
         raise error(f"{path}: GDS needs one top cell, it has {len(tops)} ({names})")
     return layout, tops[0]
+
+
+def merged(layout, top, layer, datatype):
+    index = layout.find_layer(layer, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index)).merged()

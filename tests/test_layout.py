@@ -1,30 +1,21 @@
 import klayout.db as db
 import pytest
 
-from rota import kitlef, netlist
+from rota import arrays, gds, kitlef, lef, netlist
 
 TEMPLATE = netlist.load(netlist.REPOSITORY / "template.toml")
 KIT = kitlef.read(TEMPLATE)
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-          "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
+LAYERS = {**arrays.LAYERS, **{name: (number, 0) for name, number in lef.METALS.items()}}
 
 
 @pytest.fixture(scope="module")
 def drawn(drawn_gds):
-    cells = {}
-    for name, path in drawn_gds.items():
-        layout = db.Layout()
-        layout.read(str(path))
-        cells[name] = layout
-    return cells
+    return {name: gds.load(path, AssertionError)[0] for name, path in drawn_gds.items()}
 
 
 def region(layout, name, datatype=None):
     number, drawing = LAYERS[name]
-    index = layout.find_layer(number, drawing if datatype is None else datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+    return gds.merged(layout, layout.top_cell(), number, drawing if datatype is None else datatype)
 
 
 def um(value):

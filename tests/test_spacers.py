@@ -1,16 +1,15 @@
 import klayout.db as db
 import pytest
 
-from rota import kitlef, netlist
+from rota import arrays, gds, kitlef, lef, netlist
 
 TEMPLATE = netlist.load(netlist.REPOSITORY / "template.toml")
 KIT = kitlef.read(TEMPLATE)
 PITCH = TEMPLATE["footprint"]["pitch"]
 HEIGHT = KIT["height"]
 KEEPOUT = TEMPLATE["footprint"]["keepout"]
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0),
-          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-          "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0)}
+LAYERS = {**arrays.LAYERS, **{name: (number, 0) for name, number in lef.METALS.items()},
+          "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0), "TopVia2": (133, 0)}
 RAIL_METALS = ("Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 RAIL_CUTS = ("Via3", "Via4", "TopVia1", "TopVia2")
 TAP_LAYERS = ("Cont", "Metal1", "Via1", "Metal2", "Via2")
@@ -24,20 +23,12 @@ def um(value):
 
 @pytest.fixture(scope="module")
 def spacers(spacer_gds):
-    found = {}
-    for name, path in spacer_gds.items():
-        layout = db.Layout()
-        layout.read(str(path))
-        found[name] = layout
-    return found
+    return {name: gds.load(path, AssertionError)[0] for name, path in spacer_gds.items()}
 
 
 def region(layout, name, datatype=None):
     number, drawing = LAYERS[name]
-    index = layout.find_layer(number, drawing if datatype is None else datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+    return gds.merged(layout, layout.top_cell(), number, drawing if datatype is None else datatype)
 
 
 def labels(layout, name):
