@@ -142,25 +142,6 @@ def component(tokens, line):
     return found
 
 
-def components(tokens, line):
-    count = section_count(tokens, "COMPONENTS")
-    found = {}
-    while True:
-        word, word_line = tokens.next("COMPONENTS")
-        if word == "END":
-            tokens.expect("COMPONENTS", "COMPONENTS")
-            break
-        if word != "-":
-            raise tokens.fail(word_line, f"COMPONENTS has {word!r} where '-' or END belongs")
-        item = component(tokens, word_line)
-        if item["name"] in found:
-            raise tokens.fail(word_line, f"component {item['name']} appears twice")
-        found[item["name"]] = item
-    if len(found) != count:
-        raise tokens.fail(line, f"COMPONENTS says {count} and holds {len(found)}")
-    return found
-
-
 def special_net(tokens, line):
     inside = "SPECIALNETS"
     name, _ = tokens.next(inside)
@@ -182,22 +163,22 @@ def special_net(tokens, line):
     return {"name": name, "connections": connections, "line": line}
 
 
-def special_nets(tokens, line):
-    count = section_count(tokens, "SPECIALNETS")
+def section(tokens, line, name, read, what):
+    count = section_count(tokens, name)
     found = {}
     while True:
-        word, word_line = tokens.next("SPECIALNETS")
+        word, word_line = tokens.next(name)
         if word == "END":
-            tokens.expect("SPECIALNETS", "SPECIALNETS")
+            tokens.expect(name, name)
             break
         if word != "-":
-            raise tokens.fail(word_line, f"SPECIALNETS has {word!r} where '-' or END belongs")
-        net = special_net(tokens, word_line)
-        if net["name"] in found:
-            raise tokens.fail(word_line, f"special net {net['name']} appears twice")
-        found[net["name"]] = net
+            raise tokens.fail(word_line, f"{name} has {word!r} where '-' or END belongs")
+        item = read(tokens, word_line)
+        if item["name"] in found:
+            raise tokens.fail(word_line, f"{what} {item['name']} appears twice")
+        found[item["name"]] = item
     if len(found) != count:
-        raise tokens.fail(line, f"SPECIALNETS says {count} and holds {len(found)}")
+        raise tokens.fail(line, f"{name} says {count} and holds {len(found)}")
     return found
 
 
@@ -232,9 +213,9 @@ def parse(text, source):
         elif word == "COMPONENTS":
             if design["components"] is not None:
                 raise tokens.fail(line, "COMPONENTS appears twice")
-            design["components"] = components(tokens, line)
+            design["components"] = section(tokens, line, "COMPONENTS", component, "component")
         elif word == "SPECIALNETS":
-            design["special_nets"] = special_nets(tokens, line)
+            design["special_nets"] = section(tokens, line, "SPECIALNETS", special_net, "special net")
         elif word in SKIPPED_SECTIONS:
             skip_section(tokens, word)
         elif word in STATEMENTS:
