@@ -493,6 +493,11 @@ c11ab6b, before this change, prints no time, so ``/usr/bin/time`` timed all thre
      - 647
      - 2200
      - 36.7
+   * - 013fabd, with rota_fill, rota_corner, the ring sample and the ring placement, ``taskset -c 0,1``
+     - 2
+     - 1392
+     - 2508
+     - 41.8
 
 - ``make bench`` no longer runs the 20 ESD runs, one tri-state run and two drive runs that signoff's spec check also runs. The last figures we have per run, from the CI run of 85673fc, are 13 CPU s for a run of the 8.0 V ramp and 23 CPU s for one at an end of the range.
 - Each of the 8 runs of the 8.0 V ramp now sweeps both fingers for BV with the cell in the circuit. Our run of ps_out2_dfg at tt took 25 CPU s with the sweeps and 15 s without, in a scratch folder while other runs shared the machine, so the sweeps add about 80 CPU s to CI.
@@ -502,6 +507,7 @@ c11ab6b, before this change, prints no time, so ``/usr/bin/time`` timed all thre
 - On 2 cores ``.ci/run`` took 13.0 minutes of wall time, well inside the 60 minutes that CI may take, so the plan's 3 by 4 characterisation grid stands. Its CPU time is 9% above the 8-core run's, and we did not trace why.
 - The ramp-family study stays outside CI, at 26.3 CPU minutes.
 - 5a86c18 adds the characterisation (52 runs, about 5.5 CPU minutes), the Verilog and datasheet writers, signoff's logic, liberty and arcs re-simulation, the energy run and the timing run's choice of stage count. Its two runs went side by side on cores 0 and 1 and on cores 2 to 7, with other work on cores 2 to 7, so the 6-core figures are not those of an idle machine. The 2-core run took 20.6 minutes of wall time, a third of the 60 minutes that CI may take, and the 3 by 4 grid stands.
+- 013fabd adds the fill and corner cells with their rail benches, the ring sample through signoff's drc and the QA rail check, and the OpenROAD ring placement. Its 2-core run, with about a minute of other tests on cores 2 to 7 beside it, took 23.2 minutes of wall time, 811 tests and SIGNOFF OPEN with the same open checks.
 
 What signoff judges and what it does not
 ----------------------------------------

@@ -41,7 +41,7 @@ On a fresh machine, from the repository's root:
 `python3 -m rota.char.verilog --out verilog/rota.v lib/rota_tt_1p2V_3p3V_25C.lib` writes the Verilog view, one module per cell of the tt Liberty, with each cell's cell_rise and cell_fall at 0.5 ns and 10 pF as its specify delays. Simulators apply them only where asked (`iverilog -gspecify`).
 `python3 -m rota.char.datasheet --out doc/datasheet.rst lib/rota_tt_1p2V_3p3V_25C.lib lib/rota_ss_1p08V_3p0V_125C.lib` writes the datasheet from the Liberty files, cells.toml and lef/rota.lef. It fails when the views disagree on a cell, its size or its drive current.
 
-`.ci/run` prints its wall time and CPU time at its end. On a clean clone of 5a86c18, which characterises the cells and writes their views, it took 20.6 minutes under `taskset -c 0,1` on 2 cores and 10.8 minutes under `taskset -c 2-7` on 6 cores shared with other work, with 37 CPU minutes each. CPU time varies by up to a third between runs of the same code (doc/esd.rst).
+`.ci/run` prints its wall time and CPU time at its end. On a clean clone of 013fabd it took 23.2 minutes under `taskset -c 0,1` on 2 cores, with 41.8 CPU minutes. CPU time varies by up to a third between runs of the same code (doc/esd.rst).
 
 ## Tools
 
