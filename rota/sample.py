@@ -5,7 +5,7 @@ import sys
 
 import klayout.db as db
 
-from . import kitlef, netlist
+from . import kitlef, netlist, spice
 
 REPOSITORY = netlist.REPOSITORY
 NAME = "rota_ring_sample"
@@ -88,7 +88,7 @@ def kit_ports(kit_netlist, masters):
     except OSError as error:
         raise SampleError(f"cannot read {kit_netlist}: {error}") from None
     found = {}
-    for line in text.splitlines():
+    for line in spice.statements(text, SampleError):
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] in masters:
             found[words[1]] = words[2:]
@@ -104,7 +104,7 @@ def own_ports(name):
         text = path.read_text()
     except OSError as error:
         raise SampleError(f"cannot read {path}: {error}") from None
-    for line in text.splitlines():
+    for line in spice.statements(text, SampleError):
         words = line.split()
         if len(words) > 1 and words[0].upper() == ".SUBCKT" and words[1] == name:
             return words[2:]

@@ -152,6 +152,23 @@ def tail(text, count=20):
     return "\n".join(text.splitlines()[-count:])
 
 
+# NETLISTS
+
+def statements(text, error=SpiceError):
+    found = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not found:
+                raise error("the netlist opens with a continuation line")
+            found[-1] += " " + line[1:].strip()
+        else:
+            found.append(line)
+    return found
+
+
 # MEASURES
 
 def measures(text):

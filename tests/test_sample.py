@@ -90,6 +90,20 @@ def test_kit_cell_missing_from_the_kit_schematic_fails(tmp_path):
         sample.cdl([{"name": "side1", "master": "sg13g2_IOPadIn", "kit": True}], kit_netlist)
 
 
+def test_kit_ports_read_across_a_continued_header(tmp_path):
+    kit_netlist = tmp_path / "kit.spi"
+    kit_netlist.write_text("* kit\n.subckt sg13g2_IOPadIn vss vdd iovss\n+ iovdd p2c pad\n.ends\n")
+    lines = sample.cdl([{"name": "side1", "master": "sg13g2_IOPadIn", "kit": True}], kit_netlist).splitlines()
+    assert lines[3] == "Xside1 vss vdd iovss iovdd side1_p2c side1_pad sg13g2_IOPadIn"
+
+
+def test_kit_netlist_opening_with_a_continuation_fails(tmp_path):
+    kit_netlist = tmp_path / "kit.spi"
+    kit_netlist.write_text("+ iovdd\n.subckt sg13g2_IOPadIn vss vdd iovss iovdd p2c pad\n.ends\n")
+    with pytest.raises(sample.SampleError, match="continuation"):
+        sample.cdl([{"name": "side1", "master": "sg13g2_IOPadIn", "kit": True}], kit_netlist)
+
+
 def test_missing_kit_netlist_fails(tmp_path):
     with pytest.raises(sample.SampleError, match="cannot read"):
         sample.cdl([{"name": "side1", "master": "sg13g2_IOPadIn", "kit": True}], tmp_path / "absent.spi")

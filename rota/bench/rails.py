@@ -2,7 +2,7 @@ import os
 import pathlib
 import sys
 
-from rota import netlist
+from rota import netlist, spice
 
 GROUNDS = ("0", "gnd")
 
@@ -11,25 +11,9 @@ class RailsError(Exception):
     pass
 
 
-def statements(text):
-    """Lines of a SPICE text with continuations joined, comments and blank lines dropped."""
-    found = []
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not found:
-                raise RailsError("the netlist opens with a continuation line")
-            found[-1] += " " + line[1:].strip()
-        else:
-            found.append(line)
-    return found
-
-
 def subckt(text, cell):
     """Ports and element lines of the subcircuit cell."""
-    lines = statements(text)
+    lines = spice.statements(text, RailsError)
     starts = [at for at, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()]]
     if len(starts) != 1:
         raise RailsError(f"the netlist has {len(starts)} subcircuits {cell}, not one")

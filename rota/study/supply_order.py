@@ -73,20 +73,10 @@ def read_netlist(path):
         raise StudyError(f"cannot read {path}: {error}") from error
 
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line)
-    return lines
-
-
 def definitions(text):
     found = {}
     current = None
-    for line in logical_lines(text):
+    for line in spice.statements(text, StudyError):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
