@@ -276,7 +276,7 @@ E2 is answered by the cut counts of the array measure and full cut columns in th
      - The ramp-family study runs outside CI. In the CI run of 85673fc, where ``make bench`` ran every ESD deck of signoff a second time to time it, the 12 runs at the ends of the range took 4.62 CPU minutes, 23 CPU s each, and the 8 runs of the 8.0 V ramp 1.75 minutes. That is about three times the plan's 8 s per run, so the plan's 6 CPU minutes for 44 runs would be about 17 for the full library. Each deck now runs once, in signoff, and ``.ci/run`` prints its own wall and CPU time.
      - doc/esd.rst (CI time): 21.2 CPU minutes for ``.ci/run`` of 025a88b on 8 cores, and 13.0 minutes of wall time on 2 cores. The enable arcs at 2 loads come with the characterisation.
 
-The ramp-family study found two inner points worse than both ends, by 0.26 mV of overdrive in PS mode at ss (row plan:study:ramp_family_inner, doc/esd.rst).
+In the CI run of b97f159 the 8.0 V ramp, an inner point at 0.80 of BV, gives rota_out2_dfg less PS overdrive at tt than both ends of the range, 0.420 V against 0.468 and 0.531 V, so the ends do not bound it there (row plan:study:ramp_family_inner, doc/esd.rst).
 
 Found while building
 --------------------

@@ -2,8 +2,8 @@ ESD, tri-state and drive benches
 ================================
 
 The undriven fingers of rota_out2_dfg must conduct during an ESD event and stay off in normal operation, and those of rota_out2_gc must stay off in both.
-We put the extracted 2 mA pair through the plan's ESD-mode, normal-operation and drive benches at tt and ss, and the kit's sg13g2_IOPadOut4mA through the same decks where ngspice can run it.
-Besides the plan's 8.0 V ramp, the ESD benches stress the pair at both ends of the ramp range that the specification allows, where turn-on and overdrive are worst.
+We put the extracted 2 mA pair through our ESD-mode, normal-operation and drive benches at tt and ss, and the kit's sg13g2_IOPadOut4mA through the same decks where ngspice can run it.
+Besides the 8.0 V ramp, the ESD benches stress the pair at both ends of the ramp range that the specification allows.
 
 Benches
 -------
@@ -49,10 +49,9 @@ Benches
 Results
 -------
 
-All figures below come from the CI run of ``.ci/run`` on a clean clone of 85673fc, the commit that added MK2 (see below).
+All figures below come from the CI run of ``.ci/run`` on a clean clone of b97f159.
 Our cells' ESD, tri-state and drive figures are those that signoff printed for its benches.
 The models and the kit's figures are from ``make bench`` in the same run.
-The CI run of 08f00dc, whose 8.0 V decks sweep BV, gave every figure of our cells and of the models bench to the digits shown here, and signoff judged ramp_below_breakdown at 0.798 at tt and 0.804 at ss from the PS deck of rota_out2_dfg.
 
 .. list-table::
    :header-rows: 1
@@ -67,41 +66,41 @@ The CI run of 08f00dc, whose 8.0 V decks sweep BV, gave every figure of our cell
      - sg13g2_IOPadOut4mA ss
    * - PS turn-on, ns
      - dfg at least 10
-     - 65.5
-     - 90.9
+     - 63.2
+     - 89.0
      - 0
      - 0
      - not run
      - not run
    * - PS gate ratio
      - gc at most 1
-     - 1.93
-     - 2.00
-     - 0.348
-     - 0.358
+     - 1.66
+     - 1.73
+     - 0.343
+     - 0.354
      - not run
      - not run
    * - ND turn-on, ns
      - dfg at least 10
-     - 49.0
-     - 65.5
+     - 48.4
+     - 65.3
      - 0
      - 0
      - not run
      - not run
    * - ND gate ratio
      - gc at most 1
-     - 1.97
-     - 2.25
-     - 0.264
-     - 0.327
+     - 2.06
+     - 2.26
+     - 0.277
+     - 0.352
      - not run
      - not run
    * - tri-state vgs ratio
      - at most 1
      - 0.148
      - 0.197
-     - 0.154
+     - 0.153
      - 0.210
      - 0.015
      - 0.023
@@ -145,7 +144,7 @@ The CI run of 08f00dc, whose 8.0 V decks sweep BV, gave every figure of our cell
      - 0.804
 
 - Every row of the 2 mA pair is met at both corners, the ramp sits at 0.80 of the lower BV, inside 0.7 to 0.9, and both dfg turn-ons are more than twice the limit.
-- The dfg network holds ntie above Vth for 66 ns at tt. The gc gate peaks at 0.22 V 1.5 ns into the ramp and falls straight back. ``make doc`` draws both into build/doc/esd_ps_ntie.png, which is not committed. ND turn-on is the shorter, as the plan's first schematic runs found.
+- The dfg network holds ntie above Vth for 63 ns at tt. The gc gate peaks at 0.22 V 1.5 ns into the ramp and falls straight back. ``make doc`` draws both into build/doc/esd_ps_ntie.png, which is not committed. ND turn-on is the shorter.
 - With c2p low the kit's ngate is driven high, so its tri-state figure is the peak of its off PMOS gate, pgate, over Vth_p. The kit's pre-driver holds that gate, where our undriven gates hang on Mdn and Mdp. Ours reach 0.15 to 0.21 of Vth, about ten times the kit's.
 - The pad reached 1.000 and 0.000 of IOVDD in every tri-state run, as the ideal source must give. tests/test_bench_runs.py shows the check at work. Through 50 Ohm the driven fingers of the rota_out2_dfg schematic hold the pad short of IOVDD at tt and the run fails.
 - Two driven NMOS fingers sink 2.36 mA at ss, where the kit's 4 mA cell sinks 1.02 mA. Its name counts the current at the opposite rail (doc/sizing.rst).
@@ -165,40 +164,41 @@ The ramp is 7.02 V at tt and 6.96 V at ss at the low end, and 9.02 V and 8.95 V 
      - ss
    * - pslow_out2_dfg
      - turn-on at least 10 ns
-     - 82.1
-     - 118.4
+     - 76.8
+     - 102.3
    * - pslow_out2_dfg
      - overdrive at least 0.2 V
-     - 0.462
-     - 0.483
+     - 0.468
+     - 0.343
    * - ndlow_out2_dfg
      - turn-on at least 10 ns
-     - 47.9
-     - 67.1
+     - 50.6
+     - 69.8
    * - ndlow_out2_dfg
      - overdrive at least 0.2 V
-     - 0.470
-     - 0.497
+     - 0.554
+     - 0.595
    * - pshigh_out2_dfg
      - turn-on at least 10 ns
-     - 56.0
-     - 78.2
+     - 54.5
+     - 77.0
    * - ndhigh_out2_dfg
      - turn-on at least 10 ns
-     - 45.2
-     - 60.1
+     - 45.3
+     - 60.2
    * - pshigh_out2_gc
      - gate ratio at most 1
-     - 0.482
-     - 0.529
+     - 0.477
+     - 0.526
    * - ndhigh_out2_gc
      - gate ratio at most 1
-     - 0.599
-     - 0.851
+     - 0.618
+     - 0.872
 
-- Every row is met at both corners. The turn-on is shortest at the high end, as the plan expects, and the overdrive is least at the low end.
-- The gc gate couples hardest in ND mode at ss with the 2 ns ramp, at 0.85 of Vth_p. That is the smallest margin of the pair.
-- The overdrive rows leave the dfg gates 0.26 V or more past the 0.2 V limit.
+- Every row is met at both corners. The turn-on is shortest at the high end in both modes and at both corners.
+- The gc gate couples hardest in ND mode at ss with the 2 ns ramp, at 0.87 of Vth_p. That is the smallest margin of the pair.
+- The least overdrive of any dfg run is 0.343 V, in pslow_out2_dfg at ss, which leaves 0.14 V over our 0.2 V row.
+- The ends fail to bound the PS overdrive at tt. There the 8.0 V ramp, an inner point at 0.80 of the lower BV with a 10 ns rise, gives 0.420 V, less than the low end (0.468 V) and the high end (0.531 V). Row plan:study:ramp_family_inner holds this miss in signoff/pending. At ss, and in ND mode at both corners, the overdrive is least at the low end.
 
 The ND side of rota_out2_dfg
 ----------------------------
@@ -294,6 +294,7 @@ Ramp-family study
 
 ``make study`` runs rota_out2_dfg in both modes at tt and ss over heights of 0.70 to 0.90 of the lower BV in steps of 0.05 and rises of 2, 5 and 10 ns, 60 runs of the ESD deck on the extracted cell.
 The table comes from ``make study`` in the clone of 85673fc, after its CI run, and took 26.3 CPU minutes.
+The table and its bullets describe rota_out2_dfg as drawn at 85673fc, before the pre-driver was redrawn, and we have not run the study on the current cell, whose 8.0 V ramp in the CI run of b97f159 is an inner point with less PS overdrive at tt than both ends (Ends of the ramp range).
 Each cell gives turn-on in ns and overdrive in V. The CI ends are 0.70 with a 10 ns rise and 0.90 with a 2 ns rise.
 
 .. list-table:: Turn-on in ns and overdrive in V of rota_out2_dfg over the ramp range
@@ -448,8 +449,8 @@ Each cell gives turn-on in ns and overdrive in V. The CI ends are 0.70 with a 10
      - 62.3 / 0.9107
 
 - No inner point has a shorter turn-on than the shorter of the two ends, in either mode or corner.
-- In PS mode at ss the 0.70 ramps with 2 and 5 ns rises give 0.48273 and 0.48285 V of overdrive, under the 0.48299 V of the low end, so the study ends with a failure and the row plan:study:ramp_family_inner stands in signoff/pending.
-- The gap is 0.26 mV, and most of it comes from the 0.5 ns step after 25 ns, where these peaks fall. Runs at 0.05 ns throughout, in a scratch folder, gave 0.48272, 0.48274 and 0.48276 V for rises of 2, 5 and 10 ns, so the order holds at 0.04 mV. At 0.70 of BV the PS overdrive at ss barely depends on the rise, and the 0.2 V row is met with 0.28 V to spare at every rise.
+- In PS mode at ss the 0.70 ramps with 2 and 5 ns rises give 0.48273 and 0.48285 V of overdrive, under the 0.48299 V of the low end, so the study ended with a failure.
+- The gap is 0.26 mV. At 0.70 of BV the PS overdrive at ss barely depends on the rise.
 - The ND overdrive at the low share grows as the rise shortens, by 0.03 V at tt and 0.06 V at ss from 10 to 2 ns.
 
 CI time
@@ -503,8 +504,8 @@ c11ab6b, before this change, prints no time, so ``/usr/bin/time`` timed all thre
 - Each of the 8 runs of the 8.0 V ramp now sweeps both fingers for BV with the cell in the circuit. Our run of ps_out2_dfg at tt took 25 CPU s with the sweeps and 15 s without, in a scratch folder while other runs shared the machine, so the sweeps add about 80 CPU s to CI.
 - pytest rose from 390 to 428 tests, mostly the QA deck's new cases, and took 109 s against 65 s of wall time.
 - Two later CI runs on 8 cores, of 3a4b8ca and 820f795, which change only tests and notes, printed 1133 and 1511 CPU s. So runs of the same code differ by as much as the change saved, and the 236 s between before and after is not a measured saving.
-- The plan's budget for the full library is about 126 CPU minutes, and CI of the 2 mA pair takes 19 to 25 of them.
-- On 2 cores ``.ci/run`` took 13.0 minutes of wall time, well inside the 60 minutes that CI may take, so the plan's 3 by 4 characterisation grid stands. Its CPU time is 9% above the 8-core run's, and we did not trace why.
+- The CPU budget estimated for the full library is about 126 CPU minutes (design review E7), and CI of the 2 mA pair takes 19 to 25 of them.
+- On 2 cores ``.ci/run`` took 13.0 minutes of wall time, well inside the 60 minutes that CI may take, so the 3 by 4 characterisation grid stands. Its CPU time is 9% above the 8-core run's, and we did not trace why.
 - The ramp-family study stays outside CI, at 26.3 CPU minutes.
 - 5a86c18 adds the characterisation (52 runs, about 5.5 CPU minutes), the Verilog and datasheet writers, signoff's logic, liberty and arcs re-simulation, the energy run and the timing run's choice of stage count. Its two runs went side by side on cores 0 and 1 and on cores 2 to 7, with other work on cores 2 to 7, so the 6-core figures are not those of an idle machine. The 2-core run took 20.6 minutes of wall time, a third of the 60 minutes that CI may take, and the 3 by 4 grid stands.
 - 013fabd adds the fill and corner cells with their rail benches, the ring sample through signoff's drc and the QA rail check, and the OpenROAD ring placement. Its 2-core run, with about a minute of other tests on cores 2 to 7 beside it, took 23.2 minutes of wall time, 811 tests and SIGNOFF OPEN with the same open checks.
@@ -525,7 +526,7 @@ Cross-checks
 ``make bench`` (``python3 -m rota.bench.beside``) runs each check once and fails when one is missed.
 It reads the ESD, tri-state and drive runs that signoff's spec check leaves in build/signoff/rota/spec/BENCH/CORNER, so no signoff deck runs twice, and a missing run fails it.
 Its own runs are the models bench, the kit's cell, the sizing fingers and the fine-step ESD runs, the last on the netlist of signoff's own run (cells.spice in its folder).
-The results are those of the CI run of 08f00dc.
+The results are those of the CI run of b97f159.
 
 .. list-table::
    :header-rows: 1
@@ -573,7 +574,7 @@ The results are those of the CI run of 08f00dc.
    * - PS and ND turn-on of rota_out2_dfg, coarse tail of signoff's run
      - our run at 0.05 ns throughout on the same netlist
      - 1% (design review R3)
-     - 1.0000 (PS), 0.9997 (ND)
+     - 1.0001 (PS), 0.9999 (ND)
      - not run
    * - sink and source of both cells
      - driven fingers times one finger's current
